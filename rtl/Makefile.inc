@@ -1,0 +1,28 @@
+# Phase generator netlist and reset test
+
+PDK_ROOT ?= /opt/pdk
+RTL_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+RTL_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+RTL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+.PHONY: rtl rtl-reset
+rtl: build/rtl/phase_gen.spice
+
+# Synthesize onto the kit cells.
+# The heavy complement lines have two drivers on purpose, so their driver warnings are demoted to log messages.
+build/rtl/phase_gen.json: rtl/phase_gen.sv rtl/synth.tcl
+	@mkdir -p build/rtl
+	@echo "rtl: synthesizing phase_gen"
+	TMPDIR=/tmp LIBERTY=$(RTL_LIBERTY) NETLIST=$@ yosys -q -w 'conflicting drivers for phase_gen\.\\p[12]e?_b' \
+		-l build/rtl/yosys.log -c rtl/synth.tcl
+
+# Write the transistor netlist
+build/rtl/phase_gen.spice: build/rtl/phase_gen.json scripts/spice_from_yosys.py
+	python3 scripts/spice_from_yosys.py $< $(RTL_CELLS) $@
+
+# Run the reset test on the kit's functional cell models
+rtl-reset: rtl/phase_gen.sv rtl/phase_gen_reset.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/rtl/phase_gen_reset.vvp \
+		$(RTL_MODELS)/primitives.v $(RTL_MODELS)/sky130_fd_sc_hd.v $^
+	vvp -n build/rtl/phase_gen_reset.vvp

@@ -1,0 +1,106 @@
+// Clock-phase generator
+
+module phase_gen (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [6:0] therm,
+    output logic       p1,
+    output wire        p1_b,
+    output logic       p1e,
+    output wire        p1e_b,
+    output logic       p2,
+    output wire        p2_b,
+    output logic       p2e,
+    output wire        p2e_b,
+    output logic       chop,
+    output logic       chop_b,
+    output logic       strobe,
+    output logic [2:0] code
+);
+
+    logic clk_b;
+    logic phase1_set, phase2_set;
+    logic phase1_lead, phase2_lead;
+    logic phase1_late, phase2_late;
+    logic phase1_hold, phase2_hold;
+    logic [1:0] phase1_gap, phase2_gap;
+    logic chop_state, chop_next;
+    logic [3:0] sum, carry;
+
+    // Invert the clock
+    (* keep *) sky130_fd_sc_hd__clkinv_1 clock_inverter (.A(clk), .Y(clk_b));
+
+    // Cross-couple the phase latches
+    (* keep *) sky130_fd_sc_hd__nor2_4 phase1_latch (.A(clk_b), .B(phase2_hold), .Y(phase1_set));
+    (* keep *) sky130_fd_sc_hd__nor2_4 phase2_latch (.A(clk), .B(phase1_hold), .Y(phase2_set));
+
+    // Drive the early phases.
+    // Each complement line has two inverters in parallel, because its pfet gate load is the
+    // heaviest and one inverter gives 1.4 ns edges at ss_cold.
+    (* keep *) sky130_fd_sc_hd__clkbuf_16 p1e_driver (.A(phase1_set), .X(p1e));
+    (* keep *) sky130_fd_sc_hd__clkinv_16 p1e_b_driver0 (.A(phase1_set), .Y(p1e_b));
+    (* keep, parallel_driver *) sky130_fd_sc_hd__clkinv_16 p1e_b_driver1 (.A(phase1_set), .Y(p1e_b));
+    (* keep *) sky130_fd_sc_hd__clkbuf_16 p2e_driver (.A(phase2_set), .X(p2e));
+    (* keep *) sky130_fd_sc_hd__clkinv_16 p2e_b_driver0 (.A(phase2_set), .Y(p2e_b));
+    (* keep, parallel_driver *) sky130_fd_sc_hd__clkinv_16 p2e_b_driver1 (.A(phase2_set), .Y(p2e_b));
+
+    // Delay both edges of the late phases.
+    // A late phase rises after its early phase, which is harmless, and this saves the gate
+    // that would raise both together.
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 phase1_lead_delay (.A(phase1_set), .X(phase1_lead));
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_2 phase1_late_delay (.A(phase1_lead), .X(phase1_late));
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 phase2_lead_delay (.A(phase2_set), .X(phase2_lead));
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_2 phase2_late_delay (.A(phase2_lead), .X(phase2_late));
+
+    // Drive the late phases
+    (* keep *) sky130_fd_sc_hd__clkbuf_16 p1_driver (.A(phase1_late), .X(p1));
+    (* keep *) sky130_fd_sc_hd__clkinv_16 p1_b_driver0 (.A(phase1_late), .Y(p1_b));
+    (* keep, parallel_driver *) sky130_fd_sc_hd__clkinv_16 p1_b_driver1 (.A(phase1_late), .Y(p1_b));
+    (* keep *) sky130_fd_sc_hd__clkbuf_16 p2_driver (.A(phase2_late), .X(p2));
+    (* keep *) sky130_fd_sc_hd__clkinv_16 p2_b_driver0 (.A(phase2_late), .Y(p2_b));
+    (* keep, parallel_driver *) sky130_fd_sc_hd__clkinv_16 p2_b_driver1 (.A(phase2_late), .Y(p2_b));
+
+    // Hold off the other phase until this late phase has been off for three delays
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 phase1_gap_delay0 (.A(p1), .X(phase1_gap[0]));
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 phase1_gap_delay1 (.A(phase1_gap[0]), .X(phase1_gap[1]));
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 phase1_gap_delay2 (.A(phase1_gap[1]), .X(phase1_hold));
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 phase2_gap_delay0 (.A(p2), .X(phase2_gap[0]));
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 phase2_gap_delay1 (.A(phase2_gap[0]), .X(phase2_gap[1]));
+    (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 phase2_gap_delay2 (.A(phase2_gap[1]), .X(phase2_hold));
+
+    // Raise the strobe as phase 2 falls.
+    // The early phase has already opened, so the integrator output is held when the comparators fire.
+    (* keep *) sky130_fd_sc_hd__clkinv_8 strobe_driver (.A(p2), .Y(strobe));
+
+    // Toggle the chop bit as phase 2 falls.
+    // The register's clock-to-output delay places the edge inside the gap before phase 1.
+    (* keep *) sky130_fd_sc_hd__clkinv_4 chop_toggle (.A(chop_state), .Y(chop_next));
+
+    always_ff @(negedge p2 or negedge rst_n)
+        if (!rst_n)
+            chop_state <= 1'b0;
+        else
+            chop_state <= chop_next;
+
+    // Drive the chop lines
+    (* keep *) sky130_fd_sc_hd__clkinv_8 chop_driver (.A(chop_next), .Y(chop));
+    (* keep *) sky130_fd_sc_hd__clkinv_8 chop_b_driver (.A(chop_state), .Y(chop_b));
+
+    // Count the ones with four full adders, which tolerates bubbles
+    (* keep *) sky130_fd_sc_hd__fa_1 count_low (.A(therm[0]), .B(therm[1]), .CIN(therm[2]),
+                                                 .SUM(sum[0]), .COUT(carry[0]));
+    (* keep *) sky130_fd_sc_hd__fa_1 count_high (.A(therm[3]), .B(therm[4]), .CIN(therm[5]),
+                                                  .SUM(sum[1]), .COUT(carry[1]));
+    (* keep *) sky130_fd_sc_hd__fa_1 count_ones (.A(sum[0]), .B(sum[1]), .CIN(therm[6]),
+                                                  .SUM(sum[2]), .COUT(carry[2]));
+    (* keep *) sky130_fd_sc_hd__fa_1 count_twos (.A(carry[0]), .B(carry[1]), .CIN(carry[2]),
+                                                  .SUM(sum[3]), .COUT(carry[3]));
+
+    // Register the code on the falling clock edge, after the comparators have settled
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            code <= '0;
+        else
+            code <= {carry[3], sum[3], sum[2]};
+
+endmodule

@@ -1,0 +1,89 @@
+// Phase generator reset test
+
+`timescale 1ns / 1ps
+
+module phase_gen_reset;
+
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic [6:0] therm = 7'b0110111;
+    wire p1, p1_b, p1e, p1e_b, p2, p2_b, p2e, p2e_b;
+    wire chop, chop_b, strobe;
+    wire [2:0] code;
+    logic previous_chop;
+    int failures = 0;
+
+    phase_gen dut (.*);
+
+    always #31.25 clk = ~clk;
+
+    // Fail on any unknown output
+    task automatic check_known(input string label);
+        if ((^{p1, p1_b, p1e, p1e_b, p2, p2_b, p2e, p2e_b, chop, chop_b, strobe, code}) === 1'bx) begin
+            $display("phase_gen_reset: FAIL unknown output %s at %t", label, $time);
+            failures++;
+        end
+    endtask
+
+    // Fail unless the registers hold their reset values
+    task automatic check_cleared(input string label);
+        if (chop !== 1'b0 || chop_b !== 1'b1 || code !== 3'd0) begin
+            $display("phase_gen_reset: FAIL registers not cleared %s at %t", label, $time);
+            failures++;
+        end
+    endtask
+
+    initial begin
+        $timeformat(-9, 1, " ns", 0);
+        $display("phase_gen_reset: reset asserted");
+
+        // Check during reset after the phases have settled
+        repeat (2) @(posedge clk);
+        #20;
+        check_known("in reset");
+        check_cleared("in reset");
+
+        // Check that the phases keep running in reset
+        @(negedge clk);
+        #20;
+        check_known("in phase 2 of reset");
+        check_cleared("in phase 2 of reset");
+        if (p2 !== 1'b1 || p1 !== 1'b0) begin
+            $display("phase_gen_reset: FAIL phases stopped in reset at %t", $time);
+            failures++;
+        end
+
+        // Release the reset and let the code pass through
+        @(posedge clk);
+        #10 rst_n = 1'b1;
+        $display("phase_gen_reset: reset released");
+        repeat (3) @(posedge clk);
+        #20;
+        check_known("after reset");
+        if (code !== 3'd5) begin
+            $display("phase_gen_reset: FAIL code %0d after reset", code);
+            failures++;
+        end
+
+        // Check that chop toggles once a clock
+        previous_chop = chop;
+        @(posedge clk);
+        #20;
+        if (chop === previous_chop || chop_b !== ~chop) begin
+            $display("phase_gen_reset: FAIL chop stuck at %b after reset", chop);
+            failures++;
+        end
+
+        // Assert the reset again in the middle of phase 1
+        rst_n = 1'b0;
+        #1;
+        check_known("on a second reset");
+        check_cleared("on a second reset");
+
+        if (failures != 0)
+            $fatal(1, "phase_gen_reset: %0d failures", failures);
+        $display("phase_gen_reset: PASS");
+        $finish;
+    end
+
+endmodule

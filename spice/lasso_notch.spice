@@ -1,0 +1,57 @@
+* lasso-notch band-pass sigma-delta modulator
+
+.subckt lasso_notch vdd vss ibias clk rst_n inp inn code2 code1 code0
+
+* Bias and references
+xbias ibias b1 b2 vdd vss bias
+xladder vdd vss vrp vrp2 vrn2 vrn vcm tp3 tp2 tp1 tn1 tn2 tn3 ladder
+
+* Resonator
+* Each amplifier output is joined to its feedback side here, the place where the
+* loop benches insert their probe. The comparator latches drive the DAC selects
+* directly, because every DAC switch is in series with a phase-2 switch.
+xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6
++ thermb0 thermb1 thermb2 thermb3 thermb4 thermb5 thermb6
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd vss b1 int1
+xint2 inp inn x1p x1n x2p x2n w2p w2n w2p w2n vrp2 vrn2 vcm
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6
++ thermb0 thermb1 thermb2 thermb3 thermb4 thermb5 thermb6
++ chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd vss b2 int2
+
+* Quantizer
+xflash x1p x1n strobe therm0 therm1 therm2 therm3 therm4 therm5 therm6
++ thermb0 thermb1 thermb2 thermb3 thermb4 thermb5 thermb6
++ tn3 tn2 tn1 vcm tp1 tp2 tp3 vdd vss flash
+
+* Phases and output register
+xlogic clk rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b strobe code0 code1 code2 vdd vss phase_gen
+
+* Estimated wire loads
+cwx1p x1p vss 60f   ; x1 route to the flash and the second integrator
+cwx1n x1n vss 60f   ; as cwx1p
+cwp1 p1 vss 150f    ; phase lines across both integrators
+cwp1b p1_b vss 150f
+cwp2 p2 vss 150f
+cwp2b p2_b vss 150f
+cwp1e p1e vss 60f   ; early phases reach only the top-plate switches
+cwp1eb p1e_b vss 60f
+cwp2e p2e vss 60f
+cwp2eb p2e_b vss 60f
+cwt0 therm0 vss 30f   ; each select line runs to both DACs and the logic
+cwt1 therm1 vss 30f
+cwt2 therm2 vss 30f
+cwt3 therm3 vss 30f
+cwt4 therm4 vss 30f
+cwt5 therm5 vss 30f
+cwt6 therm6 vss 30f
+cwtb0 thermb0 vss 30f
+cwtb1 thermb1 vss 30f
+cwtb2 thermb2 vss 30f
+cwtb3 thermb3 vss 30f
+cwtb4 thermb4 vss 30f
+cwtb5 thermb5 vss 30f
+cwtb6 thermb6 vss 30f
+
+.ends lasso_notch
