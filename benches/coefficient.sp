@@ -8,7 +8,8 @@
 * Timing
 .param tclk = 62.5n
 .param tedge = 0.2n
-.param tsample = 60n
+.param twarm = 4
+.param tstart = {twarm*tclk + 10n}
 
 * Supplies and bias
 vdd vdd 0 {vdd}
@@ -44,14 +45,17 @@ rinn uin inn 100
 * Phases from bench sources
 .include benches/bench_phases.spice
 
-* DAC held at code 5, level +1.5 steps
-vhi hi 0 {vdd}
+* DAC neutral for four clocks, then held at code 5, level +1.5 steps
+* With both select lines of an element low, its p and n sides both go to vrp, so the
+* DAC adds no differential charge while the common-mode loops settle. The resonator has
+* no damping, so it must start from an empty state.
+vhold hold 0 pwl(0 0 {tstart} 0 {tstart + tedge} {vdd})
 vlo lo 0 0
-rd0 hi dac1_0 200
-rd1 hi dac1_1 200
-rd2 hi dac1_2 200
-rd3 hi dac1_3 200
-rd4 hi dac1_4 200
+rd0 hold dac1_0 200
+rd1 hold dac1_1 200
+rd2 hold dac1_2 200
+rd3 hold dac1_3 200
+rd4 hold dac1_4 200
 rd5 lo dac1_5 200
 rd6 lo dac1_6 200
 rb0 lo dac1b_0 200
@@ -59,8 +63,8 @@ rb1 lo dac1b_1 200
 rb2 lo dac1b_2 200
 rb3 lo dac1b_3 200
 rb4 lo dac1b_4 200
-rb5 hi dac1b_5 200
-rb6 hi dac1b_6 200
+rb5 hold dac1b_5 200
+rb6 hold dac1b_6 200
 
 * Resonator, loops joined at the feedback side
 xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm
@@ -74,16 +78,16 @@ xint2 inp inn x1p x1n x2p x2n wp wn wp wn vrp2 vrn2 vcm
 
 .control
 set num_threads=1
-option reltol=1e-4
+option reltol=1e-3
 save x1p x1n
-tran 1n 1000n
+tran 1n 1250n
 let x1d = v(x1p) - v(x1n)
 
-* Sample x1 at the end of each phase 2
+* Sample x1 at the end of each phase 2 after the warm-up
 echo "n x1" > x1.txt
 let n = 0
 while n < 16
-  let t = n*62.5e-9 + 60e-9
+  let t = (n + 4)*62.5e-9 + 60e-9
   meas tran sample_x1 find x1d at=$&t
   echo "$&n $&sample_x1" >> x1.txt
   let n = n + 1

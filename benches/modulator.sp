@@ -40,7 +40,6 @@ cc2 code2 vss 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option reltol=1e-4
 
 save v(xdut.x1p) v(xdut.x1n) v(xdut.strobe) v(xdut.p1) v(xdut.p2) v(inp) v(inn) v(code0) v(code1) v(code2) v(xdut.therm0) v(xdut.therm1) v(xdut.therm2) v(xdut.therm3) v(xdut.therm4) v(xdut.therm5) v(xdut.therm6) i(vdd)
 tran 1n 3125n

@@ -102,7 +102,8 @@ xint2 inp inn x1_p x1_n x2p x2n w2p w2n w2p w2n vrp2 vrn2 vcm
 + chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd 0 b2 int2
 
 * Quantizer load
-xflash x1_p x1_n strobe t0 t1 t2 t3 t4 t5 t6 tn3 tn2 tn1 vcm tp1 tp2 tp3 vdd 0 flash
+xflash x1_p x1_n strobe t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
++ tn3 tn2 tn1 vcm tp1 tp2 tp3 vdd 0 flash
 ct0 t0 0 5f
 ct1 t1 0 5f
 ct2 t2 0 5f
@@ -110,6 +111,13 @@ ct3 t3 0 5f
 ct4 t4 0 5f
 ct5 t5 0 5f
 ct6 t6 0 5f
+ctb0 tb0 0 5f
+ctb1 tb1 0 5f
+ctb2 tb2 0 5f
+ctb3 tb3 0 5f
+ctb4 tb4 0 5f
+ctb5 tb5 0 5f
+ctb6 tb6 0 5f
 
 * Settle the floating nodes
 xaid_sum1 x1_p x1_n xint1.suma xint1.sumb vcm sum_aid

@@ -7,7 +7,7 @@ from lasso_notch.files import write_table
 from lasso_notch.fits import fit_notch
 from lasso_notch.waves import modulator_samples, read_wave, supply_voltage
 
-SETTLING_CLOCKS = 4
+SETTLING_CLOCKS = 8
 
 
 def main():
@@ -17,7 +17,7 @@ def main():
     parser.add_argument("--table", help="also write the per-clock samples here")
     arguments = parser.parse_args()
 
-    # Sample once a clock, after the loop has left reset
+    # Sample once a clock, after the reset and the common-mode start-up
     samples = modulator_samples(read_wave(arguments.wave), supply_voltage(arguments.vdd))[SETTLING_CLOCKS:]
     x1, v, u = samples.T
     if arguments.table:

@@ -12,6 +12,7 @@ module phase_gen_reset;
     wire [2:0] code;
     logic previous_chop;
     int failures = 0;
+    int unknown_outputs = 0;
 
     phase_gen dut (.*);
 
@@ -19,7 +20,12 @@ module phase_gen_reset;
 
     // Fail on any unknown output
     task automatic check_known(input string label);
-        if ((^{p1, p1_b, p1e, p1e_b, p2, p2_b, p2e, p2e_b, chop, chop_b, strobe, code}) === 1'bx) begin
+        logic [13:0] outputs;
+        outputs = {p1, p1_b, p1e, p1e_b, p2, p2_b, p2e, p2e_b, chop, chop_b, strobe, code};
+        foreach (outputs[i])
+            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
+                unknown_outputs++;
+        if ((^outputs) === 1'bx) begin
             $display("phase_gen_reset: FAIL unknown output %s at %t", label, $time);
             failures++;
         end
@@ -80,6 +86,9 @@ module phase_gen_reset;
         check_known("on a second reset");
         check_cleared("on a second reset");
 
+        // Report the figures, then fail the run on any failed check
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("reset_failures = %0d", failures);
         if (failures != 0)
             $fatal(1, "phase_gen_reset: %0d failures", failures);
         $display("phase_gen_reset: PASS");

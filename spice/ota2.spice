@@ -96,18 +96,22 @@ xr_zero_n first_n zero_n vss sky130_fd_pr__res_high_po w=1.41 l=4.87
 xc_miller_n zero_n outn sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
 * Common-mode amplifier
-* ctrl raises the load current of both first-stage sides, which lowers the output common mode.
+* A rise of ctrl raises the load current of both first-stage sides, which lowers the
+* output common mode. The second stage inverts, so the sense must act through this mirror.
 * 2 units, so ctrl sits at nbias when the first stage is balanced
 xmn_sense cmfb ctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Short, so the mirror pole stays well above the common-mode crossover
 xmp_cmfb cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Divide the sensed common mode, so the common-mode crossover sits near 50 MHz
+* Divide the sensed common mode, so the common-mode crossover sits near 60 MHz at tt
 xc_ctrl ctrl vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * Sense capacitor pairs
-* One pair senses while the other is set to vcm minus nbias, so each phase starts from a full refresh.
+* One pair senses while the other is set to vcm minus nbias, so each phase starts from a
+* full refresh and the loop needs no multi-clock start-up. Each switch charges 100 fF
+* well within a phase. Only the output side passes the signal swing, so only it is a
+* transmission gate.
 * Pair A, senp, senses in p1
 xc_sense_a_p a_top_p a_bottom_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xs_a_out_p_n senp p1 a_top_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15

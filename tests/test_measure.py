@@ -211,6 +211,14 @@ def test_resonator_fit_with_held_code_and_offset(tmp_path):
     assert figure(finished.stdout, "a_eff") == pytest.approx(13 / 8, abs=1e-6)
     assert figure(finished.stdout, "d_eff") == pytest.approx(1.0, abs=1e-6)
 
+    print("fit: start-up clocks that break the recursion are dropped with --skip")
+    x1_start = x1.copy()
+    x1_start[:2] = [0.0, 0.0]
+    write_table(path, {"n": range(len(x1_start)), "x1": x1_start})
+    assert figure(command("coefficient", path).stdout, "a_eff") != pytest.approx(13 / 8, abs=1e-3)
+    assert figure(command("coefficient", path, "--skip", 2).stdout, "a_eff") == pytest.approx(13 / 8, abs=1e-6)
+    assert command("coefficient", path, "--skip", len(x1)).returncode != 0
+
 
 def test_resonator_fit_sees_wrong_coefficient():
     print("fit: a resonator built with a = 1.62 must not read 13/8")

@@ -1,0 +1,106 @@
+Design notes
+============
+
+These notes keep each design failure met while the first cut was built, with its cause
+and its fix. Figures come from schematic simulations unless a note says otherwise.
+
+Switches and amplifiers
+-----------------------
+
+Amplifier latched at 0 V in its first bench
+   A 1 Tohm path across the integrating capacitor let the operating point settle with
+   the amplifier's inputs and outputs at 0 V. The loop benches now tie the inputs to
+   vcm and close each common-mode loop at DC through the reference difference that
+   its refresh capacitors hold.
+
+Common-mode control nodes at the wrong voltage
+   With 1 Tohm DC aids, the nanoampere off-leakage of the lvt common-mode switches set
+   the control nodes instead. 10 Mohm aids, which have no effect above 100 kHz, fixed it.
+
+First-stage PMOS devices in triode
+   The regular PMOS threshold of about 1.0 V left the loads or the cascodes in triode
+   and held the gain to 60 to 68 dB. The PMOS cascodes and the output devices moved to
+   lvt devices, the loads were widened, and the cascode bias diodes were retuned.
+
+Hold-phase margin of 50 degrees
+   The first nulling resistor, 700 ohm, left 50 degrees in the phase-1 hold loop.
+   1.4 kohm gave 58 to 60 degrees.
+
+Top-plate switches inside the feedback network
+   In phase 2 the top-plate switch of the first integrator carries all 43 units of
+   sampling and DAC capacitance in series with the amplifier's feedback network. At its
+   first width (w = 8) its time constant at ss_cold was about 1.5 ns, which costs about
+   30 degrees at a 64 MHz crossover. It is now w = 40 (0.3 ns, about 7 degrees), and
+   the second integrator's top-plate and chopper switches are w = 24.
+
+Quantizer
+---------
+
+Comparator repeated its last decision
+   With the SR latch driven straight from the StrongARM's output nodes, the comparator
+   repeated its previous decision at 5 mV of overdrive, because the latch's gate load
+   depends on its state. Equal inverters now buffer the latch inputs, and the latch is
+   a NOR latch.
+
+End comparators wrong at ff_cold
+   The top and bottom comparators failed at 5 mV and 8 mV of overdrive at ff_cold,
+   because the taps and x1 were fed through different impedances and recovered from the
+   kick differently. The tap decoupling went up to 0.6 pF, close to the load on x1.
+
+Flash thresholds spread outward
+   At the strobe the input devices form their channels and draw a signal-dependent
+   charge from x1, which pushed the outer thresholds out by up to 90 mV at tt. A dummy
+   NMOS of 0.7 times the input width on each input gate, with source and drain tied to
+   the strobe, gives back the same charge. It adds about 0.35 pF to the strobe line.
+
+Reference settling at ss
+   With 3.9 pF on vrp and vrn the reference missed 0.03% of V_R (0.033 to 0.037%) 25 ns
+   after the DAC switched, because more capacitance slows the string's slowest mode.
+   The decoupling is now 1.9 pF on vrp and vrn and 1.0 pF on vrp2 and vrn2.
+
+Comparator offset
+   The first sizing gave 14.6 mV of offset sigma on the top comparator. Inputs of
+   4/0.6 um and latch devices of 2/0.5 um, with a 2 um tail, brought it to 10.1 mV
+   (20 mismatch seeds at tt, a scratch run that is not a committed bench).
+
+Clock-phase generator
+---------------------
+
+Non-overlap too short
+   With three delay cells the non-overlap was 0.84 ns at tt, because 1.3 to 2.1 ns
+   edges on the heavy phase lines ate most of the gap. Two clkinv_16 in parallel on
+   each complement line brought the edges under 0.9 ns, and NOR latches fed from a
+   chain on the true late line gave at least 1.21 ns at ff_cold with three cells.
+
+Chop moving inside phase 2 or phase 1
+   Clocked by the rising clock edge, chop changed while p2 was still high, because p2
+   falls 1.3 to 2.1 ns after that edge. Clocked from the first tap of the gap chain, it
+   moved 0.05 ns after phase 1 started at ss_cold. It is now clocked by the fall of p2,
+   which puts it 0.39 ns (ff_cold) to 0.61 ns (ss_cold) inside the gap.
+
+Logic too large for the whole-circuit runs
+   The first generator registered the comparator code into DAC select flip-flops and
+   built separate chopped selects for the second DAC. It had 760 MOSFETs and cost
+   about 11 s of CPU a clock. Because every DAC switch is in series with a phase-2
+   switch, the comparators' SR latches now drive the DAC directly, and the second
+   integrator chops at its top plates, so those registers and gates went away. The
+   generator has 354 MOSFETs and costs 2.6 to 3.7 s a clock.
+
+Kit cells without junction areas
+   The kit's standard-cell SPICE carries no ad, as, pd or ps. The netlist generator adds
+   single-finger values and merges parallel fingers with m, which also cut the CPU time
+   about 1.6 times.
+
+Simulation
+----------
+
+Whole-circuit runs too slow
+   At reltol = 1e-4 the whole circuit cost about 40 s of CPU a clock. At the default
+   reltol of 1e-3 it costs 7.2 s a clock (18 clocks at tt, 4,087 time points, 19,857
+   iterations), inside the 8 s a clock budget. The coefficient and step benches keep
+   1e-4, because their figures are read to 0.01%.
+
+Latch nets stopped ngspice
+   With a 20 ps step the phase bench stopped with "timestep too small" at the first
+   falling clock edge, and its operating point took 22 s of gmin stepping. The bench
+   uses a 0.2 ns step, uic and KLU.
