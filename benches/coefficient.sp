@@ -45,15 +45,18 @@ rinn uin inn 100
 * Phases from bench sources
 .include benches/bench_phases.spice
 
-* DAC neutral for four clocks, then held at code 5, level +1.5 steps
-* With both select lines of an element low, its p and n sides both go to vrp, so the
-* DAC adds no differential charge while the common-mode loops settle. The resonator has
-* no damping, so it must start from an empty state.
-vhold hold 0 pwl(0 0 {tstart} 0 {tstart + tedge} {vdd})
+* DAC balanced for four clocks, then held at code 5, level +1.5 steps
+* During the warm-up elements 0 to 2 are set and 3 to 5 clear, and element 6 has both
+* select lines low, so both of its sides go to vrp. The DAC then adds no differential
+* charge and only one element's common-mode charge while the common-mode loops settle.
+* The resonator has no damping, so it must start from an empty state.
+vhi hi 0 {vdd}
 vlo lo 0 0
-rd0 hold dac1_0 200
-rd1 hold dac1_1 200
-rd2 hold dac1_2 200
+vhold hold 0 pwl(0 0 {tstart} 0 {tstart + tedge} {vdd})
+vholdb holdb 0 pwl(0 {vdd} {tstart} {vdd} {tstart + tedge} 0)
+rd0 hi dac1_0 200
+rd1 hi dac1_1 200
+rd2 hi dac1_2 200
 rd3 hold dac1_3 200
 rd4 hold dac1_4 200
 rd5 lo dac1_5 200
@@ -61,9 +64,9 @@ rd6 lo dac1_6 200
 rb0 lo dac1b_0 200
 rb1 lo dac1b_1 200
 rb2 lo dac1b_2 200
-rb3 lo dac1b_3 200
-rb4 lo dac1b_4 200
-rb5 hold dac1b_5 200
+rb3 holdb dac1b_3 200
+rb4 holdb dac1b_4 200
+rb5 hi dac1b_5 200
 rb6 hold dac1b_6 200
 
 * Resonator, loops joined at the feedback side

@@ -6,11 +6,14 @@
 .include spice/int2.spice
 
 * Timing
-* Six clocks at code 0 with u at +full scale, then code 7 with u at -full scale: the
-* seventh dump moves x1 by about 0.88 V differential, every DAC element switching.
+* Four clocks with the DAC balanced and no input while the common-mode loops settle,
+* eight at code 0 with u at +full scale, where the integrator's self-gain of -5/8
+* draws x1 to -0.27 V, then code 7 with u at -full scale: the thirteenth dump moves x1
+* by about 0.88 V differential, every DAC element switching.
 .param tclk = 62.5n
 .param tedge = 0.2n
-.param tstep = {6*tclk}
+.param twarm = {4*tclk}
+.param tstep = {12*tclk}
 .param ufull = {0.5 * 0.7 * vdd / 1.8}
 
 * Supplies and bias
@@ -39,9 +42,10 @@ ctb4 tb4 vss 5f
 ctb5 tb5 vss 5f
 ctb6 tb6 vss 5f
 
-* Input steps from +full scale to -full scale in the gap before the step clock
-vinp inps 0 pwl(0 {vdd/2 + ufull} {tstep - 1.5n} {vdd/2 + ufull} {tstep - 0.5n} {vdd/2 - ufull})
-vinn inns 0 pwl(0 {vdd/2 - ufull} {tstep - 1.5n} {vdd/2 - ufull} {tstep - 0.5n} {vdd/2 + ufull})
+* Input rises to +full scale after the warm-up and steps to -full scale in the gap
+* before the step clock
+vinp inps 0 pwl(0 {vdd/2} {twarm - 1.5n} {vdd/2} {twarm - 0.5n} {vdd/2 + ufull} {tstep - 1.5n} {vdd/2 + ufull} {tstep - 0.5n} {vdd/2 - ufull})
+vinn inns 0 pwl(0 {vdd/2} {twarm - 1.5n} {vdd/2} {twarm - 0.5n} {vdd/2 - ufull} {tstep - 1.5n} {vdd/2 - ufull} {tstep - 0.5n} {vdd/2 + ufull})
 rinp inps inp 100
 rinn inns inn 100
 
@@ -53,23 +57,28 @@ rx2n x2s x2n 100
 * Phases from bench sources
 .include benches/bench_phases.spice
 
-* DAC steps from code 0 to code 7 during phase 1 of the step clock
-vdac dacs 0 pwl(0 0 {tstep + 10n} 0 {tstep + 10.2n} {vdd})
-vdacb dacbs 0 pwl(0 {vdd} {tstep + 10n} {vdd} {tstep + 10.2n} 0)
-rd0 dacs dac1_0 200
-rd1 dacs dac1_1 200
-rd2 dacs dac1_2 200
-rd3 dacs dac1_3 200
-rd4 dacs dac1_4 200
-rd5 dacs dac1_5 200
-rd6 dacs dac1_6 200
-rb0 dacbs dac1b_0 200
-rb1 dacbs dac1b_1 200
-rb2 dacbs dac1b_2 200
-rb3 dacbs dac1b_3 200
-rb4 dacbs dac1b_4 200
-rb5 dacbs dac1b_5 200
-rb6 dacbs dac1b_6 200
+* DAC balanced during the warm-up, code 0 until the step clock, then code 7
+* During the warm-up elements 0 to 2 are set and 3 to 5 clear, and element 6 has both
+* select lines low, so both of its sides go to vrp. The DAC then adds no differential
+* charge and only one element's common-mode charge while the common-mode loops settle.
+vdaca daca 0 pwl(0 {vdd} {twarm + 10n} {vdd} {twarm + 10.2n} 0 {tstep + 10n} 0 {tstep + 10.2n} {vdd})
+vdacb dacb 0 pwl(0 0 {twarm + 10n} 0 {twarm + 10.2n} {vdd} {tstep + 10n} {vdd} {tstep + 10.2n} 0)
+vdacc dacc 0 pwl(0 0 {tstep + 10n} 0 {tstep + 10.2n} {vdd})
+vdacd dacd 0 pwl(0 {vdd} {tstep + 10n} {vdd} {tstep + 10.2n} 0)
+rd0 daca dac1_0 200
+rd1 daca dac1_1 200
+rd2 daca dac1_2 200
+rd3 dacc dac1_3 200
+rd4 dacc dac1_4 200
+rd5 dacc dac1_5 200
+rd6 dacc dac1_6 200
+rb0 dacb dac1b_0 200
+rb1 dacb dac1b_1 200
+rb2 dacb dac1b_2 200
+rb3 dacd dac1b_3 200
+rb4 dacd dac1b_4 200
+rb5 dacd dac1b_5 200
+rb6 dacb dac1b_6 200
 
 * First integrator, joined at the feedback side, with the second as its load
 xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm
@@ -89,7 +98,7 @@ set wr_singlescale
 set wr_vecnames
 option reltol=1e-4
 save x1p x1n
-tran 0.2n 440n 370n
+tran 0.2n 815n 745n
 let x1 = v(x1p) - v(x1n)
 wrdata step.txt x1
 .endc

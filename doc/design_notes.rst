@@ -33,6 +33,21 @@ Top-plate switches inside the feedback network
    30 degrees at a 64 MHz crossover. It is now w = 40 (0.3 ns, about 7 degrees), and
    the second integrator's top-plate and chopper switches are w = 24.
 
+Common-mode start-up of the first amplifier
+   A first amplifier with two common-mode loops (one on the output sinks, one on the
+   first-stage tail) had negative common-mode margin at ss_cold and ss_hot, because the
+   two loops interacted through the Miller capacitors. The amplifiers now have one
+   switched-capacitor loop whose control current is mirrored into the first-stage
+   loads, which gives the sign inversion that a capacitive sense alone lacks. Its
+   alternating sense pairs are refreshed every phase. The first amplifier's common mode
+   still swings to the rails for about three clocks after the phases start.
+
+Loop benches on an asymmetric DAC state
+   With the DAC at a real code the integrate network of the loop bench was not
+   symmetric, and its differential and common-mode excitations coupled (41 degrees read
+   where the margin was 92). The loop benches hold every DAC element with both sides on
+   the same reference.
+
 Quantizer
 ---------
 
@@ -62,6 +77,15 @@ Comparator offset
    The first sizing gave 14.6 mV of offset sigma on the top comparator. Inputs of
    4/0.6 um and latch devices of 2/0.5 um, with a 2 um tail, brought it to 10.1 mV
    (20 mismatch seeds at tt, a scratch run that is not a committed bench).
+
+Outer thresholds moved in the whole circuit
+   In the whole-circuit run at tt the comparators at plus and minus two steps decided
+   as if their thresholds were 30 to 50 mV further out than drawn, although the flash
+   alone, driven through 300 ohm and 0.6 pF, was within 7 mV. The first amplifier's
+   output impedance at the strobe differs from that bench's source. The loop shapes
+   such errors with the quantization noise, so the modulator still works, but the
+   comparator input network needs a bench with the real first integrator before the
+   model takes its comparator offsets from the flash.
 
 Clock-phase generator
 ---------------------
@@ -99,6 +123,21 @@ Whole-circuit runs too slow
    reltol of 1e-3 it costs 7.2 s a clock (18 clocks at tt, 4,087 time points, 19,857
    iterations), inside the 8 s a clock budget. The coefficient and step benches keep
    1e-4, because their figures are read to 0.01%.
+
+Free-running resonator started on a wild orbit
+   The resonator has no damping, so the state it holds when the amplifiers' common mode
+   has settled sets its orbit for the whole run. With the DAC held from the first clock,
+   the three clocks of common-mode start-up left x1 swinging up to 1.05 V differential,
+   beyond the amplifier's linear range, and the fitted coefficient came out between
+   1.30 and 1.65 over mismatch seeds at tt. The coefficient bench now holds both select
+   lines of every DAC element low for four clocks, so the DAC adds no differential
+   charge while the common mode settles, and then holds code 5. The first sample then
+   reads 0.486 V against the ideal 0.4875 V.
+
+Notch fit through the start-up
+   Fitted from clock 4 of the 48-clock run, the notch read 6.08 MHz, because the reset
+   and the common-mode start-up break the loop equation. From clock 8 on it reads
+   6.42 MHz.
 
 Latch nets stopped ngspice
    With a 20 ps step the phase bench stopped with "timestep too small" at the first

@@ -111,58 +111,69 @@ xc_ctrl ctrl vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 * One pair senses while the other is set to vcm minus nbias, so each phase starts from a
 * full refresh and the loop needs no multi-clock start-up. Each switch charges 100 fF
 * well within a phase. Only the output side passes the signal swing, so only it is a
-* transmission gate.
+* transmission gate. Its NMOS is 4 um wide because body effect leaves a 1 um device
+* near 30 kohm at mid-supply at ss_cold, which put a pole near 150 MHz into the
+* common-mode loop.
 * Pair A, senp, senses in p1
 xc_sense_a_p a_top_p a_bottom_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xs_a_out_p_n senp p1 a_top_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_a_out_p_p senp p1_b a_top_p vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs_a_out_p_n senp p1 a_top_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs_a_out_p_p senp p1_b a_top_p vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs_a_vcm_p vcm p2 a_top_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_a_ctrl_p a_bottom_p p1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_a_ctrl_p a_bottom_p p1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs_a_bias_p a_bottom_p p2 nbias vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Pair A, senn, senses in p1
 xc_sense_a_n a_top_n a_bottom_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xs_a_out_n_n senn p1 a_top_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_a_out_n_p senn p1_b a_top_n vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs_a_out_n_n senn p1 a_top_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs_a_out_n_p senn p1_b a_top_n vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs_a_vcm_n vcm p2 a_top_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_a_ctrl_n a_bottom_n p1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_a_ctrl_n a_bottom_n p1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs_a_bias_n a_bottom_n p2 nbias vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Pair B, senp, senses in p2
 xc_sense_b_p b_top_p b_bottom_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xs_b_out_p_n senp p2 b_top_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_b_out_p_p senp p2_b b_top_p vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs_b_out_p_n senp p2 b_top_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs_b_out_p_p senp p2_b b_top_p vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs_b_vcm_p vcm p1 b_top_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_b_ctrl_p b_bottom_p p2 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_b_ctrl_p b_bottom_p p2 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs_b_bias_p b_bottom_p p1 nbias vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Pair B, senn, senses in p2
 xc_sense_b_n b_top_n b_bottom_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xs_b_out_n_n senn p2 b_top_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_b_out_n_p senn p2_b b_top_n vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
-+ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs_b_out_n_n senn p2 b_top_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs_b_out_n_p senn p2_b b_top_n vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs_b_vcm_n vcm p1 b_top_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_b_ctrl_n b_bottom_n p2 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_b_ctrl_n b_bottom_n p2 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs_b_bias_n b_bottom_n p1 nbias vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Bias bypass
+* Bypass the bias nets, because the output common mode reaches them through the
+* gate-drain capacitance of the sinks and loads and returns through the tail and sinks.
+* Without these capacitors the common-mode margin at ss_cold is about 12 degrees lower.
+xc_bypass_bias bias vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc_bypass_nbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xc_bypass_casn casn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xc_bypass_casp casp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * Estimated wire loads
 c_wire_outp outp vss 15f
