@@ -81,6 +81,7 @@ xint2 inp inn x1p x1n x2p x2n wp wn wp wn vrp2 vrn2 vcm
 
 .control
 set num_threads=1
+option klu
 option reltol=1e-3
 save x1p x1n
 tran 1n 1250n

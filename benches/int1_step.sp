@@ -94,6 +94,7 @@ cy2n y2n vss 400f
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 option reltol=1e-4

@@ -38,6 +38,7 @@ cc2 code2 vss 10f
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 

@@ -32,6 +32,7 @@ cc2 code2 vss 10f
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(xdut.x1p) v(xdut.x1n) v(xdut.w2p) v(xdut.w2n) v(xdut.vcm) v(xdut.b1) v(xdut.b2) v(xdut.strobe) v(xdut.p1) v(code0) v(code1) v(code2)

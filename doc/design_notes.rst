@@ -143,3 +143,87 @@ Latch nets stopped ngspice
    With a 20 ps step the phase bench stopped with "timestep too small" at the first
    falling clock edge, and its operating point took 22 s of gmin stepping. The bench
    uses a 0.2 ns step, uic and KLU.
+
+Amplifier attempts on the open limits
+-------------------------------------
+
+The first amplifier has been through three recorded passes. Each pass was run at all four
+corners on the loop benches and on the step bench, from schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass
+     - Change
+     - Worst margin, differential / common mode
+     - Step settling at ss
+     - DC gain, worst
+   * - 1
+     - telescopic first stage, lvt PMOS second stage, two common-mode loops
+     - 58.7 / -64.8 deg (replica network)
+     - 31.7 ns (replica, ss_cold)
+     - 70.0 dB
+   * - 2
+     - one common-mode loop through the first-stage loads
+     - 43.7 / 30.0 deg (ss_cold)
+     - 26.9 ns (ss_cold)
+     - 68.4 dB
+   * - 3
+     - wider common-mode switches, bias bypass capacitors, 720 uA second stage
+     - 55.0 / 57.4 deg (ff_cold)
+     - 26.8 ns (ss_cold)
+     - 68.4 dB
+
+Pass 3 meets every locked margin at every corner, and it is the one in the design.
+Its continuous-time common-mode margin does not show the discrete-time behaviour of the
+switched-capacitor loop. At ss, in the resonator and step benches, the first amplifier's
+common mode falls into a rail-to-rail limit cycle that changes sign every phase, for
+14 of 20 mismatch seeds at ss_cold and 11 of 20 at ss_hot. That is the cause of the open
+coefficient, notch, start-up and settling rows at the slow corners. The next pass must
+bring the sense-to-control charge-sharing gain of the alternating sense pairs down, so
+that the common-mode error shrinks every phase instead of overshooting, and must check
+it with a transient of the integrator at ss over mismatch seeds, not only with the loop
+probe.
+
+Bench CPU time
+--------------
+
+One ngspice thread a run, measured on this machine while other runs shared its eight
+cores, so the figures are upper bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Clocks
+     - CPU a run
+   * - coefficient
+     - 20 (4 warm-up)
+     - 60 to 80 s
+   * - int1_step
+     - 13
+     - 120 to 130 s
+   * - ota1_loop, ota2_loop
+     - AC
+     - 170 to 265 s
+   * - modulator
+     - 50 (2 in reset)
+     - about 9 min
+   * - modulator_tt
+     - 162 (2 in reset)
+     - 1,160 s (7.2 s a clock)
+   * - startup
+     - 40
+     - about 7 min
+   * - phases
+     - 16
+     - 50 to 87 s
+   * - strongarm, ladder, tgate
+     - short transients and DC
+     - 2 to 20 s
+   * - logic_reset
+     - Icarus
+     - under 1 s
+
+The whole circuit costs about 7 s of CPU a clock at tt with KLU, 1.3 times less than
+with ngspice's default solver and with identical results to 0.1 mV.

@@ -41,7 +41,34 @@ the kit's standard cells and simulated at transistor level in every whole-circui
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a transistor-level ngspice run of the schematic netlists
+(no layout is drawn yet), through `signoff run signoff/lasso_notch.toml` or
+`signoff sim signoff/lasso_notch.toml BENCH --corner CORNER`. The corners are tt
+(1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V,
+-40 C). A row marked open stands on `signoff/pending` with its reason.
+
+| Row (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| tone_typical (modulator_tt) | -6.5 to -5.5 dBFS | -5.97 | | | | met |
+| power (modulator_tt) | at most 10 mW | 6.10 | | | | met |
+| resonator_coefficient (coefficient, 20 seeds) | 1.620125 to 1.629875 | 1.6244 to 1.6288 | 14 of 20 seeds lose the common mode | 11 of 20 seeds lose the common mode | up to 1.6317, 1 of 19 seeds run loses the common mode | open |
+| notch_all_corners (modulator) | 6.380 to 6.450 MHz | 6.427 | no notch | 6.433 | 6.426 | open |
+| ota1_phase_margin (ota1_loop) | at least 55 deg | 59.7 | 66.4 | 67.1 | 55.0 | met |
+| ota1_cm_phase_margin (ota1_loop) | at least 45 deg | 62.4 | 61.1 | 64.3 | 61.0 | met |
+| ota2_phase_margin (ota2_loop) | at least 55 deg | 63.8 | 82.6 | 69.1 | 61.0 | met |
+| ota2_cm_phase_margin (ota2_loop) | at least 45 deg | 60.6 | 61.5 | 63.8 | 57.4 | met |
+| int1_settling (int1_step) | at most 25 ns | | 26.8 | step lost | | open |
+| startup (startup) | at most 32 cycles | 7 | never ready | 8 | 8 | open |
+| logic_reset (Icarus) | 0 unknown outputs | 0 | | | | met |
+| peak_sndr, sfdr, model_agreement, logic rows | | | | | | open, not built |
+
+The first amplifier's DC gain, printed beside its margins, is 70.0, 84.4, 68.4 and
+71.2 dB at the four corners, short of the 80 dB the plan asks for. The project's own rows
+hold at every corner: the transmission gate's largest on-resistance is 131, 286, 192 and
+87 ohm (limit 300), the comparator decides in 1.21, 1.33, 1.48 and 0.98 ns (limit 5),
+the reference settles to within 0.0015% of V_R (limit 0.03%), and the phases keep
+1.78, 1.75, 1.86 and 1.21 ns of non-overlap (limit 1) with 1.10, 1.23, 1.36 and 0.78 ns
+of early lead (limit 0.5).
 
 ## What you need
 
