@@ -46,7 +46,7 @@ def orbit_plot(table_path, output):
     axes.plot(np.arange(len(x1)), x1, "o-", color="tab:blue")
     axes.set_xlabel("clock")
     axes.set_ylabel("x1 (V, differential)")
-    axes.set_title("Free-running resonator at tt, DAC held at +1.5 steps", fontsize=9)
+    axes.set_title("Free-running resonator at tt, mismatch seed 1, DAC held at +1.5 steps", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
@@ -55,12 +55,14 @@ def orbit_plot(table_path, output):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "lasso_notch" / "spec"),
-                        help="folder of the sign-off run's benches")
+    run = ROOT / "build" / "signoff" / "lasso_notch" / "spec"
+    parser.add_argument("--codes", default=str(run / "modulator_tt" / "tt" / "codes.txt"),
+                        help="code file of a modulator_tt run")
+    parser.add_argument("--orbit", default=str(run / "coefficient" / "tt_sample_1" / "x1.txt"),
+                        help="x1 table of a coefficient run")
     arguments = parser.parse_args()
-    run = Path(arguments.run)
-    spectrum_plot(run / "modulator_tt" / "tt" / "codes.txt", ROOT / "doc" / "modulator_tt_spectrum.png")
-    orbit_plot(run / "coefficient" / "tt_sample_0" / "x1.txt", ROOT / "doc" / "coefficient_orbit.png")
+    spectrum_plot(arguments.codes, ROOT / "doc" / "modulator_tt_spectrum.png")
+    orbit_plot(arguments.orbit, ROOT / "doc" / "coefficient_orbit.png")
 
 
 if __name__ == "__main__":

@@ -70,6 +70,14 @@ the reference settles to within 0.0015% of V_R (limit 0.03%), and the phases kee
 1.78, 1.75, 1.86 and 1.21 ns of non-overlap (limit 1) with 1.10, 1.23, 1.36 and 0.78 ns
 of early lead (limit 0.5).
 
+The plots below are drawn by `scripts/plots.py` (`make plots`) from the runs that made
+the table: the output spectrum of the 160-clock typical run, read from its last 150
+codes, and the resonator's x1 over the 16 clocks of the coefficient bench at tt.
+
+![Output spectrum of the typical transistor-level run](doc/modulator_tt_spectrum.png)
+
+![Free-running resonator at tt](doc/coefficient_orbit.png)
+
 ## What you need
 
 The project needs `signoff`, the sign-off command installed on this machine, together
