@@ -101,7 +101,7 @@ make test
 
 Both install the Python packages first. CI (`.ci/run`) builds the netlist, runs the tests
 and then `signoff run` on each configuration in `signoff/`. On a clean clone with eight
-cores its spec runs took 2,024 s (34 minutes), more than the 30 minutes aimed at,
+cores its spec runs took 1,848 s and 2,024 s in two runs, more than the 30 minutes aimed at,
 because the 162-clock typical run alone takes about 20 minutes. The planted fault then
 reruns the coefficient bench, whose 80 runs took about 14 minutes in the spec phase.
 
