@@ -121,17 +121,19 @@ Simulation
 Whole-circuit runs too slow
    At reltol = 1e-4 the whole circuit cost about 40 s of CPU a clock. At the default
    reltol of 1e-3 it costs 7.2 s a clock (18 clocks at tt, 4,087 time points, 19,857
-   iterations), inside the 8 s a clock budget. The coefficient and step benches keep
-   1e-4, because their figures are read to 0.01%.
+   iterations), inside the 8 s a clock budget. The step bench keeps 1e-4. The coefficient
+   bench runs at 1e-3, which moved the fitted coefficient by 0.05% against 1e-4 at tt.
 
 Free-running resonator started on a wild orbit
    The resonator has no damping, so the state it holds when the amplifiers' common mode
    has settled sets its orbit for the whole run. With the DAC held from the first clock,
    the three clocks of common-mode start-up left x1 swinging up to 1.05 V differential,
    beyond the amplifier's linear range, and the fitted coefficient came out between
-   1.30 and 1.65 over mismatch seeds at tt. The coefficient bench now holds both select
-   lines of every DAC element low for four clocks, so the DAC adds no differential
-   charge while the common mode settles, and then holds code 5. The first sample then
+   1.30 and 1.65 over mismatch seeds at tt. Holding both select lines of every element
+   low instead added 0.57 V of common-mode charge a clock and drove the amplifier into
+   its limit cycle at ss_cold. The coefficient and step benches now set elements 0 to 2,
+   clear 3 to 5 and hold only element 6 with both lines low for four clocks, so the DAC
+   adds no differential charge while the common mode settles, and then hold their code. The first sample then
    reads 0.486 V against the ideal 0.4875 V.
 
 Notch fit through the start-up
