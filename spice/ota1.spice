@@ -175,15 +175,5 @@ xc_bypass_nbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc_bypass_casn casn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xc_bypass_casp casp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* Estimated wire loads
-c_wire_outp outp vss 15f
-c_wire_outn outn vss 15f
-c_wire_first_p first_p vss 5f
-c_wire_first_n first_n vss 5f
-c_wire_inp inp vss 5f
-c_wire_inn inn vss 5f
-c_wire_tail tail vss 5f
-c_wire_cmfb cmfb vss 5f
-c_wire_ctrl ctrl vss 3f
 
 .ends ota1

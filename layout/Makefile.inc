@@ -1,0 +1,20 @@
+# First integrator layout
+
+MAGIC ?= magic
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-picture
+
+layout: build/layout/int1.gds
+
+# Draw the block from the kit's device generators
+build/layout/int1.gds: layout/int1.tcl
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout/int1.log 2>&1 \
+		|| { tail -20 build/layout/int1.log; exit 1; }
+	grep '^int1:' build/layout/int1.log
+	test -s $@
+
+# Draw the picture of the block
+layout-picture: build/layout/int1.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/int1.gds doc/int1_layout.png

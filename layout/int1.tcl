@@ -1,0 +1,743 @@
+# First integrator layout
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+cd $out_dir
+
+# Start from an empty cell, because Magic would read an earlier run's cells
+foreach old [glob -nocomplain *.mag int1.gds] { file delete $old }
+load int1
+snap internal
+tech unlock *
+
+# Grid and pitches, in microns
+set device_gap 2.0
+set row_width 150.0
+set track_pitch 0.7
+set trunk_pitch 0.8
+set trunk_start -1.5
+
+# ---------------------------------------------------------------
+# Drawing helpers
+
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc box_um {x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box_um [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# Draw a centred square cut with its landing pads
+proc via_at {type x y} {
+    set x [grid $x]
+    set y [grid $y]
+    switch $type {
+        mcon {
+            rect li [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+            rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+            rect m1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+        }
+        via1 {
+            rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+            rect m2 [expr {$x - 0.14}] [expr {$y - 0.18}] [expr {$x + 0.14}] [expr {$y + 0.18}]
+            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        }
+        via1h {
+            rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+            rect m2 [expr {$x - 0.14}] [expr {$y - 0.18}] [expr {$x + 0.14}] [expr {$y + 0.18}]
+            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        }
+        via2 {
+            rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+            rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        }
+        via3 {
+            rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+            rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        }
+    }
+}
+
+# Place a kit device with its origin at x y and return the origin
+set generated [dict create]
+
+# Return the generator parameters with a tag that keeps their cell name unique.
+# The kit names a generated cell by a short hash of its parameters, and two
+# devices whose hashes clash would be drawn into one cell.
+proc unique_params {generator params} {
+    global generated
+    set key "$generator $params"
+    set tag 0
+    while 1 {
+        set tagged [expr {$tag == 0 ? $params : [concat $params [list tag $tag]]}]
+        set full [dict merge [sky130::${generator}_defaults] $tagged]
+        catch {set full [sky130::${generator}_check $full]}
+        set def ${generator}_[magic::get_gencell_hash $full]
+        if {![dict exists $generated $def] || [dict get $generated $def] eq $key} {
+            dict set generated $def $key
+            return $tagged
+        }
+        incr tag
+    }
+}
+
+proc place {generator name x y params} {
+    box values 0 0 0 0
+    magic::gencell sky130::$generator $name {*}[unique_params $generator $params]
+    set b [box values]
+    set cx [expr {([lindex $b 0] + [lindex $b 2]) / 2.0 * 0.005}]
+    set cy [expr {([lindex $b 1] + [lindex $b 3]) / 2.0 * 0.005}]
+    set dx [grid [expr {$x - $cx}]]
+    set dy [grid [expr {$y - $cy}]]
+    if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
+    if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
+
+    # Return to the top cell, because the generator can leave its own cell in edit
+    select top cell
+    edit
+    select clear
+    return [list $x $y]
+}
+
+# Return the half width and half height of a placed cell's outline
+proc outline {name} {
+    set b [cellname property [instance list celldef $name] FIXED_BBOX]
+    return [list [expr {([lindex $b 2] - [lindex $b 0]) / 2.0 * 0.005}] \
+                 [expr {([lindex $b 3] - [lindex $b 1]) / 2.0 * 0.005}]]
+}
+
+proc use_box {name} {
+    select cell $name
+    set b [box values]
+    select clear
+    return [list [expr {[lindex $b 0] * 0.005}] [expr {[lindex $b 1] * 0.005}] \
+                 [expr {[lindex $b 2] * 0.005}] [expr {[lindex $b 3] * 0.005}]]
+}
+
+# ---------------------------------------------------------------
+# Terminals and tracks
+#
+# Every terminal rises on metal 2 (metal 4 for capacitor plates) to a metal 3
+# track in the channel next to its row, and every net that has tracks in more
+# than one place joins them on a metal 4 trunk left of the block.
+
+set terminals {}
+set channel_nets [dict create]
+
+proc terminal {channel net x y layer} {
+    global terminals channel_nets
+    lappend terminals [list $channel $net $x $y $layer]
+    if {![dict exists $channel_nets $channel]} { dict set channel_nets $channel {} }
+    if {[lsearch -exact [dict get $channel_nets $channel] $net] < 0} {
+        dict lappend channel_nets $channel $net
+    }
+}
+
+# ---------------------------------------------------------------
+# Capacitor array
+#
+# Each side is 11 columns by 5 rows of unit capacitors, with the n side
+# mirrored beside the p side and a ring of dummy units around both.
+# R own output (13), I integrating C_I (8), X second state (8), U input (8),
+# 0-6 DAC elements (2 each), - dummy. Every group is point-symmetric about the
+# centre of its side, so the 13 and 8 groups share one centroid and a linear
+# gradient leaves their ratio unchanged. The I and - units of columns 4 and 6
+# share the top plate suma, every other column shares topp.
+#
+#      p side                  n side
+#   o o o o o o o o o o o o o o o o o o o o o o o o
+#   o 0 4 R X I R I X R 6 3 3 6 R X I R I X R 4 0 o
+#   o 1 U X R I R I R X U 2 2 U X R I R I R X U 1 o
+#   o - 5 U U - R - U U 5 - - 5 U U - R - U U 5 - o
+#   o 2 U X R I R I R X U 1 1 U X R I R I R X U 2 o
+#   o 3 6 R X I R I X R 4 0 0 4 R X I R I X R 6 3 o
+#   o o o o o o o o o o o o o o o o o o o o o o o o
+
+set own_units 13
+
+set array_map {
+    "0 4 R X I R I X R 6 3"
+    "1 U X R I R I R X U 2"
+    "- 5 U U - R - U U 5 -"
+    "2 U X R I R I R X U 1"
+    "3 6 R X I R I X R 4 0"
+}
+
+set unit_w 4.85
+set unit_pitch_x 8.0
+set unit_half_h 2.625
+
+# Name the bottom-plate net of a unit
+proc unit_bottom {code side} {
+    switch $code {
+        R { return r$side }
+        I { return [expr {$side eq "p" ? "fbp" : "fbn"}] }
+        X { return x$side }
+        U { return u$side }
+        - { return short }
+        default { return d$code$side }
+    }
+}
+
+proc unit_top {column side} {
+    if {$column == 4 || $column == 6} {
+        return [expr {$side eq "p" ? "suma" : "sumb"}]
+    }
+    return top$side
+}
+
+# ---------------------------------------------------------------
+# Device rows
+#
+# A transistor drain rises to the channel above its row, its gate, source and
+# body fall to the channel below. Wide devices are split into fingers of at
+# most 5 um, so the drawn total width equals the schematic's.
+
+proc fet {name model w l m d g s b} { return [list fet $name $model $w $l $m $d $g $s $b] }
+proc cap {name side top bottom} { return [list cap $name $side $top $bottom] }
+proc res {name l top bottom b} { return [list res $name $l $top $bottom $b] }
+
+proc fingers {width} {
+    set nf [expr {int(ceil($width / 5.0 - 1e-9))}]
+    return [list $nf [expr {round($width / $nf * 200.0) / 200.0}]]
+}
+
+# Add the two halves of a transmission gate
+proc tgate {name a b g gb w} {
+    lassign [fingers $w] nf_n w_n
+    lassign [fingers [expr {3 * $w}]] nf_p w_p
+    return [list \
+        [fet ${name}_n nfet_01v8_lvt $w_n 0.15 $nf_n $a $g $b vss] \
+        [fet ${name}_p pfet_01v8_lvt $w_p 0.35 $nf_p $a $gb $b vdd]]
+}
+
+# Switches of one side
+proc side_switches {side} {
+    set o [expr {$side eq "p" ? "n" : "p"}]
+    set sum [expr {$side eq "p" ? "suma" : "sumb"}]
+    set input [expr {$side eq "p" ? "inp" : "inn"}]
+    set dac [expr {$side eq "p" ? "dac1" : "dac1b"}]
+    set list {}
+    lappend list {*}[tgate xt${side}1 top$side vcm p1e p1e_b 10]
+    lappend list {*}[tgate xt${side}2 top$side $sum p2e p2e_b 40]
+    lappend list {*}[tgate xsu${side}1 $input u$side p1 p1_b 8]
+    lappend list {*}[tgate xsu${side}2 u$side vcm p2 p2_b 8]
+    lappend list {*}[tgate xsx${side}1 x2$o x$side p1 p1_b 8]
+    lappend list {*}[tgate xsx${side}2 x$side vcm p2 p2_b 8]
+    lappend list {*}[tgate xsr${side}1 fb$o r$side p1 p1_b 12]
+    lappend list {*}[tgate xsr${side}2 r$side vcm p2 p2_b 12]
+    for {set k 0} {$k < 7} {incr k} {
+        set d d$k$side
+        lappend list {*}[tgate xsd$k${side}0 $d vcm p1 p1_b 1]
+        lappend list [fet xmd$k${side}1 nfet_01v8_lvt 1 0.15 1 $d p2 ${d}n vss]
+        lappend list [fet xmd$k${side}2 nfet_01v8_lvt 1 0.15 1 ${d}n ${dac}_$k vrn vss]
+        lappend list [fet xmd$k${side}3 pfet_01v8_lvt 2 0.35 1 $d p2_b ${d}p vdd]
+        lappend list [fet xmd$k${side}4 pfet_01v8_lvt 2 0.35 1 ${d}p ${dac}_$k vrp vdd]
+    }
+    return $list
+}
+
+# ---------------------------------------------------------------
+# OTA1
+#
+# Every size of the amplifier is set here, as width, length and multiplier.
+# Nets of the amplifier's own are prefixed xota_, its ports carry the
+# integrator's nets.
+
+array set ota_size {
+    bias        {12 0.8 1}
+    nbias_p     {12 0.8 1}
+    nbias_n     {2 0.5 1}
+    casn_p      {12 0.8 1}
+    casn_n      {0.5 2 1}
+    casp_n      {2 0.5 1}
+    casp_p      {1.6 1 1}
+    tail        {2 0.5 10}
+    input       {4 0.5 8}
+    cascode_n   {4 0.5 2}
+    cascode_p   {8 1 4}
+    load        {12 0.8 3}
+    load_ctrl   {4 0.35 2}
+    drive       {3.5 0.35 36}
+    sink        {2 0.5 36}
+    zero        {4.87}
+    miller      {12.25}
+    sense_n     {2 0.5 2}
+    cmfb_p      {4 0.35 2}
+    ctrl_cap    {7.07}
+    sense_cap   {7.07}
+    out_n       {4 0.15 1}
+    out_p       {6 0.35 1}
+    vcm_switch  {1 0.15 1}
+    ctrl_switch {2 0.15 1}
+    bias_switch {0.5 0.15 1}
+    bypass_bias {22}
+    bypass_cas  {15}
+}
+
+proc ota_fet {name model size d g s b} {
+    global ota_size
+    lassign $ota_size($size) w l m
+    return [fet $name $model $w $l $m $d $g $s $b]
+}
+
+proc ota_devices {} {
+    global ota_size
+    set o xota_
+    set list {}
+    lappend list [ota_fet xota_mp_bias pfet_01v8 bias bias bias vdd vdd]
+    lappend list [ota_fet xota_mp_nbias pfet_01v8 nbias_p ${o}nbias bias vdd vdd]
+    lappend list [ota_fet xota_mn_nbias nfet_01v8 nbias_n ${o}nbias ${o}nbias vss vss]
+    lappend list [ota_fet xota_mp_casn pfet_01v8 casn_p ${o}casn bias vdd vdd]
+    lappend list [ota_fet xota_mn_casn nfet_01v8_lvt casn_n ${o}casn ${o}casn vss vss]
+    lappend list [ota_fet xota_mn_casp nfet_01v8 casp_n ${o}casp ${o}nbias vss vss]
+    lappend list [ota_fet xota_mp_casp pfet_01v8_lvt casp_p ${o}casp ${o}casp vdd vdd]
+    lappend list [ota_fet xota_mn_tail nfet_01v8 tail ${o}tail ${o}nbias vss vss]
+    foreach side {p n} input {sumb suma} out {outp outn} {
+        lappend list [ota_fet xota_m_input_$side nfet_01v8_lvt input ${o}drain_$side $input ${o}tail vss]
+        lappend list [ota_fet xota_m_casn_$side nfet_01v8_lvt cascode_n ${o}first_$side ${o}casn ${o}drain_$side vss]
+        lappend list [ota_fet xota_m_casp_$side pfet_01v8_lvt cascode_p ${o}first_$side ${o}casp ${o}load_$side vdd]
+        lappend list [ota_fet xota_m_load_$side pfet_01v8 load ${o}load_$side bias vdd vdd]
+        lappend list [ota_fet xota_m_load_ctrl_$side pfet_01v8 load_ctrl ${o}load_$side ${o}cmfb vdd vdd]
+        lappend list [ota_fet xota_m_drive_$side pfet_01v8_lvt drive $out ${o}first_$side vdd vdd]
+        lappend list [ota_fet xota_m_sink_$side nfet_01v8 sink $out ${o}nbias vss vss]
+        lappend list [res xota_r_zero_$side [lindex $ota_size(zero) 0] ${o}first_$side ${o}zero_$side vss]
+        lappend list [cap xota_c_miller_$side [lindex $ota_size(miller) 0] ${o}zero_$side $out]
+    }
+    lappend list [ota_fet xota_mn_sense nfet_01v8 sense_n ${o}cmfb ${o}ctrl vss vss]
+    lappend list [ota_fet xota_mp_cmfb pfet_01v8 cmfb_p ${o}cmfb ${o}cmfb vdd vdd]
+    lappend list [cap xota_c_ctrl [lindex $ota_size(ctrl_cap) 0] ${o}ctrl vss]
+    foreach pair {a b} sense {p1 p2} reset {p2 p1} sense_b {p1_b p2_b} {
+        foreach side {p n} output {fbp fbn} {
+            set top ${o}${pair}_top_$side
+            set bottom ${o}${pair}_bottom_$side
+            lappend list [cap xota_c_sense_${pair}_$side [lindex $ota_size(sense_cap) 0] $top $bottom]
+            lappend list [ota_fet xota_s_${pair}_out_${side}_n nfet_01v8_lvt out_n $output $sense $top vss]
+            lappend list [ota_fet xota_s_${pair}_out_${side}_p pfet_01v8_lvt out_p $output $sense_b $top vdd]
+            lappend list [ota_fet xota_s_${pair}_vcm_$side nfet_01v8_lvt vcm_switch vcm $reset $top vss]
+            lappend list [ota_fet xota_s_${pair}_ctrl_$side nfet_01v8_lvt ctrl_switch $bottom $sense ${o}ctrl vss]
+            lappend list [ota_fet xota_s_${pair}_bias_$side nfet_01v8_lvt bias_switch $bottom $reset ${o}nbias vss]
+        }
+    }
+    lappend list [cap xota_c_bypass_bias [lindex $ota_size(bypass_bias) 0] bias vdd]
+    lappend list [cap xota_c_bypass_nbias [lindex $ota_size(bypass_bias) 0] ${o}nbias vss]
+    lappend list [cap xota_c_bypass_casn [lindex $ota_size(bypass_cas) 0] ${o}casn vss]
+    lappend list [cap xota_c_bypass_casp [lindex $ota_size(bypass_cas) 0] ${o}casp vdd]
+    return $list
+}
+
+# ---------------------------------------------------------------
+# Device geometry
+
+# Return the width of a device before it is drawn
+proc device_width {spec} {
+    switch [lindex $spec 0] {
+        fet {
+            lassign $spec kind name model w l nf
+            set pitch [expr {$nf > 1 && $l < 0.185 ? 0.48 : $l + 0.29}]
+            return [expr {$nf * $pitch + 2.0}]
+        }
+        cap { return [expr {[lindex $spec 2] + 2.3}] }
+        res { return 3.0 }
+    }
+}
+
+# Return the nets that rise from a device and the nets that fall from it
+proc device_nets {spec} {
+    switch [lindex $spec 0] {
+        fet { return [list [list [lindex $spec 6]] [lrange $spec 7 9]] }
+        cap { return [list {} [lrange $spec 3 4]] }
+        res { return [list [list [lindex $spec 3]] [lrange $spec 4 5]] }
+    }
+}
+
+
+# Draw a body tie on the left side of a guard ring
+proc body_tie {name x y below net} {
+    lassign [outline $name] hw hh
+    set tx [expr {$x - $hw}]
+    set ty [expr {$y - $hh + 0.6}]
+    rect mcon [expr {$tx - 0.085}] [expr {$ty - 0.085}] [expr {$tx + 0.085}] [expr {$ty + 0.085}]
+    rect m1 [expr {$tx - 0.115}] [expr {$ty - 0.145}] [expr {$tx + 0.115}] [expr {$ty + 0.145}]
+    via_at via1 $tx $ty
+    terminal $below $net $tx $ty m2
+}
+
+# Place a device so that its outline starts at y_bottom; return its origin
+proc place_at_bottom {generator name x y_bottom params} {
+    place $generator $name $x $y_bottom $params
+    set b [use_box $name]
+    set shift [grid [expr {$y_bottom - [lindex $b 1]}]]
+    select cell $name
+    move n ${shift}um
+    select clear
+    return [expr {$y_bottom + $shift}]
+}
+
+# Draw a transistor and register its terminals
+proc draw_fet {spec x y_bottom above below} {
+    lassign $spec kind name model w l nf d g s b
+    set gate_to_contact [expr {[string match pfet* $model] ? 0.32 : 0.275}]
+    set y [place_at_bottom sky130_fd_pr__$model $name $x $y_bottom [list w $w l $l nf $nf m 1 \
+        guard 1 full_metal 0 viagate 100 topc 0 botc 1 min_allc 0 viasrc 100 viadrn 100]]
+    set pitch [expr {$nf > 1 && $l < 0.185 ? 0.48 : $l + 0.29}]
+    set y0 [expr {$y + ($gate_to_contact + 0.035) / 2.0}]
+    set bottom [expr {$y0 - $w / 2.0}]
+    set top [expr {$y0 + $w / 2.0}]
+    set yc [expr {$bottom - $gate_to_contact}]
+    set x0 [expr {$x - $nf * $pitch / 2.0}]
+    set xlast [expr {$x + $nf * $pitch / 2.0}]
+
+    # Join the gate contacts
+    if {$nf > 1} {
+        rect poly [expr {$x0 + $pitch / 2.0 - 0.165}] [expr {$yc - 0.165}] \
+            [expr {$xlast - $pitch / 2.0 + 0.165}] [expr {$yc + 0.165}]
+        rect li [expr {$x0 + $pitch / 2.0 - 0.165}] [expr {$yc - 0.085}] \
+            [expr {$xlast - $pitch / 2.0 + 0.165}] [expr {$yc + 0.085}]
+    }
+    rect m1 [expr {$x0 - 0.18}] [expr {$yc - 0.115}] \
+        [expr {$xlast - $pitch / 2.0 + 0.145}] [expr {$yc + 0.115}]
+    via_at via1h $x0 $yc
+    terminal $below $g $x0 $yc m2
+
+    # Strap drains and sources
+    if {$nf == 1} {
+        via_at via1 $x0 $y0
+        via_at via1 $xlast $y0
+        terminal $above $d $x0 $y0 m2
+        terminal $below $s $xlast $y0 m2
+    } else {
+        set yd [expr {$top - 0.25}]
+        set ys [expr {$bottom + 0.25}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xk [expr {$x0 + $k * $pitch}]
+            if {$k % 2 == 0} {
+                via_at via1 $xk $yd
+                set last_drain $xk
+            } else {
+                via_at via1 $xk $ys
+                set last_source $xk
+            }
+        }
+        rect m2 $x0 [expr {$yd - 0.18}] $last_drain [expr {$yd + 0.18}]
+        rect m2 [expr {$x0 + $pitch}] [expr {$ys - 0.18}] $last_source [expr {$ys + 0.18}]
+        terminal $above $d $x0 $yd m2
+        terminal $below $s $last_source $ys m2
+    }
+    body_tie $name $x $y $below $b
+}
+
+# Draw a resistor and register its terminals
+proc draw_res {spec x y_bottom above below} {
+    lassign $spec kind name l top_net bottom_net b
+    set y [place_at_bottom sky130_fd_pr__res_high_po_1p41 $name $x $y_bottom [list l $l guard 1]]
+    set half [expr {$l / 2.0 + 1.0}]
+    via_at via1 $x [expr {$y + $half}]
+    via_at via1 $x [expr {$y - $half}]
+    terminal $above $top_net $x [expr {$y + $half}] m2
+    terminal $below $bottom_net $x [expr {$y - $half}] m2
+    body_tie $name $x $y $below $b
+}
+
+# Draw a capacitor; return its origin and plate positions
+proc draw_cap {name side x y} {
+    place sky130_fd_pr__cap_mim_m3_1 $name $x $y [list w $side l $side]
+    set half_metal3 [expr {($side + 1.86) / 2.0}]
+    set top_x [expr {$x - $half_metal3 + 0.2 + $side / 2.0}]
+    set bottom_x [expr {$x + $half_metal3 - 0.26}]
+    return [list $top_x $bottom_x]
+}
+
+proc draw_row_cap {spec x y_bottom below} {
+    lassign $spec kind name side top_net bottom_net
+    set y [expr {$y_bottom + ($side + 0.4) / 2.0}]
+    lassign [draw_cap $name $side $x $y] top_x bottom_x
+    terminal $below $top_net $top_x $y m4
+    terminal $below $bottom_net $bottom_x $y m4
+}
+
+# ---------------------------------------------------------------
+# Rows of devices
+
+set devices [concat [side_switches p] [side_switches n] [ota_devices]]
+
+set rows {}
+set row {}
+set used 0.0
+foreach spec $devices {
+    set width [device_width $spec]
+    if {$used + $width > $row_width && [llength $row] > 0} {
+        lappend rows $row
+        set row {}
+        set used 0.0
+    }
+    lappend row $spec
+    set used [expr {$used + $width + $device_gap}]
+}
+lappend rows $row
+
+# Return the height that a set of tracks needs
+proc tracks_height {nets} {
+    global track_pitch
+    set n [llength $nets]
+    if {$n == 0} { return 0.0 }
+    return [expr {($n - 1) * $track_pitch + 1.8}]
+}
+
+proc row_nets {row which} {
+    set nets {}
+    foreach spec $row {
+        foreach net [lindex [device_nets $spec] $which] {
+            if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+        }
+    }
+    return $nets
+}
+
+# Channel k lies under row k. Its low tracks take the drains of row k - 1,
+# its high tracks the gates, sources, bodies and plates of row k.
+set track_top [dict create]
+set track_bottom [dict create]
+set y 0.0
+set row_count [llength $rows]
+for {set k 0} {$k <= $row_count} {incr k} {
+    set low_nets [expr {$k > 0 ? [row_nets [lindex $rows [expr {$k - 1}]] 0] : {}}]
+    set high_nets [expr {$k < $row_count ? [row_nets [lindex $rows $k] 1] : {}}]
+    dict set track_bottom c$k.low $y
+    set y [expr {$y + [tracks_height $low_nets] + 0.4}]
+    set y [expr {$y + [tracks_height $high_nets]}]
+    dict set track_top c$k.high $y
+    set y [expr {$y + 0.4}]
+    if {$k == $row_count} { break }
+
+    # Place the devices of row k
+    set row [lindex $rows $k]
+    puts "int1: row $k of $row_count, [llength $row] devices"
+    set x 1.0
+    set row_top $y
+    foreach spec $row {
+        set width [device_width $spec]
+        set name [lindex $spec 1]
+        set cx [expr {$x + $width / 2.0}]
+        set above c[expr {$k + 1}].low
+        set below c$k.high
+        switch [lindex $spec 0] {
+            fet { draw_fet $spec $cx $y $above $below }
+            res { draw_res $spec $cx $y $above $below }
+            cap { draw_row_cap $spec $cx $y $below }
+        }
+        set b [use_box $name]
+        set row_top [expr {max($row_top, [lindex $b 3])}]
+        set x [expr {$x + $width + $device_gap}]
+    }
+    set y [expr {$row_top + 0.4}]
+}
+set devices_top $y
+
+# ---------------------------------------------------------------
+# Draw the capacitor array
+
+puts "int1: capacitor array"
+set array_x0 [expr {1.0 + 3.355}]
+set array_columns 24
+
+# Return the array column of a map column on one side
+proc array_column {column side} {
+    return [expr {$side eq "p" ? $column + 1 : 22 - $column}]
+}
+
+proc unit_x {column} {
+    global array_x0 unit_pitch_x
+    return [expr {$array_x0 + $column * $unit_pitch_x}]
+}
+
+# Collect each channel's nets, from the lowest active row upwards
+set array_channel_nets [dict create]
+for {set r 4} {$r >= 0} {incr r -1} {
+    set nets {}
+    foreach side {p n} {
+        set codes [lindex $array_map $r]
+        for {set c 0} {$c < 11} {incr c} {
+            set net [unit_bottom [lindex $codes $c] $side]
+            if {$net ne "short" && [lsearch -exact $nets $net] < 0} { lappend nets $net }
+        }
+    }
+    if {$r == 4} { lappend nets suma topp sumb topn vss }
+    dict set array_channel_nets $r $nets
+}
+
+# Place the bottom ring row, then each active row above its channel
+set row_y [dict create]
+set y [expr {$devices_top + 1.0 + $unit_half_h}]
+dict set row_y ring_bottom $y
+set y [expr {$y + $unit_half_h}]
+for {set r 4} {$r >= 0} {incr r -1} {
+    set y [expr {$y + 0.4}]
+    dict set track_bottom a$r $y
+    set y [expr {$y + [tracks_height [dict get $array_channel_nets $r]]}]
+    dict set track_top a$r.high $y
+    set y [expr {$y + 0.4}]
+    set y [expr {$y + $unit_half_h}]
+    dict set row_y $r $y
+    set y [expr {$y + $unit_half_h}]
+}
+set y [expr {$y + 1.3 + $unit_half_h}]
+dict set row_y ring_top $y
+set array_top [expr {$y + $unit_half_h}]
+
+# Draw every unit
+set unit_index 0
+for {set column 0} {$column < $array_columns} {incr column} {
+    foreach key {ring_bottom 4 3 2 1 0 ring_top} {
+        set x [unit_x $column]
+        set y [dict get $row_y $key]
+        set name xunit_${column}_$key
+        lassign [draw_cap $name $unit_w $x $y] top_x bottom_x
+        set ring [expr {$column == 0 || $column == $array_columns - 1 || [string match ring* $key]}]
+        if {$ring} {
+            rect m4 $top_x [expr {$y - 1.0}] $bottom_x [expr {$y + 1.0}]
+            continue
+        }
+        if {$column <= 11} {
+            set side p
+            set map_column [expr {$column - 1}]
+        } else {
+            set side n
+            set map_column [expr {22 - $column}]
+        }
+        set code [lindex [lindex $array_map $key] $map_column]
+        set bottom_net [unit_bottom $code $side]
+        if {$bottom_net eq "short"} {
+            rect m4 $top_x [expr {$y - 1.0}] $bottom_x [expr {$y + 1.0}]
+        } else {
+            terminal a$key.high $bottom_net $bottom_x [expr {$y - 2.565}] m4
+        }
+    }
+}
+
+# Join the ring of dummy units and tie it to vss
+foreach key {ring_bottom ring_top} {
+    set y [dict get $row_y $key]
+    rect m4 [unit_x 0] [expr {$y - 1.0}] [expr {[unit_x [expr {$array_columns - 1}]] + 3.0}] [expr {$y + 1.0}]
+}
+foreach column [list 0 [expr {$array_columns - 1}]] {
+    set x [expr {[unit_x $column] - 0.73}]
+    rect m4 [expr {$x - 1.0}] [dict get $row_y ring_bottom] [expr {$x + 1.0}] [dict get $row_y ring_top]
+}
+terminal a4.high vss [expr {[unit_x 0] - 0.73}] [dict get $row_y 4] m4
+
+# Join each column's top plates and take them down to the lowest channel
+for {set column 1} {$column < $array_columns - 1} {incr column} {
+    set side [expr {$column <= 11 ? "p" : "n"}]
+    set map_column [expr {$side eq "p" ? $column - 1 : 22 - $column}]
+    set x [expr {[unit_x $column] - 0.73}]
+    rect m4 [expr {$x - 1.0}] [dict get $row_y 4] [expr {$x + 1.0}] [dict get $row_y 0]
+    terminal a4.high [unit_top $map_column $side] $x [dict get $row_y 4] m4
+}
+
+# ---------------------------------------------------------------
+# Draw risers, tracks and trunks
+
+puts "int1: tracks and trunks"
+
+set ports {
+    inp inn x2p x2n outp outn fbp fbn vrp vrn vcm
+    dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
+    dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
+    p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd vss bias
+}
+set inner_labels {suma sumb xota_ctrl xota_tail}
+
+# Give every channel's nets their track heights
+set track_y [dict create]
+dict for {channel nets} $channel_nets {
+    set i 0
+    foreach net [lsort $nets] {
+        if {[dict exists $track_top $channel]} {
+            set ty [expr {[dict get $track_top $channel] - 0.9 - $i * $track_pitch}]
+        } else {
+            set ty [expr {[dict get $track_bottom $channel] + 0.9 + $i * $track_pitch}]
+        }
+        dict set track_y $channel,$net $ty
+        incr i
+    }
+}
+
+# Draw each terminal's riser and landing via
+set track_span [dict create]
+foreach t $terminals {
+    lassign $t channel net x y layer
+    set ty [dict get $track_y $channel,$net]
+    if {$layer eq "m2"} {
+        rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $ty
+        via_at via2 $x $ty
+    } else {
+        rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $ty
+        via_at via3 $x $ty
+    }
+    set key $channel,$net
+    if {[dict exists $track_span $key]} {
+        lassign [dict get $track_span $key] x1 x2
+        dict set track_span $key [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set track_span $key [list $x $x]
+    }
+}
+
+# Count the tracks of every net
+set net_tracks [dict create]
+dict for {key span} $track_span {
+    lassign [split $key ,] channel net
+    dict lappend net_tracks $net $key
+}
+
+# Give a trunk to every net with more than one track, and to every labelled net
+set trunk_index 0
+set trunk_x [dict create]
+foreach net [lsort [dict keys $net_tracks]] {
+    set labelled [expr {[lsearch -exact $ports $net] >= 0 || [lsearch -exact $inner_labels $net] >= 0}]
+    if {[llength [dict get $net_tracks $net]] > 1 || $labelled} {
+        dict set trunk_x $net [expr {$trunk_start - $trunk_index * $trunk_pitch}]
+        incr trunk_index
+    }
+}
+
+dict for {key span} $track_span {
+    lassign [split $key ,] channel net
+    lassign $span x1 x2
+    set ty [dict get $track_y $key]
+    if {[dict exists $trunk_x $net]} { set x1 [dict get $trunk_x $net] }
+    rect m3 [expr {$x1 - 0.2}] [expr {$ty - 0.15}] [expr {$x2 + 0.2}] [expr {$ty + 0.15}]
+}
+
+dict for {net x} $trunk_x {
+    set ys {}
+    foreach key [dict get $net_tracks $net] {
+        set ty [dict get $track_y $key]
+        lappend ys $ty
+        via_at via3 $x $ty
+    }
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    rect m4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    box_um [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [expr {$y1 + 0.4}]
+    label $net c metal4
+    if {[lsearch -exact $ports $net] >= 0} { port make }
+}
+
+# ---------------------------------------------------------------
+# Write the cell
+
+puts "int1: [llength $terminals] terminals, [dict size $trunk_x] trunks"
+select top cell
+writeall force
+gds write int1.gds
+puts "int1: wrote $out_dir/int1.gds"
+quit -noprompt
