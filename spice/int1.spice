@@ -216,5 +216,4 @@ xmd6n4 d6np dac1b_6 vrp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.
 xcd6n0 topn d6n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcd6n1 topn d6n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
-
 .ends int1

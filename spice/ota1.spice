@@ -175,5 +175,4 @@ xc_bypass_nbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc_bypass_casn casn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xc_bypass_casp casp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-
 .ends ota1
