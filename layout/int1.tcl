@@ -206,7 +206,7 @@ proc res {name l top bottom b} { return [list res $name $l $top $bottom $b] }
 
 proc fingers {width} {
     set nf [expr {int(ceil($width / 5.0 - 1e-9))}]
-    return [list $nf [expr {round($width / $nf * 200.0) / 200.0}]]
+    return [list $nf [expr {round(double($width) / $nf * 200.0) / 200.0}]]
 }
 
 # Add the two halves of a transmission gate
