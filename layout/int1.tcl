@@ -160,14 +160,23 @@ proc terminal {channel net x y layer} {
 #   o 3 6 R X I R I X R 4 0 0 4 R X I R I X R 6 3 o
 #   o o o o o o o o o o o o o o o o o o o o o o o o
 
-set own_units 13
-
 set array_map {
     "0 4 R X I R I X R 6 3"
     "1 U X R I R I R X U 2"
     "- 5 U U - R - U U 5 -"
     "2 U X R I R I R X U 1"
     "3 6 R X I R I X R 4 0"
+}
+
+# Set the own-output unit count, 13 or 12
+# At 12 the centre unit of each side is left as a shorted dummy.
+set own_units 13
+if {$own_units == 12} {
+    set centre_row [lindex $array_map 2]
+    lset centre_row 5 -
+    lset array_map 2 $centre_row
+} elseif {$own_units != 13} {
+    error "int1: the array holds 12 or 13 own-output units, not $own_units"
 }
 
 set unit_w 4.85
