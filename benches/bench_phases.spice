@@ -24,3 +24,9 @@ rp2eb p2ebs p2e_b 50
 rstb stbs strobe 50
 rchp chps chop 50
 rchb chbs chop_b 50
+
+* Drive clear from the start until tclear, which the bench sets to the start of a phase 1
+vclear clears 0 pwl(0 {vdd} {tclear} {vdd} {tclear + tedge} 0)
+vclearb clearbs 0 pwl(0 0 {tclear} 0 {tclear + tedge} {vdd})
+rclear clears clear 50
+rclearb clearbs clear_b 50

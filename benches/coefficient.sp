@@ -6,10 +6,10 @@
 .include spice/int2.spice
 
 * Timing
+* Clear holds both integrators empty for three clocks and is released as phase 1 rises.
 .param tclk = 62.5n
 .param tedge = 0.2n
-.param twarm = 4
-.param tstart = {twarm*tclk + 10n}
+.param tclear = {3*tclk + 1.5n}
 
 * Supplies and bias
 vdd vdd 0 {vdd}
@@ -45,53 +45,60 @@ rinn uin inn 100
 * Phases from bench sources
 .include benches/bench_phases.spice
 
-* DAC balanced for four clocks, then held at code 5, level +1.5 steps
-* During the warm-up elements 0 to 2 are set and 3 to 5 clear, and element 6 has both
-* select lines low, so both of its sides go to vrp. The DAC then adds no differential
-* charge and only one element's common-mode charge while the common-mode loops settle.
-* The resonator has no damping, so it must start from an empty state.
+* DAC held at code 5, level +1.5 steps
 vhi hi 0 {vdd}
 vlo lo 0 0
-vhold hold 0 pwl(0 0 {tstart} 0 {tstart + tedge} {vdd})
-vholdb holdb 0 pwl(0 {vdd} {tstart} {vdd} {tstart + tedge} 0)
 rd0 hi dac1_0 200
 rd1 hi dac1_1 200
 rd2 hi dac1_2 200
-rd3 hold dac1_3 200
-rd4 hold dac1_4 200
+rd3 hi dac1_3 200
+rd4 hi dac1_4 200
 rd5 lo dac1_5 200
 rd6 lo dac1_6 200
 rb0 lo dac1b_0 200
 rb1 lo dac1b_1 200
 rb2 lo dac1b_2 200
-rb3 holdb dac1b_3 200
-rb4 holdb dac1b_4 200
+rb3 lo dac1b_3 200
+rb4 lo dac1b_4 200
 rb5 hi dac1b_5 200
-rb6 hold dac1b_6 200
+rb6 hi dac1b_6 200
 
 * Resonator, loops joined at the feedback side
-xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm
+* The summing nodes settle at tp2, 0.1 V above vcm.
+xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm tp2
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd vss b1 int1
-xint2 inp inn x1p x1n x2p x2n wp wn wp wn vrp2 vrn2 vcm
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss b1 int1
+xint2 inp inn x1p x1n x2p x2n wp wn wp wn vrp2 vrn2 vcm tp2
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
-+ chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd vss b2 int2
++ chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss b2 int2
 
 .control
 set num_threads=1
 option klu
 option reltol=1e-3
-save x1p x1n
-tran 1n 1250n
+save x1p x1n wp wn xint1.suma xint1.sumb xint2.suma xint2.sumb
+tran 1n 940n
 let x1d = v(x1p) - v(x1n)
 
-* Sample x1 at the end of each phase 2 after the warm-up
+* Read the common mode across each integrating capacitor at release
+* Read it 5 ns into the first phase 1, after the clear switches have injected their charge.
+let t = 3*62.5e-9 + 6.5e-9
+let across1 = (v(xint1.suma) + v(xint1.sumb) - v(x1p) - v(x1n))/2
+let across2 = (v(xint2.suma) + v(xint2.sumb) - v(wp) - v(wn))/2
+meas tran cm1 find across1 at=$&t
+meas tran cm2 find across2 at=$&t
+let clear_cm_mv = 1000*cm1
+let clear_cm2_mv = 1000*cm2
+echo "clear_cm_mv = $&clear_cm_mv"
+echo "clear_cm2_mv = $&clear_cm2_mv"
+
+* Sample x1 at the end of each phase 2 after clear
 echo "n x1" > x1.txt
 let n = 0
-while n < 16
-  let t = (n + 4)*62.5e-9 + 60e-9
+while n < 12
+  let t = (n + 3)*62.5e-9 + 60e-9
   meas tran sample_x1 find x1d at=$&t
   echo "$&n $&sample_x1" >> x1.txt
   let n = n + 1

@@ -6,14 +6,16 @@
 .include spice/int2.spice
 
 * Timing
-* Four clocks with the DAC balanced and no input while the common-mode loops settle,
-* eight at code 0 with u at +full scale, where the integrator's self-gain of -5/8
-* draws x1 to -0.27 V, then code 7 with u at -full scale: the thirteenth dump moves x1
-* by about 0.88 V differential, every DAC element switching.
+* Clear holds the integrators empty for three clocks and is released as phase 1 rises.
+* Seven clocks at code 0 with u at +full scale follow, where the integrator's self-gain
+* of -5/8 draws x1 to about -0.27 V, then code 7 with u at -full scale: the step clock's
+* dump moves x1 by about 0.88 V differential, every DAC element switching. The code and
+* the input stay put after the step, so x1 holds its settled value through the next
+* phase 1, where the final value is read.
 .param tclk = 62.5n
 .param tedge = 0.2n
-.param twarm = {4*tclk}
-.param tstep = {12*tclk}
+.param tclear = {3*tclk + 1.5n}
+.param tstep = {10*tclk}
 .param ufull = {0.5 * 0.7 * vdd / 1.8}
 
 * Supplies and bias
@@ -42,10 +44,9 @@ ctb4 tb4 vss 5f
 ctb5 tb5 vss 5f
 ctb6 tb6 vss 5f
 
-* Input rises to +full scale after the warm-up and steps to -full scale in the gap
-* before the step clock
-vinp inps 0 pwl(0 {vdd/2} {twarm - 1.5n} {vdd/2} {twarm - 0.5n} {vdd/2 + ufull} {tstep - 1.5n} {vdd/2 + ufull} {tstep - 0.5n} {vdd/2 - ufull})
-vinn inns 0 pwl(0 {vdd/2} {twarm - 1.5n} {vdd/2} {twarm - 0.5n} {vdd/2 - ufull} {tstep - 1.5n} {vdd/2 - ufull} {tstep - 0.5n} {vdd/2 + ufull})
+* Input at +full scale, stepped to -full scale in the gap before the step clock
+vinp inps 0 pwl(0 {vdd/2 + ufull} {tstep - 1.5n} {vdd/2 + ufull} {tstep - 0.5n} {vdd/2 - ufull})
+vinn inns 0 pwl(0 {vdd/2 - ufull} {tstep - 1.5n} {vdd/2 - ufull} {tstep - 0.5n} {vdd/2 + ufull})
 rinp inps inp 100
 rinn inns inn 100
 
@@ -57,51 +58,91 @@ rx2n x2s x2n 100
 * Phases from bench sources
 .include benches/bench_phases.spice
 
-* DAC balanced during the warm-up, code 0 until the step clock, then code 7
-* During the warm-up elements 0 to 2 are set and 3 to 5 clear, and element 6 has both
-* select lines low, so both of its sides go to vrp. The DAC then adds no differential
-* charge and only one element's common-mode charge while the common-mode loops settle.
-vdaca daca 0 pwl(0 {vdd} {twarm + 10n} {vdd} {twarm + 10.2n} 0 {tstep + 10n} 0 {tstep + 10.2n} {vdd})
-vdacb dacb 0 pwl(0 0 {twarm + 10n} 0 {twarm + 10.2n} {vdd} {tstep + 10n} {vdd} {tstep + 10.2n} 0)
-vdacc dacc 0 pwl(0 0 {tstep + 10n} 0 {tstep + 10.2n} {vdd})
-vdacd dacd 0 pwl(0 {vdd} {tstep + 10n} {vdd} {tstep + 10.2n} 0)
-rd0 daca dac1_0 200
-rd1 daca dac1_1 200
-rd2 daca dac1_2 200
-rd3 dacc dac1_3 200
-rd4 dacc dac1_4 200
-rd5 dacc dac1_5 200
-rd6 dacc dac1_6 200
-rb0 dacb dac1b_0 200
-rb1 dacb dac1b_1 200
-rb2 dacb dac1b_2 200
-rb3 dacd dac1b_3 200
-rb4 dacd dac1b_4 200
-rb5 dacd dac1b_5 200
-rb6 dacb dac1b_6 200
+* DAC at code 0, then code 7 from phase 1 of the step clock
+vdacset dacset 0 pwl(0 0 {tstep + 10n} 0 {tstep + 10.2n} {vdd})
+vdacclear dacclear 0 pwl(0 {vdd} {tstep + 10n} {vdd} {tstep + 10.2n} 0)
+rd0 dacset dac1_0 200
+rd1 dacset dac1_1 200
+rd2 dacset dac1_2 200
+rd3 dacset dac1_3 200
+rd4 dacset dac1_4 200
+rd5 dacset dac1_5 200
+rd6 dacset dac1_6 200
+rb0 dacclear dac1b_0 200
+rb1 dacclear dac1b_1 200
+rb2 dacclear dac1b_2 200
+rb3 dacclear dac1b_3 200
+rb4 dacclear dac1b_4 200
+rb5 dacclear dac1b_5 200
+rb6 dacclear dac1b_6 200
 
 * First integrator, joined at the feedback side, with the second as its load
-xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm
+* The summing nodes settle at tp2, 0.1 V above vcm.
+xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm tp2
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd vss b1 int1
-xint2 inp inn x1p x1n y2p y2n wp wn wp wn vrp2 vrn2 vcm
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss b1 int1
+xint2 inp inn x1p x1n y2p y2n wp wn wp wn vrp2 vrn2 vcm tp2
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
-+ chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd vss b2 int2
++ chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss b2 int2
 cy2p y2p vss 400f
 cy2n y2n vss 400f
 
 .control
 set num_threads=1
 option klu
-set wr_singlescale
-set wr_vecnames
 option reltol=1e-4
 save x1p x1n
-tran 0.2n 815n 745n
+tran 0.2n 718n 655n
 let x1 = v(x1p) - v(x1n)
-wrdata step.txt x1
+
+* Read the step's ends
+* Phase 2 of the step clock rises at 657.75 ns and is fully on 0.1 ns later. Its late
+* phase falls at 685.65 ns. The final value is x1 late in the next phase 1, when the
+* integrating capacitors hold it and the sampling transient has died out.
+let start = 657.85e-9
+let finish = 685.65e-9
+let reference = 716e-9
+meas tran initial find x1 at=$&start
+meas tran final find x1 at=$&reference
+let step_v = final - initial
+let band = 1e-3 * abs(step_v)
+echo "step_v = $&step_v"
+echo "final_v = $&final"
+
+* Find the last time in phase 2 that x1 lies outside the band
+let points = length(time)
+let k = 0
+let last = -1
+while k < points
+  if time[k] >= start
+    if time[k] <= finish
+      if abs(x1[k] - final) > band
+        let last = k
+      end
+    end
+  end
+  let k = k + 1
+end
+if last < 0
+  echo "int1_step: x1 never left the band, the step did not happen"
+  quit 1
+end
+
+* Interpolate the entry into the band
+let before = x1[last] - final
+let after = x1[last + 1] - final
+let edge = band
+if before < 0
+  let edge = -band
+end
+let fraction = (edge - before) / (after - before)
+let settle_ns = 1e9 * (time[last] + fraction * (time[last + 1] - time[last]) - start)
+if time[last + 1] > finish
+  echo "int1_step: x1 was still outside the band when phase 2 ended"
+end
+echo "settle_ns = $&settle_ns"
 .endc
 
 .end

@@ -66,6 +66,8 @@ rp2eb phase2_b p2e_b 100
 rchop vdd chop 100
 rchop_b 0 chop_b 100
 rstrobe 0 strobe 100
+rclear 0 clear 100
+rclear_b vdd clear_b 100
 
 * Hold the DAC
 * Each element pair sits on the same reference on both sides, so the network stays
@@ -92,14 +94,14 @@ rinp input inp 100
 rinn input inn 100
 
 * Integrators
-xint1 inp inn x2p x2n x1_p x1_n x1_p x1_n vrp vrn vcm
+xint1 inp inn x2p x2n x1_p x1_n x1_p x1_n vrp vrn vcm tp2
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd 0 b1 int1
-xint2 inp inn x1_p x1_n x2p x2n w_out_p w_out_n w_p w_n vrp2 vrn2 vcm
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd 0 b1 int1
+xint2 inp inn x1_p x1_n x2p x2n w_out_p w_out_n w_p w_n vrp2 vrn2 vcm tp2
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
-+ chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd 0 b2 int2
++ chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd 0 b2 int2
 
 * Quantizer load
 xflash x1_p x1_n strobe t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6
@@ -148,7 +150,7 @@ vclock_on clock_on 0 {vdd}
 rclock_on clock_on clock_on_gain 100
 rclock_off 0 clock_off_gain 100
 xota_gain in_p_gain in_n_gain out_p_gain out_n_gain out_p_gain out_n_gain vcm_gain
-+ clock_on_gain clock_off_gain clock_off_gain clock_on_gain vdd_gain 0 bias_gain ota2
++ clock_on_gain clock_off_gain clock_off_gain clock_on_gain vdd_gain 0 bias_gain ota fingers=18
 xc_load_p_gain out_p_gain 0 sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 xc_load_n_gain out_n_gain 0 sky130_fd_pr__cap_mim_m3_1 w=14.14 l=14.14
 xaid_gain out_p_gain out_n_gain xota_gain.ctrl vcm_gain xota_gain.nbias ctrl_aid

@@ -1,14 +1,14 @@
 * lasso-notch first integrator
 
-.subckt int1 inp inn x2p x2n outp outn fbp fbn vrp vrn vcm
+.subckt int1 inp inn x2p x2n outp outn fbp fbn vrp vrn vcm vsum
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd vss bias
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss bias
 
 * Amplifier
 * The common-mode loop senses fbp and fbn, so a probe between the outputs and the
 * feedback side opens the differential and the common-mode loops together.
-xota sumb suma outp outn fbp fbn vcm p1 p1_b p2 p2_b vdd vss bias ota1
+xota sumb suma outp outn fbp fbn vcm p1 p1_b p2 p2_b vdd vss bias ota fingers=36
 
 * Integrating capacitors
 * Every unit is its own instance, because copies made with m share one mismatch draw.
@@ -29,11 +29,25 @@ xcin5 sumb fbn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcin6 sumb fbn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcin7 sumb fbn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
+* Clear
+* Two series switches short each integrating capacitor while clear is high, so the
+* amplifier becomes a unity-gain buffer and its common-mode loop stays closed. While
+* clear is low the middle node is held at vcm, so the off capacitance of the switches
+* never appears across the 8 units.
+xclp1 suma clmp clear clear_b vdd vss tgate w=2   ; 3 kohm near vcm at ss_cold, 1 mV of injection
+xclp2 clmp fbp clear clear_b vdd vss tgate w=2    ; as xclp1
+xclp3 clmp vcm clear_b clear vdd vss tgate w=1    ; holds the middle node while clear is low
+xcln1 sumb clmn clear clear_b vdd vss tgate w=2   ; as xclp1
+xcln2 clmn fbn clear clear_b vdd vss tgate w=2    ; as xclp1
+xcln3 clmn vcm clear_b clear vdd vss tgate w=1    ; as xclp3
+
 * Top plates
 * The early phases open these first, so the charge they inject does not depend on the signal.
-xtp1 topp vcm p1e p1e_b vdd vss tgate w=10        ; 43 units reset to vcm, 0.5 ns at ss_cold
+* The top plates reset to vsum, a ladder tap above vcm, and the summing nodes settle
+* there within a few clocks, which gives the input pair's tail more headroom.
+xtp1 topp vsum p1e p1e_b vdd vss tgate w=10       ; 43 units reset to vsum, 0.5 ns at ss_cold
 xtp2 topp suma p2e p2e_b vdd vss tgate w=40       ; in the feedback network, 0.3 ns on 2.15 pF keeps 7 deg at 64 MHz
-xtn1 topn vcm p1e p1e_b vdd vss tgate w=10        ; as xtp1
+xtn1 topn vsum p1e p1e_b vdd vss tgate w=10       ; as xtp1
 xtn2 topn sumb p2e p2e_b vdd vss tgate w=40       ; as xtp2
 
 * Input branch, weight +1
@@ -215,13 +229,5 @@ xmd6n3 d6n p2_b d6np vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 xmd6n4 d6np dac1b_6 vrp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; as above
 xcd6n0 topn d6n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcd6n1 topn d6n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-
-* Estimated wire loads
-cwsuma suma vss 20f   ; summing node
-cwsumb sumb vss 20f   ; summing node
-cwtopp topp vss 40f   ; top-plate bus over 43 units
-cwtopn topn vss 40f   ; top-plate bus over 43 units
-cwfbp fbp vss 30f   ; feedback side to the flash and INT2
-cwfbn fbn vss 30f   ; feedback side to the flash and INT2
 
 .ends int1

@@ -1,12 +1,12 @@
 * lasso-notch second integrator
 
-.subckt int2 inp inn x1p x1n outp outn wp wn fbp fbn vrp2 vrn2 vcm
+.subckt int2 inp inn x1p x1n outp outn wp wn fbp fbn vrp2 vrn2 vcm vsum
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
-+ chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd vss bias
++ chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss bias
 
 * Amplifier
-xota sumb suma wp wn fbp fbn vcm p1 p1_b p2 p2_b vdd vss bias ota2
+xota sumb suma wp wn fbp fbn vcm p1 p1_b p2 p2_b vdd vss bias ota fingers=18
 
 * Integrating capacitors
 xcip0 suma fbp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -26,12 +26,25 @@ xcin5 sumb fbn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcin6 sumb fbn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcin7 sumb fbn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
+* Clear
+* Two series switches short each integrating capacitor while clear is high, so the
+* amplifier becomes a unity-gain buffer and its common-mode loop stays closed. While
+* clear is low the middle node is held at vcm, so the off capacitance of the switches
+* never appears across the 8 units.
+xclp1 suma clmp clear clear_b vdd vss tgate w=2   ; 3 kohm near vcm at ss_cold, 1 mV of injection
+xclp2 clmp fbp clear clear_b vdd vss tgate w=2    ; as xclp1
+xclp3 clmp vcm clear_b clear vdd vss tgate w=1    ; holds the middle node while clear is low
+xcln1 sumb clmn clear clear_b vdd vss tgate w=2   ; as xclp1
+xcln2 clmn fbn clear clear_b vdd vss tgate w=2    ; as xclp1
+xcln3 clmn vcm clear_b clear vdd vss tgate w=1    ; as xclp3
+
 * Top plates with the input chopper
 * Chop swaps which summing node each top-plate bus dumps into, so x1, u and the DAC
-* all change sign together. The chop lines are static through phase 2.
-xtp1 topp vcm p1e p1e_b vdd vss tgate w=6         ; 26 units reset to vcm, 0.5 ns at ss_cold
+* all change sign together. The chop lines are static through phase 2. The top plates
+* reset to vsum, a ladder tap above vcm, for the input pair's tail headroom.
+xtp1 topp vsum p1e p1e_b vdd vss tgate w=6        ; 26 units reset to vsum, 0.5 ns at ss_cold
 xtp2 topp chp p2e p2e_b vdd vss tgate w=24        ; in series with the chopper, 0.4 ns on 1.3 pF at ss_cold
-xtn1 topn vcm p1e p1e_b vdd vss tgate w=6         ; as xtp1
+xtn1 topn vsum p1e p1e_b vdd vss tgate w=6        ; as xtp1
 xtn2 topn chn p2e p2e_b vdd vss tgate w=24        ; as xtp2
 xcp1 chp suma chop chop_b vdd vss tgate w=24      ; static during the dump, sized as xtp2
 xcp2 chp sumb chop_b chop vdd vss tgate w=24      ; crossed path
@@ -170,8 +183,11 @@ xmd6n4 d6np dac1_6 vrp2 vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 ad=0.35 as=
 xcd6n0 topn d6n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * Estimated wire loads
-cwsuma suma vss 20f   ; summing node
-cwsumb sumb vss 20f   ; summing node
+* The amplifier's own wire loads are on the nets this cell reaches.
+cwsuma suma vss 25f   ; summing node and amplifier input
+cwsumb sumb vss 25f   ; summing node and amplifier input
+cwwp wp vss 15f   ; amplifier output
+cwwn wn vss 15f   ; amplifier output
 cwtopp topp vss 30f   ; top-plate bus over 18 units
 cwtopn topn vss 30f   ; top-plate bus over 18 units
 cwfbp fbp vss 30f   ; feedback side and chopper

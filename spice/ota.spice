@@ -1,6 +1,6 @@
-* OTA for the first integrator
+* Integrator OTA
 
-.subckt ota1 inp inn outp outn senp senn vcm p1 p1_b p2 p2_b vdd vss bias
+.subckt ota inp inn outp outn senp senn vcm p1 p1_b p2 p2_b vdd vss bias fingers=36
 
 * Reference diode
 * The bias pin sinks 20 uA, and every current below is a multiple of it.
@@ -72,11 +72,11 @@ xm_load_ctrl_n load_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Second stage, outp
-* 36 fingers at 20 uA each, lvt to keep the first-stage outputs near 1.2 V
-xm_drive_p outp first_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 m=36
+* 20 uA a finger, lvt to keep the first-stage outputs near 1.2 V
+xm_drive_p outp first_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 m={fingers}
 + ad=1.015 as=1.015 pd=7.58 ps=7.58
-* 36 units, 720 uA
-xm_sink_p outp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=36
+* 20 uA a unit
+xm_sink_p outp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m={fingers}
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Compensate outp
@@ -84,11 +84,11 @@ xr_zero_p first_p zero_p vss sky130_fd_pr__res_high_po w=1.41 l=4.87
 xc_miller_p zero_p outp sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
 * Second stage, outn
-* 36 fingers at 20 uA each, lvt to keep the first-stage outputs near 1.2 V
-xm_drive_n outn first_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 m=36
+* 20 uA a finger, lvt to keep the first-stage outputs near 1.2 V
+xm_drive_n outn first_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 m={fingers}
 + ad=1.015 as=1.015 pd=7.58 ps=7.58
-* 36 units, 720 uA
-xm_sink_n outn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=36
+* 20 uA a unit
+xm_sink_n outn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m={fingers}
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Compensate outn
@@ -175,15 +175,4 @@ xc_bypass_nbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc_bypass_casn casn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xc_bypass_casp casp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* Estimated wire loads
-c_wire_outp outp vss 15f
-c_wire_outn outn vss 15f
-c_wire_first_p first_p vss 5f
-c_wire_first_n first_n vss 5f
-c_wire_inp inp vss 5f
-c_wire_inn inn vss 5f
-c_wire_tail tail vss 5f
-c_wire_cmfb cmfb vss 5f
-c_wire_ctrl ctrl vss 3f
-
-.ends ota1
+.ends ota

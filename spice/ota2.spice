@@ -1,189 +1,0 @@
-* OTA for the second integrator
-
-.subckt ota2 inp inn outp outn senp senn vcm p1 p1_b p2 p2_b vdd vss bias
-
-* Reference diode
-* The bias pin sinks 20 uA, and every current below is a multiple of it.
-* Wide enough for about 0.2 V of overdrive
-xmp_bias bias bias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* NMOS unit gate
-* One unit of 20 uA
-xmp_nbias nbias bias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-* The unit NMOS, 0.5 um long like the tail and sinks
-xmn_nbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* NMOS cascode gate
-* One unit
-xmp_casn casn bias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-* Long and narrow, so the input drains sit about 0.3 V above the tail
-xmn_casn casn casn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* PMOS cascode gate
-* One unit
-xmn_casp casp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Narrow enough to leave about 0.3 V across the loads at ss_cold
-xmp_casp casp casp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1
-+ ad=0.464 as=0.464 pd=3.78 ps=3.78
-
-* Tail
-* 10 units, 200 uA
-xmn_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=10
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* First stage, inp side
-* lvt for headroom above the tail at VCM, moderate inversion for gm near 1.5 mS
-xm_input_p drain_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lvt for headroom above the input drains
-xm_casn_p first_p casn drain_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lvt for headroom under the loads, 1 um long for gain
-xm_casp_p first_p casp load_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 3 units, the fixed part of the load
-xm_load_p load_p bias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8 m=3
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-* Mirror of the common-mode amplifier, 2 of its units
-xm_load_ctrl_p load_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=2
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* First stage, inn side
-* lvt for headroom above the tail at VCM, moderate inversion for gm near 1.5 mS
-xm_input_n drain_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lvt for headroom above the input drains
-xm_casn_n first_n casn drain_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lvt for headroom under the loads, 1 um long for gain
-xm_casp_n first_n casp load_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 3 units, the fixed part of the load
-xm_load_n load_n bias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8 m=3
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-* Mirror of the common-mode amplifier, 2 of its units
-xm_load_ctrl_n load_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=2
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* Second stage, outp
-* 18 fingers at 20 uA each, lvt to keep the first-stage outputs near 1.2 V
-xm_drive_p outp first_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 m=18
-+ ad=1.015 as=1.015 pd=7.58 ps=7.58
-* 18 units, 360 uA
-xm_sink_p outp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=18
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Compensate outp
-xr_zero_p first_p zero_p vss sky130_fd_pr__res_high_po w=1.41 l=4.87
-xc_miller_p zero_p outp sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-
-* Second stage, outn
-* 18 fingers at 20 uA each, lvt to keep the first-stage outputs near 1.2 V
-xm_drive_n outn first_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 m=18
-+ ad=1.015 as=1.015 pd=7.58 ps=7.58
-* 18 units, 360 uA
-xm_sink_n outn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=18
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* Compensate outn
-xr_zero_n first_n zero_n vss sky130_fd_pr__res_high_po w=1.41 l=4.87
-xc_miller_n zero_n outn sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
-
-* Common-mode amplifier
-* A rise of ctrl raises the load current of both first-stage sides, which lowers the
-* output common mode. The second stage inverts, so the sense must act through this mirror.
-* 2 units, so ctrl sits at nbias when the first stage is balanced
-xmn_sense cmfb ctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Short, so the mirror pole stays well above the common-mode crossover
-xmp_cmfb cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=2
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Divide the sensed common mode, so the common-mode crossover sits near 60 MHz at tt
-xc_ctrl ctrl vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-
-* Sense capacitor pairs
-* One pair senses while the other is set to vcm minus nbias, so each phase starts from a
-* full refresh and the loop needs no multi-clock start-up. Each switch charges 100 fF
-* well within a phase. Only the output side passes the signal swing, so only it is a
-* transmission gate. Its NMOS is 4 um wide because body effect leaves a 1 um device
-* near 30 kohm at mid-supply at ss_cold, which put a pole near 150 MHz into the
-* common-mode loop.
-* Pair A, senp, senses in p1
-xc_sense_a_p a_top_p a_bottom_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xs_a_out_p_n senp p1 a_top_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_a_out_p_p senp p1_b a_top_p vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs_a_vcm_p vcm p2 a_top_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_a_ctrl_p a_bottom_p p1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs_a_bias_p a_bottom_p p2 nbias vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* Pair A, senn, senses in p1
-xc_sense_a_n a_top_n a_bottom_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xs_a_out_n_n senn p1 a_top_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_a_out_n_p senn p1_b a_top_n vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs_a_vcm_n vcm p2 a_top_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_a_ctrl_n a_bottom_n p1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs_a_bias_n a_bottom_n p2 nbias vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* Pair B, senp, senses in p2
-xc_sense_b_p b_top_p b_bottom_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xs_b_out_p_n senp p2 b_top_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_b_out_p_p senp p2_b b_top_p vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs_b_vcm_p vcm p1 b_top_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_b_ctrl_p b_bottom_p p2 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs_b_bias_p b_bottom_p p1 nbias vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* Pair B, senn, senses in p2
-xc_sense_b_n b_top_n b_bottom_n sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-xs_b_out_n_n senn p2 b_top_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs_b_out_n_p senn p2_b b_top_n vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
-xs_b_vcm_n vcm p1 b_top_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_b_ctrl_n b_bottom_n p2 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs_b_bias_n b_bottom_n p1 nbias vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* Bias bypass
-* Bypass the bias nets, because the output common mode reaches them through the
-* gate-drain capacitance of the sinks and loads and returns through the tail and sinks.
-* Without these capacitors the common-mode margin at ss_cold is about 12 degrees lower.
-xc_bypass_bias bias vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc_bypass_nbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc_bypass_casn casn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-xc_bypass_casp casp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-
-* Estimated wire loads
-c_wire_outp outp vss 15f
-c_wire_outn outn vss 15f
-c_wire_first_p first_p vss 5f
-c_wire_first_n first_n vss 5f
-c_wire_inp inp vss 5f
-c_wire_inn inn vss 5f
-c_wire_tail tail vss 5f
-c_wire_cmfb cmfb vss 5f
-c_wire_ctrl ctrl vss 3f
-
-.ends ota2
