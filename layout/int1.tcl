@@ -234,7 +234,7 @@ proc side_switches {side} {
     set input [expr {$side eq "p" ? "inp" : "inn"}]
     set dac [expr {$side eq "p" ? "dac1" : "dac1b"}]
     set list {}
-    lappend list {*}[tgate xt${side}1 top$side vcm p1e p1e_b 10]
+    lappend list {*}[tgate xt${side}1 top$side vsum p1e p1e_b 10]
     lappend list {*}[tgate xt${side}2 top$side $sum p2e p2e_b 40]
     lappend list {*}[tgate xsu${side}1 $input u$side p1 p1_b 8]
     lappend list {*}[tgate xsu${side}2 u$side vcm p2 p2_b 8]
@@ -242,6 +242,9 @@ proc side_switches {side} {
     lappend list {*}[tgate xsx${side}2 x$side vcm p2 p2_b 8]
     lappend list {*}[tgate xsr${side}1 fb$o r$side p1 p1_b 12]
     lappend list {*}[tgate xsr${side}2 r$side vcm p2 p2_b 12]
+    lappend list {*}[tgate xcl${side}1 $sum clm$side clear clear_b 2]
+    lappend list {*}[tgate xcl${side}2 clm$side fb$side clear clear_b 2]
+    lappend list {*}[tgate xcl${side}3 clm$side vcm clear_b clear 1]
     for {set k 0} {$k < 7} {incr k} {
         set d d$k$side
         lappend list {*}[tgate xsd$k${side}0 $d vcm p1 p1_b 1]
@@ -657,10 +660,10 @@ for {set column 1} {$column < $array_columns - 1} {incr column} {
 puts "int1: tracks and trunks"
 
 set ports {
-    inp inn x2p x2n outp outn fbp fbn vrp vrn vcm
+    inp inn x2p x2n outp outn fbp fbn vrp vrn vcm vsum
     dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
     dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
-    p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd vss bias
+    p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss bias
 }
 set inner_labels {suma sumb xota_ctrl xota_tail}
 
