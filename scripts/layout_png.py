@@ -51,11 +51,8 @@ def main():
         props.name = name
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
-    if args.window:
-        view.zoom_box(db.DBox(*args.window))
-    else:
-        view.zoom_fit()
-    box = view.box()
+    box = db.DBox(*args.window) if args.window else layout.top_cell().dbbox().enlarged(2, 2)
+    view.zoom_box(box)
     height = int(args.width * box.height() / box.width())
     print(f"layout_png: writing {args.png} ({args.width} x {height})")
     view.save_image(args.png, args.width, height)
