@@ -57,6 +57,11 @@ proc via_at {type x y} {
             rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
             rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
         }
+        via4 {
+            rect m4 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
+            rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+            rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+        }
         via3 {
             rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
             rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -400,7 +405,7 @@ proc draw_fet {spec x y_bottom above below} {
     set y [place_at_bottom sky130_fd_pr__$model $name $x $y_bottom [list w $w l $l nf $nf m 1 \
         guard 1 full_metal 0 viagate 100 topc 0 botc 1 min_allc 0 viasrc 100 viadrn 100]]
     set pitch [expr {$nf > 1 && $l < 0.185 ? 0.48 : $l + 0.29}]
-    set y0 [expr {$y + ($gate_to_contact + 0.035) / 2.0}]
+    set y0 [expr {$y + [grid [expr {($gate_to_contact + 0.035) / 2.0 + 1e-6}]]}]
     set bottom [expr {$y0 - $w / 2.0}]
     set top [expr {$y0 + $w / 2.0}]
     set yc [expr {$bottom - $gate_to_contact}]
@@ -478,22 +483,39 @@ proc draw_row_cap {spec x y_bottom below} {
 # ---------------------------------------------------------------
 # Rows of devices
 
-set devices [concat [side_switches p] [side_switches n] [ota_devices]]
+# Group the devices by the rows they may share. The devices on top-plate nets
+# get rows of their own, nearest the array, so that no sampling net shares
+# their channels.
+set groups [dict create switches {} amplifier {} input {} top {}]
+foreach spec [concat [side_switches p] [side_switches n] [ota_devices]] {
+    set name [lindex $spec 1]
+    if {[regexp {^x(t[pn][12]|cl[pn]1)_} $name]} {
+        dict lappend groups top $spec
+    } elseif {[string match xota_m_input_* $name]} {
+        dict lappend groups input $spec
+    } elseif {[string match xota_* $name]} {
+        dict lappend groups amplifier $spec
+    } else {
+        dict lappend groups switches $spec
+    }
+}
 
 set rows {}
-set row {}
-set used 0.0
-foreach spec $devices {
-    set width [device_width $spec]
-    if {$used + $width > $row_width && [llength $row] > 0} {
-        lappend rows $row
-        set row {}
-        set used 0.0
+dict for {group specs} $groups {
+    set row {}
+    set used 0.0
+    foreach spec $specs {
+        set width [device_width $spec]
+        if {$used + $width > $row_width && [llength $row] > 0} {
+            lappend rows $row
+            set row {}
+            set used 0.0
+        }
+        lappend row $spec
+        set used [expr {$used + $width + $device_gap}]
     }
-    lappend row $spec
-    set used [expr {$used + $width + $device_gap}]
+    lappend rows $row
 }
-lappend rows $row
 
 # Return the height that a set of tracks needs
 proc tracks_height {nets} {
@@ -501,6 +523,36 @@ proc tracks_height {nets} {
     set n [llength $nets]
     if {$n == 0} { return 0.0 }
     return [expr {($n - 1) * $track_pitch + 1.8}]
+}
+
+set top_nets {suma topp sumb topn}
+
+# Return a channel's tracks in order, nearest the devices first. The top-plate
+# nets come last, each between vss shields, so that no other riser crosses them
+# and no sampling net runs beside them.
+proc channel_order {nets {channel ""}} {
+    global top_nets
+    set order {}
+
+    # Line an array channel with vss, so the top plates beside it see no track
+    if {[regexp {^a[0-9]} $channel]} {
+        return [list vss#edge0 {*}[lsort $nets] vss#edge1]
+    }
+    foreach net [lsort $nets] {
+        if {[lsearch -exact $top_nets $net] < 0} { lappend order $net }
+    }
+    set shield 0
+    foreach net $top_nets {
+        if {[lsearch -exact $nets $net] >= 0} {
+            if {$shield == 0} {
+                lappend order vss#0
+                incr shield
+            }
+            lappend order $net vss#$shield
+            incr shield
+        }
+    }
+    return $order
 }
 
 proc row_nets {row which} {
@@ -520,8 +572,8 @@ set track_bottom [dict create]
 set y 0.0
 set row_count [llength $rows]
 for {set k 0} {$k <= $row_count} {incr k} {
-    set low_nets [expr {$k > 0 ? [row_nets [lindex $rows [expr {$k - 1}]] 0] : {}}]
-    set high_nets [expr {$k < $row_count ? [row_nets [lindex $rows $k] 1] : {}}]
+    set low_nets [channel_order [expr {$k > 0 ? [row_nets [lindex $rows [expr {$k - 1}]] 0] : {}}]]
+    set high_nets [channel_order [expr {$k < $row_count ? [row_nets [lindex $rows $k] 1] : {}}]]
     dict set track_bottom c$k.low $y
     set y [expr {$y + [tracks_height $low_nets] + 0.4}]
     set y [expr {$y + [tracks_height $high_nets]}]
@@ -560,20 +612,16 @@ puts "int1: capacitor array"
 set array_x0 [expr {1.0 + 3.355}]
 set array_columns 24
 
-# Return the array column of a map column on one side
-proc array_column {column side} {
-    return [expr {$side eq "p" ? $column + 1 : 22 - $column}]
-}
-
 proc unit_x {column} {
     global array_x0 unit_pitch_x
     return [expr {$array_x0 + $column * $unit_pitch_x}]
 }
 
 # Collect each channel's nets, from the lowest active row upwards
+# Every channel also carries vss, which ties the shields under the top-plate columns.
 set array_channel_nets [dict create]
 for {set r 4} {$r >= 0} {incr r -1} {
-    set nets {}
+    set nets {vss}
     foreach side {p n} {
         set codes [lindex $array_map $r]
         for {set c 0} {$c < 11} {incr c} {
@@ -581,21 +629,23 @@ for {set r 4} {$r >= 0} {incr r -1} {
             if {$net ne "short" && [lsearch -exact $nets $net] < 0} { lappend nets $net }
         }
     }
-    if {$r == 4} { lappend nets suma topp sumb topn vss }
     dict set array_channel_nets $r $nets
 }
 
-# Place the bottom ring row, then each active row above its channel
+# Place the top-plate channel, the bottom ring row, then each active row above its channel
 set row_y [dict create]
-set y [expr {$devices_top + 1.0 + $unit_half_h}]
+set y [expr {$devices_top + 0.4}]
+set y [expr {$y + [tracks_height [channel_order $top_nets]]}]
+dict set track_top atop.high $y
+set y [expr {$y + 0.4 + $unit_half_h}]
 dict set row_y ring_bottom $y
 set y [expr {$y + $unit_half_h}]
 for {set r 4} {$r >= 0} {incr r -1} {
-    set y [expr {$y + 0.4}]
+    set y [expr {$y + 0.7}]
     dict set track_bottom a$r $y
-    set y [expr {$y + [tracks_height [dict get $array_channel_nets $r]]}]
+    set y [expr {$y + [tracks_height [channel_order [dict get $array_channel_nets $r] a$r]]}]
     dict set track_top a$r.high $y
-    set y [expr {$y + 0.4}]
+    set y [expr {$y + 0.7}]
     set y [expr {$y + $unit_half_h}]
     dict set row_y $r $y
     set y [expr {$y + $unit_half_h}]
@@ -605,7 +655,6 @@ dict set row_y ring_top $y
 set array_top [expr {$y + $unit_half_h}]
 
 # Draw every unit
-set unit_index 0
 for {set column 0} {$column < $array_columns} {incr column} {
     foreach key {ring_bottom 4 3 2 1 0 ring_top} {
         set x [unit_x $column]
@@ -645,13 +694,33 @@ foreach column [list 0 [expr {$array_columns - 1}]] {
 }
 terminal a4.high vss [expr {[unit_x 0] - 0.73}] [dict get $row_y 4] m4
 
-# Join each column's top plates and take them down to the lowest channel
+# Shield every column from the next on metal 4, so that no bottom-plate strip or
+# riser sees the top plates of the next column
+for {set column 0} {$column < $array_columns - 1} {incr column} {
+    set x [expr {[unit_x $column] + 4.19}]
+    rect m4 [expr {$x - 0.2}] [dict get $row_y ring_bottom] [expr {$x + 0.2}] [dict get $row_y ring_top]
+}
+
+# Join each column's top plates and take them over the ring to their channel.
+# The array's channels run their tracks on metal 2 under a vss shield on metal 3
+# wherever a top-plate column crosses them, because any capacitance from a
+# sampling plate's bottom net to the top plates would add to that branch's weight.
+# The columns step up to metal 5 to pass over the bottom ring.
 for {set column 1} {$column < $array_columns - 1} {incr column} {
     set side [expr {$column <= 11 ? "p" : "n"}]
     set map_column [expr {$side eq "p" ? $column - 1 : 22 - $column}]
+    set net [unit_top $map_column $side]
     set x [expr {[unit_x $column] - 0.73}]
-    rect m4 [expr {$x - 1.0}] [dict get $row_y 4] [expr {$x + 1.0}] [dict get $row_y 0]
-    terminal a4.high [unit_top $map_column $side] $x [dict get $row_y 4] m4
+    set step_y [expr {[dict get $track_top a4.high] - 0.9}]
+    rect m4 [expr {$x - 1.0}] $step_y [expr {$x + 1.0}] [expr {[dict get $row_y 0] + $unit_half_h + 0.45}]
+    via_at via4 $x $step_y
+    set ty [expr {[dict get $track_top atop.high] - 0.9 - [lsearch -exact [channel_order $top_nets] $net] * $track_pitch}]
+    rect m5 [expr {$x - 0.8}] $ty [expr {$x + 0.8}] $step_y
+    via_at via4 $x $ty
+    terminal atop.high $net $x $ty m4
+    for {set r 0} {$r <= 4} {incr r} {
+        terminal a$r.high vss $x [dict get $track_top a$r.high] shield
+    }
 }
 
 # ---------------------------------------------------------------
@@ -667,11 +736,16 @@ set ports {
 }
 set inner_labels {suma sumb xota_ctrl xota_tail}
 
-# Give every channel's nets their track heights
+# Return the layer of a channel's tracks
+proc track_layer {channel} {
+    return [expr {[regexp {^a[0-9]} $channel] ? "m2" : "m3"}]
+}
+
+# Give every channel's tracks their heights
 set track_y [dict create]
 dict for {channel nets} $channel_nets {
     set i 0
-    foreach net [lsort $nets] {
+    foreach net [channel_order $nets $channel] {
         if {[dict exists $track_top $channel]} {
             set ty [expr {[dict get $track_top $channel] - 0.9 - $i * $track_pitch}]
         } else {
@@ -682,6 +756,10 @@ dict for {channel nets} $channel_nets {
     }
 }
 
+if {[info exists env(INT1_DEBUG)]} {
+    dict for {channel nets} $channel_nets { puts "channel $channel: [channel_order $nets]" }
+}
+
 # Draw each terminal's riser and landing via
 set track_span [dict create]
 foreach t $terminals {
@@ -690,6 +768,16 @@ foreach t $terminals {
     if {$layer eq "m2"} {
         rect m2 [expr {$x - 0.14}] $y [expr {$x + 0.14}] $ty
         via_at via2 $x $ty
+    } elseif {$layer eq "shield"} {
+        set tracks [llength [channel_order [dict get $channel_nets $channel] $channel]]
+        set y1 [expr {$y - 1.25 - ($tracks - 1) * $track_pitch}]
+        rect m3 [expr {$x - 1.6}] $y1 [expr {$x + 1.6}] [expr {$y - 0.55}]
+        via_at via2 $x $ty
+    } elseif {[track_layer $channel] eq "m2"} {
+        rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $ty
+        via_at via3 $x $ty
+        rect m3 $x [expr {$ty - 0.165}] [expr {$x + 0.55}] [expr {$ty + 0.165}]
+        via_at via2 [expr {$x + 0.55}] $ty
     } else {
         rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $ty
         via_at via3 $x $ty
@@ -703,42 +791,79 @@ foreach t $terminals {
     }
 }
 
-# Count the tracks of every net
+# Run each shield as far as the top-plate tracks beside it
+dict for {channel nets} $channel_nets {
+    set x2 {}
+    foreach net [expr {[regexp {^a[0-9]} $channel] ? $nets : $top_nets}] {
+        if {[dict exists $track_span $channel,$net]} {
+            lappend x2 [lindex [dict get $track_span $channel,$net] 1]
+        }
+    }
+    if {$x2 eq ""} { continue }
+    set x2 [expr {[tcl::mathfunc::max {*}$x2] + 0.6}]
+    foreach net [channel_order $nets $channel] {
+        if {[string match vss#* $net]} { dict set track_span $channel,$net [list $x2 $x2] }
+    }
+}
+
+# Collect the tracks of every net
 set net_tracks [dict create]
 dict for {key span} $track_span {
     lassign [split $key ,] channel net
-    dict lappend net_tracks $net $key
+    dict lappend net_tracks [lindex [split $net #] 0] $key
 }
 
-# Give a trunk to every net with more than one track, and to every labelled net
-set trunk_index 0
+# Give a trunk to every net with more than one track, and to every labelled net.
+# The top-plate trunks lie farthest out, each between vss trunks, so that only
+# their own tracks reach them.
 set trunk_x [dict create]
+set trunk_index 0
 foreach net [lsort [dict keys $net_tracks]] {
+    if {$net eq "vss" || [lsearch -exact $top_nets $net] >= 0} { continue }
     set labelled [expr {[lsearch -exact $ports $net] >= 0 || [lsearch -exact $inner_labels $net] >= 0}]
     if {[llength [dict get $net_tracks $net]] > 1 || $labelled} {
-        dict set trunk_x $net [expr {$trunk_start - $trunk_index * $trunk_pitch}]
+        dict lappend trunk_x $net [expr {$trunk_start - $trunk_index * $trunk_pitch}]
         incr trunk_index
     }
 }
-
-dict for {key span} $track_span {
-    lassign [split $key ,] channel net
-    lassign $span x1 x2
-    set ty [dict get $track_y $key]
-    if {[dict exists $trunk_x $net]} { set x1 [dict get $trunk_x $net] }
-    rect m3 [expr {$x1 - 0.2}] [expr {$ty - 0.15}] [expr {$x2 + 0.2}] [expr {$ty + 0.15}]
+foreach net [list vss {*}$top_nets] {
+    if {$net ne "vss"} {
+        dict lappend trunk_x $net [expr {$trunk_start - $trunk_index * $trunk_pitch}]
+        incr trunk_index
+    }
+    dict lappend trunk_x vss [expr {$trunk_start - $trunk_index * $trunk_pitch}]
+    incr trunk_index
 }
 
-dict for {net x} $trunk_x {
-    set ys {}
-    foreach key [dict get $net_tracks $net] {
-        set ty [dict get $track_y $key]
-        lappend ys $ty
-        via_at via3 $x $ty
+# Draw the tracks
+dict for {key span} $track_span {
+    lassign [split $key ,] channel net
+    set net [lindex [split $net #] 0]
+    set layer [track_layer $channel]
+    lassign $span x1 x2
+    set x2 [expr {$x2 + 0.55}]
+    set ty [dict get $track_y $key]
+    if {[dict exists $trunk_x $net]} {
+        set x1 [tcl::mathfunc::min {*}[dict get $trunk_x $net]]
+        foreach x [dict get $trunk_x $net] {
+            via_at via3 $x $ty
+            if {$layer eq "m2"} {
+                rect m3 $x [expr {$ty - 0.165}] [expr {$x + 0.55}] [expr {$ty + 0.165}]
+                via_at via2 [expr {$x + 0.55}] $ty
+            }
+        }
     }
+    rect $layer [expr {$x1 - 0.2}] [expr {$ty - 0.15}] [expr {$x2 + 0.2}] [expr {$ty + 0.15}]
+}
+
+# Draw the trunks and label them
+dict for {net xs} $trunk_x {
+    set ys {}
+    foreach key [dict get $net_tracks $net] { lappend ys [dict get $track_y $key] }
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
-    rect m4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    foreach x $xs { rect m4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2 }
+    set x [lindex $xs 0]
     box_um [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [expr {$y1 + 0.4}]
     label $net c metal4
     if {[lsearch -exact $ports $net] >= 0} { port make }
