@@ -771,7 +771,7 @@ foreach t $terminals {
     } elseif {$layer eq "shield"} {
         set tracks [llength [channel_order [dict get $channel_nets $channel] $channel]]
         set y1 [expr {$y - 1.25 - ($tracks - 1) * $track_pitch}]
-        rect m3 [expr {$x - 1.6}] $y1 [expr {$x + 1.6}] [expr {$y - 0.55}]
+        rect m3 [expr {$x - 3.0}] $y1 [expr {$x + 3.0}] [expr {$y - 0.55}]
         via_at via2 $x $ty
     } elseif {[track_layer $channel] eq "m2"} {
         rect m4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $ty
