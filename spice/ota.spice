@@ -1,6 +1,6 @@
 * Integrator OTA
 
-.subckt ota inp inn outp outn senp senn vcm p1 p1_b p2 p2_b vdd vss bias fingers=36
+.subckt ota inp inn outp outn senp senn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias fingers=36
 
 * Reference diode
 * The bias pin sinks 20 uA, and every current below is a multiple of it.
@@ -21,7 +21,7 @@ xmn_nbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 xmp_casn casn bias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Long and narrow, so the input drains sit about 0.3 V above the tail
-xmn_casn casn casn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2
+xmn_casn casn casn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * PMOS cascode gate
@@ -29,47 +29,47 @@ xmn_casn casn casn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2
 xmn_casp casp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Narrow enough to leave about 0.3 V across the loads at ss_cold
-xmp_casp casp casp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1
-+ ad=0.464 as=0.464 pd=3.78 ps=3.78
+xmp_casp casp casp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Tail
-* 10 units, 200 uA
-xmn_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=10
+* 12 units, 240 uA
+xmn_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * First stage, inp side
 * lvt for headroom above the tail at VCM, moderate inversion for gm near 1.5 mS
 xm_input_p drain_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+* About 5 uA, so a first stage whose input pair is cut off still pulls its output down
+xm_start_p drain_p nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
 * lvt for headroom above the input drains
-xm_casn_p first_p casn drain_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2
+xm_casn_p first_p casn drain_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * lvt for headroom under the loads, 1 um long for gain
-xm_casp_p first_p casp load_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4
+xm_casp_p first_p casp load_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=14
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 3 units, the fixed part of the load
-xm_load_p load_p bias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8 m=3
+* Mirror of the common-mode amplifier, the whole load, so a starved tail starves it too
+xm_load_p load_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 m=6
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
-* Mirror of the common-mode amplifier, 2 of its units
-xm_load_ctrl_p load_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=2
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * First stage, inn side
 * lvt for headroom above the tail at VCM, moderate inversion for gm near 1.5 mS
 xm_input_n drain_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+* About 5 uA, so a first stage whose input pair is cut off still pulls its output down
+xm_start_n drain_n nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
 * lvt for headroom above the input drains
-xm_casn_n first_n casn drain_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=2
+xm_casn_n first_n casn drain_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * lvt for headroom under the loads, 1 um long for gain
-xm_casp_n first_n casp load_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=4
+xm_casp_n first_n casp load_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=14
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 3 units, the fixed part of the load
-xm_load_n load_n bias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8 m=3
+* Mirror of the common-mode amplifier, the whole load, so a starved tail starves it too
+xm_load_n load_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 m=6
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
-* Mirror of the common-mode amplifier, 2 of its units
-xm_load_ctrl_n load_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=2
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Second stage, outp
 * 20 uA a finger, lvt to keep the first-stage outputs near 1.2 V
@@ -96,20 +96,41 @@ xr_zero_n first_n zero_n vss sky130_fd_pr__res_high_po w=1.41 l=4.87
 xc_miller_n zero_n outn sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
 * Common-mode amplifier
-* A rise of ctrl raises the load current of both first-stage sides, which lowers the
-* output common mode. The second stage inverts, so the sense must act through this mirror.
-* 2 units, so ctrl sits at nbias when the first stage is balanced
-xmn_sense cmfb ctrl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2
+* A pair compares ctrl, the sensed output common mode, with vcm. A rise of ctrl raises
+* the load current of both first-stage sides, which lowers the output common mode,
+* because the second stage inverts. The loads are nothing but this mirror, so when a
+* low summing node starves the tail, the output common mode falls, ctrl falls and the
+* loads let go as well.
+* 6 units, 120 uA, so each side carries 60 uA when ctrl sits at vcm
+xmn_cm_tail cm_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=6
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Short, so the mirror pole stays well above the common-mode crossover
-xmp_cmfb cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 m=2
+* lvt and wide, for headroom above the tail at vcm and about 1.5 mS
+xmn_cm_sense cmfb ctrl cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The reference side needs no load
+xmn_cm_reference vdd vcm cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Half of each load, so the loads carry twice the sense current
+xmp_cmfb cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 m=3
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
 * Divide the sensed common mode, so the common-mode crossover sits near 60 MHz at tt
 xc_ctrl ctrl vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
+* Common-mode sense in clear
+* Clear adds a resistive sense from both outputs to ctrl, so the common-mode loop is
+* closed at dc in the operating point and during clear, and ctrl never floats.
+xs_clear_p senp clear ctrl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_clear_p_b senp clear_b ctrl vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs_clear_n senn clear ctrl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_clear_n_b senn clear_b ctrl vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+
 * Sense capacitor pairs
-* One pair senses while the other is set to vcm minus nbias, so each phase starts from a
-* full refresh and the loop needs no multi-clock start-up. Each switch charges 100 fF
+* One pair senses while the other is emptied to vcm on both plates, so each phase starts
+* from a full refresh and ctrl follows the output common mode and the loop needs no multi-clock start-up. Each switch charges 100 fF
 * well within a phase. Only the output side passes the signal swing, so only it is a
 * transmission gate. Its NMOS is 4 um wide because body effect leaves a 1 um device
 * near 30 kohm at mid-supply at ss_cold, which put a pole near 150 MHz into the
@@ -124,7 +145,7 @@ xs_a_vcm_p vcm p2 a_top_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs_a_ctrl_p a_bottom_p p1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs_a_bias_p a_bottom_p p2 nbias vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+xs_a_empty_p a_bottom_p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Pair A, senn, senses in p1
@@ -137,7 +158,7 @@ xs_a_vcm_n vcm p2 a_top_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs_a_ctrl_n a_bottom_n p1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs_a_bias_n a_bottom_n p2 nbias vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+xs_a_empty_n a_bottom_n p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Pair B, senp, senses in p2
@@ -150,7 +171,7 @@ xs_b_vcm_p vcm p1 b_top_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs_b_ctrl_p b_bottom_p p2 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs_b_bias_p b_bottom_p p1 nbias vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+xs_b_empty_p b_bottom_p p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Pair B, senn, senses in p2
@@ -163,7 +184,7 @@ xs_b_vcm_n vcm p1 b_top_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xs_b_ctrl_n b_bottom_n p2 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs_b_bias_n b_bottom_n p1 nbias vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
+xs_b_empty_n b_bottom_n p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Bias bypass
