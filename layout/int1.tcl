@@ -269,34 +269,37 @@ proc side_switches {side} {
 # integrator's nets.
 
 array set ota_size {
-    bias        {12 0.8 1}
-    nbias_p     {12 0.8 1}
-    nbias_n     {2 0.5 1}
-    casn_p      {12 0.8 1}
-    casn_n      {0.5 2 1}
-    casp_n      {2 0.5 1}
-    casp_p      {1.6 1 1}
-    tail        {2 0.5 10}
-    input       {4 0.5 8}
-    cascode_n   {4 0.5 2}
-    cascode_p   {8 1 4}
-    load        {12 0.8 3}
-    load_ctrl   {4 0.35 2}
-    drive       {3.5 0.35 36}
-    sink        {2 0.5 36}
-    zero        {4.87}
-    miller      {12.25}
-    sense_n     {2 0.5 2}
-    cmfb_p      {4 0.35 2}
-    ctrl_cap    {7.07}
-    sense_cap   {7.07}
-    out_n       {4 0.15 1}
-    out_p       {6 0.35 1}
-    vcm_switch  {1 0.15 1}
-    ctrl_switch {2 0.15 1}
-    bias_switch {0.5 0.15 1}
-    bypass_bias {22}
-    bypass_cas  {15}
+    bias         {12 0.8 1}
+    nbias_p      {12 0.8 1}
+    nbias_n      {2 0.5 1}
+    casn_p       {12 0.8 1}
+    casn_n       {0.5 3 1}
+    casp_n       {2 0.5 1}
+    casp_p       {2 1 1}
+    tail         {2 0.5 12}
+    input        {4 0.5 8}
+    start        {0.5 0.5 1}
+    cascode_n    {4 0.5 4}
+    cascode_p    {8 1 14}
+    load         {12 0.5 6}
+    drive        {3.5 0.35 36}
+    sink         {2 0.5 36}
+    zero         {4.87}
+    miller       {12.25}
+    cm_tail      {2 0.5 6}
+    cm_pair      {4 0.5 4}
+    cmfb_p       {12 0.5 3}
+    ctrl_cap     {7.07}
+    clear_n      {1 0.15 1}
+    clear_p      {3 0.35 1}
+    sense_cap    {7.07}
+    out_n        {4 0.15 1}
+    out_p        {6 0.35 1}
+    vcm_switch   {1 0.15 1}
+    ctrl_switch  {2 0.15 1}
+    empty_switch {0.5 0.15 1}
+    bypass_bias  {22}
+    bypass_cas   {15}
 }
 
 proc ota_fet {name model size d g s b} {
@@ -319,18 +322,24 @@ proc ota_devices {} {
     lappend list [ota_fet xota_mn_tail nfet_01v8 tail ${o}tail ${o}nbias vss vss]
     foreach side {p n} input {sumb suma} out {outp outn} {
         lappend list [ota_fet xota_m_input_$side nfet_01v8_lvt input ${o}drain_$side $input ${o}tail vss]
+        lappend list [ota_fet xota_m_start_$side nfet_01v8 start ${o}drain_$side ${o}nbias vss vss]
         lappend list [ota_fet xota_m_casn_$side nfet_01v8_lvt cascode_n ${o}first_$side ${o}casn ${o}drain_$side vss]
         lappend list [ota_fet xota_m_casp_$side pfet_01v8_lvt cascode_p ${o}first_$side ${o}casp ${o}load_$side vdd]
-        lappend list [ota_fet xota_m_load_$side pfet_01v8 load ${o}load_$side bias vdd vdd]
-        lappend list [ota_fet xota_m_load_ctrl_$side pfet_01v8 load_ctrl ${o}load_$side ${o}cmfb vdd vdd]
+        lappend list [ota_fet xota_m_load_$side pfet_01v8 load ${o}load_$side ${o}cmfb vdd vdd]
         lappend list [ota_fet xota_m_drive_$side pfet_01v8_lvt drive $out ${o}first_$side vdd vdd]
         lappend list [ota_fet xota_m_sink_$side nfet_01v8 sink $out ${o}nbias vss vss]
         lappend list [res xota_r_zero_$side [lindex $ota_size(zero) 0] ${o}first_$side ${o}zero_$side vss]
         lappend list [cap xota_c_miller_$side [lindex $ota_size(miller) 0] ${o}zero_$side $out]
     }
-    lappend list [ota_fet xota_mn_sense nfet_01v8 sense_n ${o}cmfb ${o}ctrl vss vss]
+    lappend list [ota_fet xota_mn_cm_tail nfet_01v8 cm_tail ${o}cm_tail ${o}nbias vss vss]
+    lappend list [ota_fet xota_mn_cm_sense nfet_01v8_lvt cm_pair ${o}cmfb ${o}ctrl ${o}cm_tail vss]
+    lappend list [ota_fet xota_mn_cm_reference nfet_01v8_lvt cm_pair vdd vcm ${o}cm_tail vss]
     lappend list [ota_fet xota_mp_cmfb pfet_01v8 cmfb_p ${o}cmfb ${o}cmfb vdd vdd]
     lappend list [cap xota_c_ctrl [lindex $ota_size(ctrl_cap) 0] ${o}ctrl vss]
+    foreach side {p n} output {fbp fbn} {
+        lappend list [ota_fet xota_s_clear_$side nfet_01v8_lvt clear_n $output clear ${o}ctrl vss]
+        lappend list [ota_fet xota_s_clear_${side}_b pfet_01v8_lvt clear_p $output clear_b ${o}ctrl vdd]
+    }
     foreach pair {a b} sense {p1 p2} reset {p2 p1} sense_b {p1_b p2_b} {
         foreach side {p n} output {fbp fbn} {
             set top ${o}${pair}_top_$side
@@ -340,7 +349,7 @@ proc ota_devices {} {
             lappend list [ota_fet xota_s_${pair}_out_${side}_p pfet_01v8_lvt out_p $output $sense_b $top vdd]
             lappend list [ota_fet xota_s_${pair}_vcm_$side nfet_01v8_lvt vcm_switch vcm $reset $top vss]
             lappend list [ota_fet xota_s_${pair}_ctrl_$side nfet_01v8_lvt ctrl_switch $bottom $sense ${o}ctrl vss]
-            lappend list [ota_fet xota_s_${pair}_bias_$side nfet_01v8_lvt bias_switch $bottom $reset ${o}nbias vss]
+            lappend list [ota_fet xota_s_${pair}_empty_$side nfet_01v8_lvt empty_switch $bottom $reset vcm vss]
         }
     }
     lappend list [cap xota_c_bypass_bias [lindex $ota_size(bypass_bias) 0] bias vdd]
