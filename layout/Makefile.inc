@@ -15,6 +15,7 @@ build/layout/int1.gds: layout/int1.tcl
 	grep '^int1:' build/layout/int1.log
 	test -s $@
 
-# Draw the picture of the block
+# Draw the pictures of the block and of its capacitor array
 layout-picture: build/layout/int1.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/int1.gds doc/int1_layout.png
+	$(PYTHON) scripts/array_map_png.py layout/int1.tcl doc/int1_array.png

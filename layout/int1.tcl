@@ -765,10 +765,6 @@ dict for {channel nets} $channel_nets {
     }
 }
 
-if {[info exists env(INT1_DEBUG)]} {
-    dict for {channel nets} $channel_nets { puts "channel $channel: [channel_order $nets]" }
-}
-
 # Draw each terminal's riser and landing via
 set track_span [dict create]
 foreach t $terminals {
