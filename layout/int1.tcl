@@ -63,7 +63,7 @@ proc via_at {type x y} {
             rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
         }
         via3 {
-            rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+            rect m3 [expr {$x - 0.21}] [expr {$y - 0.165}] [expr {$x + 0.21}] [expr {$y + 0.165}]
             rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
             rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
         }
@@ -481,10 +481,18 @@ proc draw_cap {name side x y} {
     return [list $top_x $bottom_x]
 }
 
+set obstacles {}
+
 proc draw_row_cap {spec x y_bottom below} {
+    global obstacles track_bottom
     lassign $spec kind name side top_net bottom_net
     set y [expr {$y_bottom + ($side + 0.4) / 2.0}]
     lassign [draw_cap $name $side $x $y] top_x bottom_x
+
+    # Keep trunks off the capacitor and its plate risers
+    set half [expr {($side + 1.86) / 2.0 + 0.8}]
+    set channel_bottom [dict get $track_bottom c[string range $below 1 end-5].low]
+    lappend obstacles [list [expr {$x - $half}] $channel_bottom [expr {$x + $half}] [expr {$y + $side / 2.0 + 0.8}]]
     terminal $below $top_net $top_x $y m4
     terminal $below $bottom_net $bottom_x $y m4
 }
@@ -495,7 +503,7 @@ proc draw_row_cap {spec x y_bottom below} {
 # Group the devices by the rows they may share. The devices on top-plate nets
 # get rows of their own, nearest the array, so that no sampling net shares
 # their channels.
-set groups [dict create switches {} amplifier {} input {} top {}]
+set groups [dict create amplifier {} switches {} input {} top {}]
 foreach spec [concat [side_switches p] [side_switches n] [ota_devices]] {
     set name [lindex $spec 1]
     if {[regexp {^x(t[pn][12]|cl[pn]1)_} $name]} {
@@ -587,7 +595,7 @@ for {set k 0} {$k <= $row_count} {incr k} {
     set y [expr {$y + [tracks_height $low_nets] + 0.4}]
     set y [expr {$y + [tracks_height $high_nets]}]
     dict set track_top c$k.high $y
-    set y [expr {$y + 0.4}]
+    set y [expr {$y + 0.6}]
     if {$k == $row_count} { break }
 
     # Place the devices of row k
@@ -610,7 +618,7 @@ for {set k 0} {$k <= $row_count} {incr k} {
         set row_top [expr {max($row_top, [lindex $b 3])}]
         set x [expr {$x + $width + $device_gap}]
     }
-    set y [expr {$row_top + 0.4}]
+    set y [expr {$row_top + 0.6}]
 }
 set devices_top $y
 
@@ -819,25 +827,91 @@ dict for {key span} $track_span {
 }
 
 # Give a trunk to every net with more than one track, and to every labelled net.
-# The top-plate trunks lie farthest out, each between vss trunks, so that only
-# their own tracks reach them.
+# The nets of the array and vss get trunks left of the block. Every other net
+# gets a trunk among its own devices, on a free line that crosses no capacitor.
 set trunk_x [dict create]
 set trunk_index 0
+set local_nets {}
 foreach net [lsort [dict keys $net_tracks]] {
-    if {$net eq "vss" || [lsearch -exact $top_nets $net] >= 0} { continue }
     set labelled [expr {[lsearch -exact $ports $net] >= 0 || [lsearch -exact $inner_labels $net] >= 0}]
-    if {[llength [dict get $net_tracks $net]] > 1 || $labelled} {
+    if {[llength [dict get $net_tracks $net]] < 2 && !$labelled} { continue }
+    set in_array [expr {$net eq "vss"}]
+    foreach key [dict get $net_tracks $net] {
+        if {[regexp {^a[0-9]} $key]} { set in_array 1 }
+    }
+    if {$in_array} {
         dict lappend trunk_x $net [expr {$trunk_start - $trunk_index * $trunk_pitch}]
         incr trunk_index
+    } else {
+        lappend local_nets $net
     }
 }
-foreach net [list vss {*}$top_nets] {
-    if {$net ne "vss"} {
-        dict lappend trunk_x $net [expr {$trunk_start - $trunk_index * $trunk_pitch}]
+
+# Keep the trunks off the top-plate columns where they land in their channel
+for {set column 1} {$column < $array_columns - 1} {incr column} {
+    set x [expr {[unit_x $column] - 0.73}]
+    lappend obstacles [list [expr {$x - 1.5}] [dict get $track_bottom c$row_count.low] [expr {$x + 1.5}] [dict get $track_top atop.high]]
+}
+
+# Return whether a trunk at x from y1 to y2 is clear of capacitors and other trunks
+proc trunk_free {x y1 y2 clearance} {
+    global obstacles local_trunks
+    foreach o $obstacles {
+        lassign $o ox1 oy1 ox2 oy2
+        if {$x > $ox1 && $x < $ox2 && $y2 > $oy1 && $y1 < $oy2} { return 0 }
+    }
+    foreach t $local_trunks {
+        lassign $t tx ty1 ty2 tclearance
+        if {abs($x - $tx) < max($clearance, $tclearance) && $y2 > $ty1 - 1.0 && $y1 < $ty2 + 1.0} { return 0 }
+    }
+    return 1
+}
+
+# Place the top-plate nets first, with wider clearance, then the busiest nets
+set local_trunks {}
+set order {}
+foreach net $local_nets {
+    set rank [expr {[lsearch -exact $top_nets $net] >= 0 ? 1000 : [llength [dict get $net_tracks $net]]}]
+    lappend order [list $net $rank]
+}
+foreach item [lsort -integer -decreasing -index 1 $order] {
+    set net [lindex $item 0]
+    set clearance [expr {[lsearch -exact $top_nets $net] >= 0 ? 2.4 : 0.8}]
+    set xs {}
+    set ys {}
+    foreach key [dict get $net_tracks $net] {
+        lappend xs {*}[dict get $track_span $key]
+        lappend ys [dict get $track_y $key]
+    }
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    set xs [lsort -real $xs]
+    set centre [lindex $xs [expr {[llength $xs] / 2}]]
+    set own {}
+    foreach t $terminals {
+        if {[lindex $t 1] eq $net} { lappend own [lindex $t 2] }
+    }
+    set found ""
+    for {set step 0} {$step < 800} {incr step} {
+        set x [grid [expr {$centre + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.4}]]
+        if {$x < 1.0} { continue }
+
+        # Keep the trunk's vias clear of the net's own riser vias
+        set near 0
+        foreach riser $own {
+            if {abs($x - $riser) < 0.75} { set near 1 }
+        }
+        if {!$near && [trunk_free $x $y1 $y2 $clearance]} {
+            set found $x
+            break
+        }
+    }
+    if {$found eq ""} {
+        set found [expr {$trunk_start - $trunk_index * $trunk_pitch}]
         incr trunk_index
     }
-    dict lappend trunk_x vss [expr {$trunk_start - $trunk_index * $trunk_pitch}]
-    incr trunk_index
+    lappend local_trunks [list $found $y1 $y2 $clearance]
+    dict lappend trunk_x $net $found
 }
 
 # Draw the tracks
@@ -849,7 +923,8 @@ dict for {key span} $track_span {
     set x2 [expr {$x2 + 0.55}]
     set ty [dict get $track_y $key]
     if {[dict exists $trunk_x $net]} {
-        set x1 [tcl::mathfunc::min {*}[dict get $trunk_x $net]]
+        set x1 [tcl::mathfunc::min $x1 {*}[dict get $trunk_x $net]]
+        set x2 [tcl::mathfunc::max $x2 {*}[dict get $trunk_x $net]]
         foreach x [dict get $trunk_x $net] {
             via_at via3 $x $ty
             if {$layer eq "m2"} {
