@@ -503,7 +503,7 @@ proc draw_row_cap {spec x y_bottom below} {
 # Group the devices by the rows they may share. The devices on top-plate nets
 # get rows of their own, nearest the array, so that no sampling net shares
 # their channels.
-set groups [dict create amplifier {} switches {} input {} top {}]
+set groups [dict create switches {} amplifier {} input {} top {}]
 foreach spec [concat [side_switches p] [side_switches n] [ota_devices]] {
     set name [lindex $spec 1]
     if {[regexp {^x(t[pn][12]|cl[pn]1)_} $name]} {
@@ -729,7 +729,7 @@ for {set column 1} {$column < $array_columns - 1} {incr column} {
     set net [unit_top $map_column $side]
     set x [expr {[unit_x $column] - 0.73}]
     set step_y [expr {[dict get $track_top a4.high] - 0.9}]
-    rect m4 [expr {$x - 1.0}] $step_y [expr {$x + 1.0}] [expr {[dict get $row_y 0] + $unit_half_h + 0.45}]
+    rect m4 [expr {$x - 0.4}] $step_y [expr {$x + 0.4}] [expr {[dict get $row_y 0] + $unit_half_h + 0.45}]
     via_at via4 $x $step_y
     set ty [expr {[dict get $track_top atop.high] - 0.9 - [lsearch -exact [channel_order $top_nets] $net] * $track_pitch}]
     rect m5 [expr {$x - 0.8}] $ty [expr {$x + 0.8}] $step_y
