@@ -876,7 +876,7 @@ foreach net $local_nets {
 }
 foreach item [lsort -integer -decreasing -index 1 $order] {
     set net [lindex $item 0]
-    set clearance [expr {[lsearch -exact $top_nets $net] >= 0 ? 2.4 : 0.8}]
+    set clearance [expr {[lsearch -exact $top_nets $net] >= 0 ? 2.4 : 1.6}]
     set xs {}
     set ys {}
     foreach key [dict get $net_tracks $net] {
