@@ -544,6 +544,35 @@ proc tracks_height {nets} {
 
 set top_nets {suma topp sumb topn}
 
+# Return nets in the order their tracks and trunks take: the p side, the shared
+# nets, then the n side, so that no p net runs beside its n twin. The feedback
+# sides come first and last, because a capacitance between them or to a sampling
+# net loads the amplifier differentially.
+proc side_order {nets} {
+    set keyed {}
+    foreach net $nets {
+        if {[regexp {^fbp$} $net]} {
+            set side 0
+        } elseif {[regexp {^fbn$} $net]} {
+            set side 6
+        } elseif {[regexp {^d[0-9]p} $net]} {
+            set side 1
+        } elseif {[regexp {^d[0-9]n} $net]} {
+            set side 5
+        } elseif {[regexp {(^|_)(inp|x2n|outp|dac1_[0-9])$|(_p|p)$} $net]} {
+            set side 2
+        } elseif {[regexp {(^|_)(inn|x2p|outn|dac1b_[0-9])$|(_n|n)$} $net]} {
+            set side 4
+        } else {
+            set side 3
+        }
+        lappend keyed [list $side $net]
+    }
+    set order {}
+    foreach item [lsort -integer -index 0 [lsort -index 1 $keyed]] { lappend order [lindex $item 1] }
+    return $order
+}
+
 # Return a channel's tracks in order, nearest the devices first. The top-plate
 # nets come last, each between vss shields, so that no other riser crosses them
 # and no sampling net runs beside them.
@@ -553,9 +582,9 @@ proc channel_order {nets {channel ""}} {
 
     # Line an array channel with vss, so the top plates beside it see no track
     if {[regexp {^a[0-9]} $channel]} {
-        return [list vss#edge0 {*}[lsort $nets] vss#edge1]
+        return [list vss#edge0 {*}[side_order $nets] vss#edge1]
     }
-    foreach net [lsort $nets] {
+    foreach net [side_order $nets] {
         if {[lsearch -exact $top_nets $net] < 0} { lappend order $net }
     }
     set shield 0
@@ -832,7 +861,7 @@ dict for {key span} $track_span {
 set trunk_x [dict create]
 set trunk_index 0
 set local_nets {}
-foreach net [lsort [dict keys $net_tracks]] {
+foreach net [side_order [dict keys $net_tracks]] {
     set labelled [expr {[lsearch -exact $ports $net] >= 0 || [lsearch -exact $inner_labels $net] >= 0}]
     if {[llength [dict get $net_tracks $net]] < 2 && !$labelled} { continue }
     set in_array [expr {$net eq "vss"}]
