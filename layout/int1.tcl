@@ -517,21 +517,83 @@ foreach spec [concat [side_switches p] [side_switches n] [ota_devices]] {
     }
 }
 
-set rows {}
-dict for {group specs} $groups {
+# Return the side of the block that a device belongs to, p, n or c for shared
+proc device_side {name} {
+    if {[regexp {^x(t|su|sx|sr|cl)([pn])} $name -> kind side]} { return $side }
+    if {[regexp {^x[sm]d[0-9]([pn])} $name -> side]} { return $side }
+    if {[string match xota_* $name] && [regexp {_([pn])(_[np]|_b)?$} $name -> side]} { return $side }
+    return c
+}
+
+# Pack shared devices into rows centred on the block
+proc pack_centred {specs} {
+    global x_mid half_width device_gap
+    set rows {}
     set row {}
     set used 0.0
-    foreach spec $specs {
-        set width [device_width $spec]
-        if {$used + $width > $row_width && [llength $row] > 0} {
-            lappend rows $row
+    foreach spec [concat $specs [list {}]] {
+        set width [expr {$spec eq "" ? 0.0 : [device_width $spec]}]
+        if {$spec eq "" || ($used + $width > 2 * $half_width && [llength $row] > 0)} {
+            set x [expr {$x_mid - ($used - $device_gap) / 2.0}]
+            set placed {}
+            foreach item $row {
+                set w [device_width $item]
+                lappend placed [list $item [expr {$x + $w / 2.0}]]
+                set x [expr {$x + $w + $device_gap}]
+            }
+            if {[llength $placed] > 0} { lappend rows $placed }
             set row {}
             set used 0.0
         }
-        lappend row $spec
-        set used [expr {$used + $width + $device_gap}]
+        if {$spec ne ""} {
+            lappend row $spec
+            set used [expr {$used + $width + $device_gap}]
+        }
     }
-    lappend rows $row
+    return $rows
+}
+
+# Pack p devices leftwards and n devices rightwards from the centre, mirrored
+proc pack_mirrored {p_specs n_specs} {
+    global x_mid half_width device_gap
+    set rows {}
+    set row {}
+    set left [expr {$x_mid - $device_gap / 2.0}]
+    set right [expr {$x_mid + $device_gap / 2.0}]
+    set count [expr {max([llength $p_specs], [llength $n_specs])}]
+    for {set i 0} {$i < $count} {incr i} {
+        set p [lindex $p_specs $i]
+        set n [lindex $n_specs $i]
+        set wp [expr {$p eq "" ? 0.0 : [device_width $p]}]
+        set wn [expr {$n eq "" ? 0.0 : [device_width $n]}]
+        if {[llength $row] > 0 && ($x_mid - $left + $wp > $half_width || $right + $wn - $x_mid > $half_width)} {
+            lappend rows $row
+            set row {}
+            set left [expr {$x_mid - $device_gap / 2.0}]
+            set right [expr {$x_mid + $device_gap / 2.0}]
+        }
+        if {$p ne ""} {
+            lappend row [list $p [expr {$left - $wp / 2.0}]]
+            set left [expr {$left - $wp - $device_gap}]
+        }
+        if {$n ne ""} {
+            lappend row [list $n [expr {$right + $wn / 2.0}]]
+            set right [expr {$right + $wn + $device_gap}]
+        }
+    }
+    if {[llength $row] > 0} { lappend rows $row }
+    return $rows
+}
+
+# Draw the p side under the p half of the array and the n side mirrored beside it
+set x_mid [expr {1.0 + 3.355 + 11.5 * $unit_pitch_x}]
+set half_width [expr {$x_mid - 1.0}]
+set rows {}
+dict for {group specs} $groups {
+    set sides [dict create p {} n {} c {}]
+    foreach spec $specs { dict lappend sides [device_side [lindex $spec 1]] $spec }
+    lappend rows {*}[pack_centred [dict get $sides c]]
+    lappend rows {*}[pack_mirrored [dict get $sides p] [dict get $sides n]]
 }
 
 # Return the height that a set of tracks needs
@@ -548,9 +610,7 @@ set top_nets {suma topp sumb topn}
 # nets, then the n side, so that no p net runs beside its n twin. The feedback
 # sides come first and last, because a capacitance between them or to a sampling
 # net loads the amplifier differentially.
-proc side_order {nets} {
-    set keyed {}
-    foreach net $nets {
+proc side_rank {net} {
         if {[regexp {^fbp$} $net]} {
             set side 0
         } elseif {[regexp {^fbn$} $net]} {
@@ -566,8 +626,12 @@ proc side_order {nets} {
         } else {
             set side 3
         }
-        lappend keyed [list $side $net]
-    }
+        return $side
+}
+
+proc side_order {nets} {
+    set keyed {}
+    foreach net $nets { lappend keyed [list [side_rank $net] $net] }
     set order {}
     foreach item [lsort -integer -index 0 [lsort -index 1 $keyed]] { lappend order [lindex $item 1] }
     return $order
@@ -603,7 +667,8 @@ proc channel_order {nets {channel ""}} {
 
 proc row_nets {row which} {
     set nets {}
-    foreach spec $row {
+    foreach item $row {
+        set spec [lindex $item 0]
         foreach net [lindex [device_nets $spec] $which] {
             if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
         }
@@ -630,12 +695,10 @@ for {set k 0} {$k <= $row_count} {incr k} {
     # Place the devices of row k
     set row [lindex $rows $k]
     puts "int1: row $k of $row_count, [llength $row] devices"
-    set x 1.0
     set row_top $y
-    foreach spec $row {
-        set width [device_width $spec]
+    foreach item $row {
+        lassign $item spec cx
         set name [lindex $spec 1]
-        set cx [expr {$x + $width / 2.0}]
         set above c[expr {$k + 1}].low
         set below c$k.high
         switch [lindex $spec 0] {
@@ -645,7 +708,6 @@ for {set k 0} {$k <= $row_count} {incr k} {
         }
         set b [use_box $name]
         set row_top [expr {max($row_top, [lindex $b 3])}]
-        set x [expr {$x + $width + $device_gap}]
     }
     set y [expr {$row_top + 0.6}]
 }
@@ -860,6 +922,8 @@ dict for {key span} $track_span {
 # gets a trunk among its own devices, on a free line that crosses no capacitor.
 set trunk_x [dict create]
 set trunk_index 0
+set right_index 0
+set right_trunk_start [expr {[unit_x [expr {$array_columns - 1}]] + 3.355 + 1.5}]
 set local_nets {}
 foreach net [side_order [dict keys $net_tracks]] {
     set labelled [expr {[lsearch -exact $ports $net] >= 0 || [lsearch -exact $inner_labels $net] >= 0}]
@@ -868,7 +932,10 @@ foreach net [side_order [dict keys $net_tracks]] {
     foreach key [dict get $net_tracks $net] {
         if {[regexp {^a[0-9]} $key]} { set in_array 1 }
     }
-    if {$in_array} {
+    if {$in_array && [side_rank $net] > 3} {
+        dict lappend trunk_x $net [expr {$right_trunk_start + $right_index * $trunk_pitch}]
+        incr right_index
+    } elseif {$in_array} {
         dict lappend trunk_x $net [expr {$trunk_start - $trunk_index * $trunk_pitch}]
         incr trunk_index
     } else {
@@ -923,7 +990,7 @@ foreach item [lsort -integer -decreasing -index 1 $order] {
     set found ""
     for {set step 0} {$step < 800} {incr step} {
         set x [grid [expr {$centre + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.4}]]
-        if {$x < 1.0} { continue }
+        if {$x < 1.0 || $x > $right_trunk_start - 1.0} { continue }
 
         # Keep the trunk's vias clear of the net's own riser vias
         set near 0
@@ -957,8 +1024,9 @@ dict for {key span} $track_span {
         foreach x [dict get $trunk_x $net] {
             via_at via3 $x $ty
             if {$layer eq "m2"} {
-                rect m3 $x [expr {$ty - 0.165}] [expr {$x + 0.55}] [expr {$ty + 0.165}]
-                via_at via2 [expr {$x + 0.55}] $ty
+                set step [expr {$x > [lindex $span 1] ? -0.55 : 0.55}]
+                rect m3 $x [expr {$ty - 0.165}] [expr {$x + $step}] [expr {$ty + 0.165}]
+                via_at via2 [expr {$x + $step}] $ty
             }
         }
     }
