@@ -33,11 +33,13 @@ Rtherm5 therm_source5 therm5 2k
 Rtherm6 therm_source6 therm6 2k
 
 Xdut clk rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b strobe
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b clear clear_b strobe
 + code0 code1 code2 vdd vss phase_gen
 
 * Switch-gate loads of the integrators.
 * The complements drive the pfet halves of the transmission gates, which are the wider ones.
+Cgate_clear clear 0 0.1p
+Cgate_clear_b clear_b 0 0.2p
 Cgate_p1 p1 0 0.3p
 Cgate_p1_b p1_b 0 1.0p
 Cgate_p1e p1e 0 0.3p

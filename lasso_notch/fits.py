@@ -40,6 +40,24 @@ def fit_resonator(x1):
     return a, d, c0, c1
 
 
+def fit_own_gain(x1, x2):
+    """Fit x1[n+1] = g*x1[n] + h*x2[n] + c and return (g, h, c).
+
+    x1 is INT1's output sampled once a clock with the DAC held, and x2 the
+    second state it sampled in the same clock. g is the own-output gain 1 - a.
+    x2 must step at least once, or h and c cannot be told apart.
+    """
+    x1, x2 = (np.asarray(column, dtype=float) for column in (x1, x2))
+    if len(x1) != len(x2):
+        raise FitError("x1 and x2 differ in length")
+    n = np.arange(len(x1) - 1)
+
+    # Build equations
+    matrix = np.column_stack([x1[n], x2[n], np.ones(len(n))])
+    gain, weight, offset = _solve(matrix, x1[n + 1])
+    return gain, weight, offset
+
+
 def notch_from_coefficients(a, d, sample_rate_hz=SAMPLE_RATE_HZ):
     """Return the frequency of the zeros of 1 + a*z^-1 + d*z^-2."""
     if d <= 0:

@@ -14,6 +14,8 @@ module phase_gen (
     output wire        p2e_b,
     output logic       chop,
     output logic       chop_b,
+    output logic       clear,
+    output logic       clear_b,
     output logic       strobe,
     output logic [2:0] code
 );
@@ -25,6 +27,7 @@ module phase_gen (
     logic phase1_hold, phase2_hold;
     logic [1:0] phase1_gap, phase2_gap;
     logic chop_state, chop_next;
+    logic clear_armed, clear_state;
     logic [3:0] sum, carry;
 
     // Invert the clock
@@ -85,6 +88,25 @@ module phase_gen (
     // Drive the chop lines
     (* keep *) sky130_fd_sc_hd__clkinv_8 chop_driver (.A(chop_next), .Y(chop));
     (* keep *) sky130_fd_sc_hd__clkinv_8 chop_b_driver (.A(chop_state), .Y(chop_b));
+
+    // Hold clear until the start of the second phase 1 after reset.
+    // The first register takes rst_n's release at a phase-2 start, so the second never sees
+    // it change near its own edge and clear always falls just after a phase 1 has begun.
+    always_ff @(posedge phase2_set or negedge rst_n)
+        if (!rst_n)
+            clear_armed <= 1'b1;
+        else
+            clear_armed <= 1'b0;
+
+    always_ff @(posedge phase1_set or negedge rst_n)
+        if (!rst_n)
+            clear_state <= 1'b1;
+        else
+            clear_state <= clear_armed;
+
+    // Drive the clear lines
+    (* keep *) sky130_fd_sc_hd__clkbuf_4 clear_driver (.A(clear_state), .X(clear));
+    (* keep *) sky130_fd_sc_hd__clkinv_4 clear_b_driver (.A(clear_state), .Y(clear_b));
 
     // Count the ones with four full adders, which tolerates bubbles
     (* keep *) sky130_fd_sc_hd__fa_1 count_low (.A(therm[0]), .B(therm[1]), .CIN(therm[2]),

@@ -8,9 +8,10 @@ module phase_gen_reset;
     logic rst_n = 1'b0;
     logic [6:0] therm = 7'b0110111;
     wire p1, p1_b, p1e, p1e_b, p2, p2_b, p2e, p2e_b;
-    wire chop, chop_b, strobe;
+    wire chop, chop_b, clear, clear_b, strobe;
     wire [2:0] code;
     logic previous_chop;
+    realtime release_time, clear_fall;
     int failures = 0;
     int unknown_outputs = 0;
 
@@ -20,8 +21,8 @@ module phase_gen_reset;
 
     // Fail on any unknown output
     task automatic check_known(input string label);
-        logic [13:0] outputs;
-        outputs = {p1, p1_b, p1e, p1e_b, p2, p2_b, p2e, p2e_b, chop, chop_b, strobe, code};
+        logic [15:0] outputs;
+        outputs = {p1, p1_b, p1e, p1e_b, p2, p2_b, p2e, p2e_b, chop, chop_b, clear, clear_b, strobe, code};
         foreach (outputs[i])
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknown_outputs++;
@@ -33,7 +34,7 @@ module phase_gen_reset;
 
     // Fail unless the registers hold their reset values
     task automatic check_cleared(input string label);
-        if (chop !== 1'b0 || chop_b !== 1'b1 || code !== 3'd0) begin
+        if (chop !== 1'b0 || chop_b !== 1'b1 || code !== 3'd0 || clear !== 1'b1 || clear_b !== 1'b0) begin
             $display("phase_gen_reset: FAIL registers not cleared %s at %t", label, $time);
             failures++;
         end
@@ -62,8 +63,23 @@ module phase_gen_reset;
         // Release the reset and let the code pass through
         @(posedge clk);
         #10 rst_n = 1'b1;
+        release_time = $realtime;
         $display("phase_gen_reset: reset released");
-        repeat (3) @(posedge clk);
+
+        // Check that clear falls just after a phase 1 has begun, within two clocks
+        @(negedge clear);
+        clear_fall = $realtime;
+        #0.5;
+        if (p1e !== 1'b1 || p2e !== 1'b0 || clear_b !== 1'b1) begin
+            $display("phase_gen_reset: FAIL clear fell outside phase 1 at %t", clear_fall);
+            failures++;
+        end
+        if (clear_fall - release_time > 2 * 62.5) begin
+            $display("phase_gen_reset: FAIL clear held until %t", clear_fall);
+            failures++;
+        end
+        $display("phase_gen_reset: clear released at %t", clear_fall);
+        repeat (2) @(posedge clk);
         #20;
         check_known("after reset");
         if (code !== 3'd5) begin

@@ -13,20 +13,22 @@ xladder vdd vss vrp vrp2 vrn2 vrn vcm tp3 tp2 tp1 tn1 tn2 tn3 ladder
 xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6
 + thermb0 thermb1 thermb2 thermb3 thermb4 thermb5 thermb6
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd vss b1 int1
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss b1 int1
 xint2 inp inn x1p x1n x2p x2n w2p w2n w2p w2n vrp2 vrn2 vcm
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6
 + thermb0 thermb1 thermb2 thermb3 thermb4 thermb5 thermb6
-+ chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b vdd vss b2 int2
++ chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss b2 int2
 
 * Quantizer
 xflash x1p x1n strobe therm0 therm1 therm2 therm3 therm4 therm5 therm6
 + thermb0 thermb1 thermb2 thermb3 thermb4 thermb5 thermb6
 + tn3 tn2 tn1 vcm tp1 tp2 tp3 vdd vss flash
 
-* Phases and output register
+* Phases, clear and output register
+* clear holds both integrators empty while rst_n is low and is released at the start
+* of the second phase 1 after rst_n rises.
 xlogic clk rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b strobe code0 code1 code2 vdd vss phase_gen
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b clear clear_b strobe code0 code1 code2 vdd vss phase_gen
 
 * Estimated wire loads
 cwx1p x1p vss 60f   ; x1 route to the flash and the second integrator
@@ -39,6 +41,8 @@ cwp1e p1e vss 60f   ; early phases reach only the top-plate switches
 cwp1eb p1e_b vss 60f
 cwp2e p2e vss 60f
 cwp2eb p2e_b vss 60f
+cwclear clear vss 40f      ; clear runs to both integrators' T-switches
+cwclearb clear_b vss 40f
 cwt0 therm0 vss 30f   ; each select line runs to both DACs and the logic
 cwt1 therm1 vss 30f
 cwt2 therm2 vss 30f

@@ -9,7 +9,7 @@ import pytest
 
 from lasso_notch import NOTCH_HZ, SAMPLE_RATE_HZ
 from lasso_notch.files import FormatError, code_levels, read_codes, read_table, write_table
-from lasso_notch.fits import FitError, fit_notch, fit_resonator, notch_from_coefficients
+from lasso_notch.fits import FitError, fit_notch, fit_own_gain, fit_resonator, notch_from_coefficients
 from lasso_notch.pick import worst
 from lasso_notch.spectrum import SpectrumError, band_figures, tone_dbfs
 from tests.cases.generate import all_cases
@@ -231,6 +231,57 @@ def test_resonator_fit_sees_wrong_coefficient():
         x2 = -x2 + 3 / 8 * x1_wrong[n] + 5 / 8 * 1.5
     a, _, _, _ = fit_resonator(x1_wrong)
     assert a == pytest.approx(1.62, abs=1e-6)
+
+
+def run_first_integrator(gain, x2, held=0.4875, offset=0.002):
+    """Return INT1's samples from clear, x1[0] = 0, with the DAC held and x2 per clock."""
+    x1 = np.zeros(len(x2))
+    for n in range(len(x2) - 1):
+        x1[n + 1] = gain * x1[n] - x2[n] + held + offset
+    return x1
+
+
+def test_own_gain_fit(tmp_path):
+    print("gain: ideal INT1 from clear, x2 stepped once")
+    x2 = np.where(np.arange(9) < 4, 0.2, -0.2)
+    x1 = run_first_integrator(1 - 13 / 8, x2)
+    gain, weight, offset = fit_own_gain(x1, x2)
+    print(f"gain: g = {gain:.9f}, h = {weight:.9f}, c = {offset:.6f}")
+    assert gain == pytest.approx(-0.625, abs=1e-9)
+    assert weight == pytest.approx(-1.0, abs=1e-9)
+    assert offset == pytest.approx(0.4895, abs=1e-9)
+
+    print("gain: twelve units read 12/8, not 13/8")
+    gain_twelve, _, _ = fit_own_gain(run_first_integrator(1 - 12 / 8, x2), x2)
+    assert gain_twelve == pytest.approx(-0.5, abs=1e-9)
+
+    print("gain: the same record through python3 -m lasso_notch.int1_gain")
+    path = tmp_path / "gain.txt"
+    write_table(path, {"n": range(len(x1)), "x1": x1, "x2": x2})
+    finished = command("int1_gain", path)
+    print(f"gain: {finished.stdout.strip()}")
+    assert finished.returncode == 0
+    assert figure(finished.stdout, "gain") == pytest.approx(-0.625, abs=1e-9)
+    assert figure(finished.stdout, "x2_weight") == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_own_gain_fit_refuses_bad_records(tmp_path):
+    print("gain: x2 held through the run leaves the fit rank-deficient")
+    x2 = np.full(9, 0.2)
+    with pytest.raises(FitError, match="rank"):
+        fit_own_gain(run_first_integrator(-0.625, x2), x2)
+    print("gain: too few clocks and unequal columns fail")
+    with pytest.raises(FitError):
+        fit_own_gain([0.0, 0.1, 0.2, 0.3], [0.2, 0.2, -0.2, -0.2])
+    with pytest.raises(FitError):
+        fit_own_gain(np.zeros(9), np.zeros(8))
+    print("gain: a table without x2 or with a garbled row fails")
+    path = tmp_path / "gain.txt"
+    path.write_text("n x1\n0 0.0\n1 0.1\n")
+    assert command("int1_gain", path).returncode != 0
+    path.write_text("n x1 x2\n0 0.0 0.2\n1 0.1 oops\n")
+    assert command("int1_gain", path).returncode != 0
+    assert command("int1_gain", tmp_path / "missing.txt").returncode != 0
 
 
 def test_notch_fit_refuses_bad_records():
