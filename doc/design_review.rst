@@ -104,3 +104,117 @@ keeps each failing case, its severity, the fix, and the test or run that now cov
        side, so one probe there opens both loops.
      - ``ota1_loop`` and ``ota2_loop`` insert their probe between the ports of the
        integrator cells.
+
+Review of the first transistor cut
+----------------------------------
+
+The first whole-circuit cut was reviewed from its netlists, benches, pending list and the
+waveforms of a failing coefficient run at ss_cold. A second reading of the start-up and
+CI-time amendment to the plan added the rows A1 to A5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Coefficient bench at ss_cold, seed 2. The operating point left OTA1's CMFB
+       control node at 0 V and x1 at 1.68 V a side. In every phase 1 x1's common mode
+       then fell to 0 V, the summing nodes to 0.29 V and the tail to 0 V. 14 of 20
+       seeds at ss_cold and 11 at ss_hot latched this way.
+     - blocking
+     - The phase generator has a clear output that empties both integrators through
+       T-switches across C_I. The amplifiers were reworked so that their common-mode
+       loop stays negative and their control node has a defined operating point.
+     - ``resonator_coefficient`` over 20 seeds at every corner (``coefficient`` bench,
+       which starts from clear); ``startup`` row.
+   * - L2
+     - OTA1's DC gain was 68.4 to 71.2 dB, which spends about 0.16% of the 0.3%
+       coefficient limit on finite gain.
+     - serious
+     - A0 of at least 80 dB at every corner over ±0.4 V a side.
+     - ``a0_db`` of ``ota1_loop`` and ``ota2_loop``, rows ``ota1_open_loop_gain`` and
+       ``ota2_open_loop_gain``.
+   * - L3
+     - INT1 settled in 26.8 ns at ss_cold against the 25 ns limit.
+     - serious
+     - More current in OTA1, within the 10 mW limit.
+     - ``int1_settling`` row (``int1_step`` bench).
+   * - L4
+     - The coefficient centred at +0.10% at tt and read up to +0.41% at ff_cold.
+     - serious
+     - The cause is found once L1 is fixed and the systematic part brought under 0.1%.
+     - ``resonator_coefficient`` row; the note on the systematic error in
+       ``doc/design_notes.rst``.
+   * - L5
+     - The loop benches replace the switched-capacitor CMFB with a 10 Mohm path and
+       showed 57 to 64 degrees of common-mode margin where the transient latched.
+     - serious
+     - The benches and the README say that their margins are small-signal only.
+       Common-mode behaviour is judged by transients.
+     - ``coefficient`` and ``startup`` transients; the comment in the loop benches.
+   * - L6
+     - In the whole circuit the outer comparators decided 30 to 50 mV further out than
+       on the flash bench.
+     - minor
+     - The model takes its comparator offsets from a bench with INT1's real output
+       impedance.
+     - Not built yet. The model is on the pending list.
+   * - L7
+     - p1_b, p2_b, p1e_b and p2e_b each had two drivers, which the stock flow's timer
+       rejects.
+     - serious for the flow
+     - One driving cell on every net.
+     - Not built yet. The logic flow is on the pending list.
+   * - L8
+     - CI took about 45 minutes and grew, because the twelve-unit fault reran 80
+       coefficient runs.
+     - serious
+     - The fault is aimed at the short ``int1_gain`` row. The coefficient bench starts
+       from clear and fits 12 clocks.
+     - CI's printed CPU total and the wall time in the README.
+   * - L9
+     - The step bench took its final value at the end of its 27 ns window, so a slow
+       tail read short.
+     - minor
+     - The final value is taken from a settled point.
+     - ``int1_settling`` row.
+   * - A1
+     - A clear that ties the outputs to vcm and presets the CMFB control leaves both
+       loops open, and C_I leaves clear with about 0.75 V of common-mode charge.
+     - blocking
+     - Clear shorts C_I through a T-switch, so each OTA is a unity-gain buffer and its
+       common-mode loop stays closed.
+     - ``clear_cm_mv`` printed by ``coefficient`` and ``startup``;
+       ``resonator_coefficient`` over 20 seeds.
+   * - A2
+     - At 10% tail-current loss the positive path through the tail and C_I (about
+       0.55 mS) nearly equals the CMFB's 0.6 mS, and nothing recovered a latch after
+       reset.
+     - serious
+     - The CMFB's transconductance is at least three times the positive path over the
+       summing-node range the benches show. An overload-recovery run at ss_cold is a
+       make target.
+     - ``cm_loop_ratio`` of the loop benches; ``make overload``, recorded in
+       ``doc/design_notes.rst``.
+   * - A3
+     - The twelve-unit fault edited the schematic only, while INT1's rows run on the
+       layout.
+     - serious
+     - The fault changes the count in the layout script and the schematic alike.
+     - The ``[[fault]]`` entry, caught by ``int1_own_gain``.
+   * - A4
+     - With x2 and the DAC held, int1_gain's fit matrix has rank 2 of 3.
+     - minor
+     - x2 steps once during the run.
+     - ``int1_gain`` bench; the test of the fit, which refuses a record with x2 held.
+   * - A5
+     - The first cut's runs added up to 223 to 260 CPU-minutes before extraction, more
+       than 120 minutes on two cores.
+     - serious
+     - CI is budgeted at 200 CPU-minutes and prints its total.
+     - ``.ci/run``'s last line.

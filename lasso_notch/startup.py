@@ -50,16 +50,37 @@ def ready_cycles(wave, vdd, prefix="xdut."):
     return int(np.ceil(strobes[first] / CLOCK_PERIOD))
 
 
+def clear_common_mode(wave, vdd, summing, feedback):
+    """Common-mode voltage across an integrating capacitor as clear falls, in mV.
+
+    summing and feedback name the columns of the two plates, p side first. The
+    capacitors are shorted during clear, so this is the charge they leave with.
+    """
+    time = column(wave, "time")
+    falls = crossings(time, column(wave, "v(xdut.clear)"), vdd / 2, False)
+    if len(falls) != 1:
+        raise WaveformError(f"clear falls {len(falls)} times in the run, not once")
+    across = [at(time, column(wave, f"v({top})") - column(wave, f"v({bottom})"), falls)[0]
+              for top, bottom in zip(feedback, summing)]
+    return 1e3 * (across[0] + across[1]) / 2
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file")
     parser.add_argument("--vdd", type=float, help="supply, V (default: SIGNOFF_VDD)")
     args = parser.parse_args(argv)
     try:
-        cycles = ready_cycles(read_wave(args.file), supply_voltage(args.vdd))
+        wave = read_wave(args.file)
+        vdd = supply_voltage(args.vdd)
+        first = clear_common_mode(wave, vdd, ("xdut.xint1.suma", "xdut.xint1.sumb"), ("xdut.x1p", "xdut.x1n"))
+        second = clear_common_mode(wave, vdd, ("xdut.xint2.suma", "xdut.xint2.sumb"), ("xdut.w2p", "xdut.w2n"))
+        cycles = ready_cycles(wave, vdd)
     except WaveformError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
+    print(f"clear_cm_mv = {first:.3f}")
+    print(f"clear_cm2_mv = {second:.3f}")
     print(f"ready_cycles = {cycles}")
     return 0
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lasso_notch.settle import settling_time
-from lasso_notch.startup import ready_cycles
+from lasso_notch.startup import clear_common_mode, ready_cycles
 from lasso_notch.waves import WaveformError, crossings, modulator_samples, output_codes, read_wave
 
 PERIOD = 62.5e-9
@@ -195,3 +195,29 @@ def test_never_ready_fails(tmp_path):
     write_wave(path, startup_run(40))
     with pytest.raises(WaveformError, match="not ready"):
         ready_cycles(read_wave(path), VDD)
+
+
+def test_clear_common_mode(tmp_path):
+    print("startup: 12 mV left across C_I on one side and 4 mV on the other read 8 mV")
+    columns = startup_run(6)
+    time = columns["time"]
+    columns["v(xdut.clear)"] = np.where(time < 3.02 * PERIOD, VDD, 0.0)
+    columns["v(xdut.xint1.suma)"] = columns["v(xdut.x1p)"] - 0.012
+    columns["v(xdut.xint1.sumb)"] = columns["v(xdut.x1n)"] - 0.004
+    path = tmp_path / "wave.txt"
+    write_wave(path, columns)
+    wave = read_wave(path)
+    summing, feedback = ("xdut.xint1.suma", "xdut.xint1.sumb"), ("xdut.x1p", "xdut.x1n")
+    assert clear_common_mode(wave, VDD, summing, feedback) == pytest.approx(8.0, abs=1e-6)
+    print("startup: swapped plates read the opposite sign")
+    assert clear_common_mode(wave, VDD, feedback, summing) == pytest.approx(-8.0, abs=1e-6)
+
+    print("startup: a run where clear never falls fails")
+    columns["v(xdut.clear)"] = np.full_like(time, VDD)
+    write_wave(path, columns)
+    with pytest.raises(WaveformError, match="clear falls 0 times"):
+        clear_common_mode(read_wave(path), VDD, summing, feedback)
+    del columns["v(xdut.clear)"]
+    write_wave(path, columns)
+    with pytest.raises(WaveformError, match="no column"):
+        clear_common_mode(read_wave(path), VDD, summing, feedback)
