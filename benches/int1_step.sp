@@ -98,11 +98,12 @@ tran 0.2n 718n 655n
 let x1 = v(x1p) - v(x1n)
 
 * Read the step's ends
-* Phase 2 of the step clock rises at 657.75 ns and is fully on 0.1 ns later. Its late
-* phase falls at 685.65 ns. The final value is x1 late in the next phase 1, when the
-* integrating capacitors hold it and the sampling transient has died out.
+* Phase 2 of the step clock rises at 657.75 ns and is half on 0.1 ns later. Its early
+* phase starts to fall at 685.25 ns, which ends the window. The final value is x1 late
+* in the next phase 1, when the integrating capacitors hold it and the sampling
+* transient has died out.
 let start = 657.85e-9
-let finish = 685.65e-9
+let finish = 685.25e-9
 let reference = 716e-9
 meas tran initial find x1 at=$&start
 meas tran final find x1 at=$&reference

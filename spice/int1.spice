@@ -8,7 +8,7 @@
 * Amplifier
 * The common-mode loop senses fbp and fbn, so a probe between the outputs and the
 * feedback side opens the differential and the common-mode loops together.
-xota sumb suma outp outn fbp fbn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias ota fingers=36
+xota sumb suma outp outn fbp fbn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias ota fingers=48
 
 * Integrating capacitors
 * Every unit is its own instance, because copies made with m share one mismatch draw.
@@ -95,7 +95,7 @@ xcxn6 topn xn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcxn7 topn xn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * Own output, weight -13/8 by crossing
-xsrp1 fbn rp p1 p1_b vdd vss tgate w=12   ; 650 fF, the heaviest branch, 0.3 ns at ss_cold
+xsrp1 fbn rp p1 p1_b vdd vss tgate w=4    ; 650 fF, 0.9 ns at ss_cold, and isolates it from the amplifier in phase 1
 xsrp2 rp vcm p2 p2_b vdd vss tgate w=12   ; bottom plate to vcm for the dump
 xcrp0 topp rp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcrp1 topp rp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -110,7 +110,7 @@ xcrp9 topp rp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcrp10 topp rp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcrp11 topp rp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcrp12 topp rp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xsrn1 fbp rn p1 p1_b vdd vss tgate w=12   ; 650 fF, the heaviest branch, 0.3 ns at ss_cold
+xsrn1 fbp rn p1 p1_b vdd vss tgate w=4    ; as xsrp1
 xsrn2 rn vcm p2 p2_b vdd vss tgate w=12   ; bottom plate to vcm for the dump
 xcrn0 topn rn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcrn1 topn rn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85

@@ -1,6 +1,6 @@
 * Integrator OTA
 
-.subckt ota inp inn outp outn senp senn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias fingers=36
+.subckt ota inp inn outp outn senp senn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias fingers=18 zero_length=4.87
 
 * Reference diode
 * The bias pin sinks 20 uA, and every current below is a multiple of it.
@@ -20,8 +20,9 @@ xmn_nbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 * One unit
 xmp_casn casn bias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
-* Long and narrow, so the input drains sit about 0.3 V above the tail
-xmn_casn casn casn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3
+* Stand on the tail, so the input drains sit about 0.25 V above it at every corner and
+* follow it when the summing nodes move. Its 20 uA returns through the tail.
+xmn_casn casn casn tail vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * PMOS cascode gate
@@ -29,12 +30,12 @@ xmn_casn casn casn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3
 xmn_casp casp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Narrow enough to leave about 0.3 V across the loads at ss_cold
-xmp_casp casp casp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_casp casp casp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Tail
-* 12 units, 240 uA
-xmn_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=12
+* 14 units, 280 uA
+xmn_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=14
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * First stage, inp side
@@ -48,11 +49,11 @@ xm_start_p drain_p nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
 xm_casn_p first_p casn drain_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * lvt for headroom under the loads, 1 um long for gain
-xm_casp_p first_p casp load_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=14
+xm_casp_p first_p casp load_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=20
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Mirror of the common-mode amplifier, the whole load, so a starved tail starves it too
-xm_load_p load_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 m=6
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_load_p load_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=8
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * First stage, inn side
 * lvt for headroom above the tail at VCM, moderate inversion for gm near 1.5 mS
@@ -65,11 +66,11 @@ xm_start_n drain_n nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
 xm_casn_n first_n casn drain_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * lvt for headroom under the loads, 1 um long for gain
-xm_casp_n first_n casp load_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=14
+xm_casp_n first_n casp load_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=20
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Mirror of the common-mode amplifier, the whole load, so a starved tail starves it too
-xm_load_n load_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 m=6
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
+xm_load_n load_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=8
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Second stage, outp
 * 20 uA a finger, lvt to keep the first-stage outputs near 1.2 V
@@ -80,7 +81,7 @@ xm_sink_p outp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m={fingers}
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Compensate outp
-xr_zero_p first_p zero_p vss sky130_fd_pr__res_high_po w=1.41 l=4.87
+xr_zero_p first_p zero_p vss sky130_fd_pr__res_high_po w=1.41 l={zero_length}
 xc_miller_p zero_p outp sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
 * Second stage, outn
@@ -92,7 +93,7 @@ xm_sink_n outn nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m={fingers}
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Compensate outn
-xr_zero_n first_n zero_n vss sky130_fd_pr__res_high_po w=1.41 l=4.87
+xr_zero_n first_n zero_n vss sky130_fd_pr__res_high_po w=1.41 l={zero_length}
 xc_miller_n zero_n outn sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
 * Common-mode amplifier
@@ -101,8 +102,8 @@ xc_miller_n zero_n outn sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 * because the second stage inverts. The loads are nothing but this mirror, so when a
 * low summing node starves the tail, the output common mode falls, ctrl falls and the
 * loads let go as well.
-* 6 units, 120 uA, so each side carries 60 uA when ctrl sits at vcm
-xmn_cm_tail cm_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=6
+* 7 units, 140 uA, so each side carries 70 uA when ctrl sits at vcm
+xmn_cm_tail cm_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=7
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 * lvt and wide, for headroom above the tail at vcm and about 1.5 mS
 xmn_cm_sense cmfb ctrl cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
@@ -111,10 +112,10 @@ xmn_cm_sense cmfb ctrl cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
 xmn_cm_reference vdd vcm cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Half of each load, so the loads carry twice the sense current
-xmp_cmfb cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 m=3
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp_cmfb cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=4
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Divide the sensed common mode, so the common-mode crossover sits near 60 MHz at tt
-xc_ctrl ctrl vss sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xc_ctrl ctrl vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * Common-mode sense in clear
 * Clear adds a resistive sense from both outputs to ctrl, so the common-mode loop is
