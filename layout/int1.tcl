@@ -245,7 +245,7 @@ proc side_switches {side} {
     lappend list {*}[tgate xsu${side}2 u$side vcm p2 p2_b 8]
     lappend list {*}[tgate xsx${side}1 x2$o x$side p1 p1_b 8]
     lappend list {*}[tgate xsx${side}2 x$side vcm p2 p2_b 8]
-    lappend list {*}[tgate xsr${side}1 fb$o r$side p1 p1_b 12]
+    lappend list {*}[tgate xsr${side}1 fb$o r$side p1 p1_b 4]
     lappend list {*}[tgate xsr${side}2 r$side vcm p2 p2_b 12]
     lappend list {*}[tgate xcl${side}1 $sum clm$side clear clear_b 2]
     lappend list {*}[tgate xcl${side}2 clm$side fb$side clear clear_b 2]
@@ -273,23 +273,23 @@ array set ota_size {
     nbias_p      {12 0.8 1}
     nbias_n      {2 0.5 1}
     casn_p       {12 0.8 1}
-    casn_n       {0.5 3 1}
+    casn_n       {0.7 1 1}
     casp_n       {2 0.5 1}
-    casp_p       {2 1 1}
-    tail         {2 0.5 12}
+    casp_p       {3 1 1}
+    tail         {2 0.5 14}
     input        {4 0.5 8}
     start        {0.5 0.5 1}
     cascode_n    {4 0.5 4}
-    cascode_p    {8 1 14}
-    load         {12 0.5 6}
-    drive        {3.5 0.35 36}
-    sink         {2 0.5 36}
+    cascode_p    {8 1 20}
+    load         {8 0.35 8}
+    drive        {3.5 0.35 48}
+    sink         {2 0.5 48}
     zero         {4.87}
     miller       {12.25}
-    cm_tail      {2 0.5 6}
+    cm_tail      {2 0.5 7}
     cm_pair      {4 0.5 4}
-    cmfb_p       {12 0.5 3}
-    ctrl_cap     {7.07}
+    cmfb_p       {8 0.35 4}
+    ctrl_cap     {14}
     clear_n      {1 0.15 1}
     clear_p      {3 0.35 1}
     sense_cap    {7.07}
@@ -316,7 +316,7 @@ proc ota_devices {} {
     lappend list [ota_fet xota_mp_nbias pfet_01v8 nbias_p ${o}nbias bias vdd vdd]
     lappend list [ota_fet xota_mn_nbias nfet_01v8 nbias_n ${o}nbias ${o}nbias vss vss]
     lappend list [ota_fet xota_mp_casn pfet_01v8 casn_p ${o}casn bias vdd vdd]
-    lappend list [ota_fet xota_mn_casn nfet_01v8_lvt casn_n ${o}casn ${o}casn vss vss]
+    lappend list [ota_fet xota_mn_casn nfet_01v8_lvt casn_n ${o}casn ${o}casn ${o}tail vss]
     lappend list [ota_fet xota_mn_casp nfet_01v8 casp_n ${o}casp ${o}nbias vss vss]
     lappend list [ota_fet xota_mp_casp pfet_01v8_lvt casp_p ${o}casp ${o}casp vdd vdd]
     lappend list [ota_fet xota_mn_tail nfet_01v8 tail ${o}tail ${o}nbias vss vss]
