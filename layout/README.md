@@ -17,9 +17,9 @@ The first command must report zero DRC errors (KLayout and Magic) and an LVS mat
 
 ## Floorplan
 
-The block is a stack of device rows under the capacitor array. From the bottom, the rows hold the bottom-plate and DAC switches, the amplifier with its common-mode feedback, the amplifier's input pair, and the top-plate and clear switches. The top-plate channel lies between the last row and the array, so the summing nodes and top plates stay short.
+The block is a stack of device rows under the capacitor array. From the bottom, the rows hold the bottom-plate and DAC switches, the amplifier with its common-mode feedback, the amplifier's input pair, and the top-plate and clear switches. The top-plate channel lies between the last row and the array, so the summing nodes and top plates stay short. The p side's devices lie under the p half of the array and the n side's are mirrored beside them, and the shared devices are centred.
 
-Every transistor is one generator cell with its own guard ring. A schematic device wider than 5 um, or one with a multiplier, is drawn as fingers of one cell, so the drawn total width equals the schematic's. A drain rises on metal 2 to the channel above its row, and the gate, source and body fall to the channel below. Each channel holds one metal 3 track a net. Nets that reach the array, and vss, join their tracks on metal 4 trunks left of the block. Every other net gets its trunk among its own devices, on a line that crosses no capacitor.
+Every transistor is one generator cell with its own guard ring. A schematic device wider than 5 um, or one with a multiplier, is drawn as fingers of one cell, so the drawn total width equals the schematic's. A drain rises on metal 2 to the channel above its row, and the gate, source and body fall to the channel below. Each channel holds one metal 3 track a net, with the p side's nets, the shared nets and the n side's nets in that order, so no net runs beside its twin. Nets that reach the array join their tracks on metal 4 trunks beside the block, the p side's and vss on the left, the n side's on the right. Every other net gets its trunk among its own devices, on a line that crosses no capacitor.
 
 ## Capacitor array
 
