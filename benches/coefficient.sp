@@ -83,8 +83,9 @@ tran 1n 940n
 let x1d = v(x1p) - v(x1n)
 
 * Read the common mode across each integrating capacitor at release
-* Read it 5 ns into the first phase 1, after the clear switches have injected their charge.
-let t = 3*62.5e-9 + 6.5e-9
+* Read it at the end of the first phase 1, after the clear switches have injected their
+* charge and the sampling transient has died out.
+let t = 3*62.5e-9 + 27e-9
 let across1 = (v(xint1.suma) + v(xint1.sumb) - v(x1p) - v(x1n))/2
 let across2 = (v(xint2.suma) + v(xint2.sumb) - v(wp) - v(wn))/2
 meas tran cm1 find across1 at=$&t

@@ -154,7 +154,7 @@ rclock_on vdd clock_on 100
 rclock_off 0 clock_off 100
 vlevel sum vcm dc {level} ac {level_ac}
 xota in_p in_n out_p out_n out_p out_n vcm
-+ clock_on clock_off clock_off clock_on clock_off clock_on vdd 0 bias ota fingers={fingers} zero_length={zero_length}
++ clock_on clock_off clock_off clock_on clock_off clock_on vdd 0 bias ota fingers={fingers} zero_length={zero_length} control_size={control_size}
 xc_load_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w={load_side} l={load_side}
 xc_load_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w={load_side} l={load_side}
 xaid out_p out_n xota.ctrl ctrl_aid
@@ -320,7 +320,10 @@ echo "sense division: $&division"
 * transconductance over the control path's. In phase 1 the summing nodes follow the
 * outputs through the integrating capacitors, so the positive path's gain is that
 * ratio, and the common-mode feedback's is the sense division. cm_loop_ratio is the
-* second over the first, worst over the six levels.
+* second over the first, worst over the six levels. cm_loop_ratio_running is the worst
+* from vcm + 0.05 V up, the range the summing nodes keep once clear is released. The
+* two lower levels occur only in the first clocks of clear, where the clear sense
+* closes the loop with a division of 1.
 let slope_1 = abs(ac1.v(xratio_1.xota.ctrl)[0])
 let slope_2 = abs(ac1.v(xratio_2.xota.ctrl)[0])
 let slope_3 = abs(ac1.v(xratio_3.xota.ctrl)[0])
@@ -336,5 +339,12 @@ let ratios[4] = division / slope_5
 let ratios[5] = division / slope_6
 print ratios
 let cm_loop_ratio = vecmin(ratios)
+let running = vector(4)
+let running[0] = ratios[2]
+let running[1] = ratios[3]
+let running[2] = ratios[4]
+let running[3] = ratios[5]
+let cm_loop_ratio_running = vecmin(running)
+echo "cm_loop_ratio_running = $&cm_loop_ratio_running"
 echo "cm_loop_ratio = $&cm_loop_ratio"
 .endc

@@ -8,7 +8,7 @@
 * Amplifier
 * The common-mode loop senses fbp and fbn, so a probe between the outputs and the
 * feedback side opens the differential and the common-mode loops together.
-xota sumb suma outp outn fbp fbn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias ota fingers=48
+xota sumb suma outp outn fbp fbn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias ota fingers=48 control_size=16
 
 * Integrating capacitors
 * Every unit is its own instance, because copies made with m share one mismatch draw.
@@ -73,7 +73,7 @@ xcun6 topn un sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcun7 topn un sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * Second state, weight -1 by crossing
-xsxp1 x2n xp p1 p1_b vdd vss tgate w=8   ; as the input branch
+xsxp1 x2n xp p1 p1_b vdd vss tgate w=4   ; 400 fF, 0.6 ns at ss_cold, and isolates it from the second amplifier
 xsxp2 xp vcm p2 p2_b vdd vss tgate w=8   ; bottom plate to vcm for the dump
 xcxp0 topp xp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcxp1 topp xp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -83,7 +83,7 @@ xcxp4 topp xp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcxp5 topp xp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcxp6 topp xp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcxp7 topp xp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xsxn1 x2p xn p1 p1_b vdd vss tgate w=8   ; as the input branch
+xsxn1 x2p xn p1 p1_b vdd vss tgate w=4   ; as xsxp1
 xsxn2 xn vcm p2 p2_b vdd vss tgate w=8   ; bottom plate to vcm for the dump
 xcxn0 topn xn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcxn1 topn xn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85

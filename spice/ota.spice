@@ -1,6 +1,6 @@
 * Integrator OTA
 
-.subckt ota inp inn outp outn senp senn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias fingers=18 zero_length=4.87
+.subckt ota inp inn outp outn senp senn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias fingers=18 zero_length=4.87 control_size=14
 
 * Reference diode
 * The bias pin sinks 20 uA, and every current below is a multiple of it.
@@ -114,8 +114,8 @@ xmn_cm_reference vdd vcm cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
 * Half of each load, so the loads carry twice the sense current
 xmp_cmfb cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=4
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Divide the sensed common mode, so the common-mode crossover sits near 60 MHz at tt
-xc_ctrl ctrl vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* Divide the sensed common mode, so the common-mode crossover sits near 70 MHz at tt
+xc_ctrl ctrl vss sky130_fd_pr__cap_mim_m3_1 w={control_size} l={control_size}
 
 * Common-mode sense in clear
 * Clear adds a resistive sense from both outputs to ctrl, so the common-mode loop is
@@ -131,11 +131,10 @@ xs_clear_n_b senn clear_b ctrl vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
 
 * Sense capacitor pairs
 * One pair senses while the other is emptied to vcm on both plates, so each phase starts
-* from a full refresh and ctrl follows the output common mode and the loop needs no multi-clock start-up. Each switch charges 100 fF
-* well within a phase. Only the output side passes the signal swing, so only it is a
-* transmission gate. Its NMOS is 4 um wide because body effect leaves a 1 um device
-* near 30 kohm at mid-supply at ss_cold, which put a pole near 150 MHz into the
-* common-mode loop.
+* from a full refresh and ctrl follows the output common mode. Each switch charges 100 fF
+* well within a phase. Both sensing switches are transmission gates with a 4 um NMOS,
+* because ctrl sits near vcm, where body effect leaves a lone NMOS near 50 kohm at
+* ss_cold, which put a pole near 40 MHz into the common-mode loop.
 * Pair A, senp, senses in p1
 xc_sense_a_p a_top_p a_bottom_p sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xs_a_out_p_n senp p1 a_top_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
@@ -144,8 +143,10 @@ xs_a_out_p_p senp p1_b a_top_p vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs_a_vcm_p vcm p2 a_top_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_a_ctrl_p a_bottom_p p1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs_a_ctrl_p a_bottom_p p1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs_a_ctrl_p_b a_bottom_p p1_b ctrl vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs_a_empty_p a_bottom_p p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -157,8 +158,10 @@ xs_a_out_n_p senn p1_b a_top_n vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs_a_vcm_n vcm p2 a_top_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_a_ctrl_n a_bottom_n p1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs_a_ctrl_n a_bottom_n p1 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs_a_ctrl_n_b a_bottom_n p1_b ctrl vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs_a_empty_n a_bottom_n p2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -170,8 +173,10 @@ xs_b_out_p_p senp p2_b b_top_p vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs_b_vcm_p vcm p1 b_top_p vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_b_ctrl_p b_bottom_p p2 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs_b_ctrl_p b_bottom_p p2 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs_b_ctrl_p_b b_bottom_p p2_b ctrl vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs_b_empty_p b_bottom_p p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -183,8 +188,10 @@ xs_b_out_n_p senn p2_b b_top_n vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs_b_vcm_n vcm p1 b_top_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs_b_ctrl_n b_bottom_n p2 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs_b_ctrl_n b_bottom_n p2 ctrl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs_b_ctrl_n_b b_bottom_n p2_b ctrl vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35
++ ad=1.74 as=1.74 pd=12.58 ps=12.58
 xs_b_empty_n b_bottom_n p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -194,7 +201,9 @@ xs_b_empty_n b_bottom_n p1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15
 * Without these capacitors the common-mode margin at ss_cold is about 12 degrees lower.
 xc_bypass_bias bias vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xc_bypass_nbias nbias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xc_bypass_casn casn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* The cascode gate stands on the tail, so its capacitor goes to the tail as well and the
+* gate follows the tail at every frequency.
+xc_bypass_casn casn tail sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xc_bypass_casp casp vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 .ends ota
