@@ -243,7 +243,7 @@ proc side_switches {side} {
     lappend list {*}[tgate xt${side}2 top$side $sum p2e p2e_b 40]
     lappend list {*}[tgate xsu${side}1 $input u$side p1 p1_b 8]
     lappend list {*}[tgate xsu${side}2 u$side vcm p2 p2_b 8]
-    lappend list {*}[tgate xsx${side}1 x2$o x$side p1 p1_b 8]
+    lappend list {*}[tgate xsx${side}1 x2$o x$side p1 p1_b 4]
     lappend list {*}[tgate xsx${side}2 x$side vcm p2 p2_b 8]
     lappend list {*}[tgate xsr${side}1 fb$o r$side p1 p1_b 4]
     lappend list {*}[tgate xsr${side}2 r$side vcm p2 p2_b 12]
@@ -269,37 +269,38 @@ proc side_switches {side} {
 # integrator's nets.
 
 array set ota_size {
-    bias         {12 0.8 1}
-    nbias_p      {12 0.8 1}
-    nbias_n      {2 0.5 1}
-    casn_p       {12 0.8 1}
-    casn_n       {0.7 1 1}
-    casp_n       {2 0.5 1}
-    casp_p       {3 1 1}
-    tail         {2 0.5 14}
-    input        {4 0.5 8}
-    start        {0.5 0.5 1}
-    cascode_n    {4 0.5 4}
-    cascode_p    {8 1 20}
-    load         {8 0.35 8}
-    drive        {3.5 0.35 48}
-    sink         {2 0.5 48}
-    zero         {4.87}
-    miller       {12.25}
-    cm_tail      {2 0.5 7}
-    cm_pair      {4 0.5 4}
-    cmfb_p       {8 0.35 4}
-    ctrl_cap     {14}
-    clear_n      {1 0.15 1}
-    clear_p      {3 0.35 1}
-    sense_cap    {7.07}
-    out_n        {4 0.15 1}
-    out_p        {6 0.35 1}
-    vcm_switch   {1 0.15 1}
-    ctrl_switch  {2 0.15 1}
-    empty_switch {0.5 0.15 1}
-    bypass_bias  {22}
-    bypass_cas   {15}
+    bias          {12 0.8 1}
+    nbias_p       {12 0.8 1}
+    nbias_n       {2 0.5 1}
+    casn_p        {12 0.8 1}
+    casn_n        {0.7 1 1}
+    casp_n        {2 0.5 1}
+    casp_p        {3 1 1}
+    tail          {2 0.5 14}
+    input         {4 0.5 8}
+    start         {0.5 0.5 1}
+    cascode_n     {4 0.5 4}
+    cascode_p     {8 1 20}
+    load          {8 0.35 8}
+    drive         {3.5 0.35 48}
+    sink          {2 0.5 48}
+    zero          {4.87}
+    miller        {12.25}
+    cm_tail       {2 0.5 7}
+    cm_pair       {4 0.5 4}
+    cmfb_p        {8 0.35 4}
+    ctrl_cap      {16}
+    clear_n       {1 0.15 1}
+    clear_p       {3 0.35 1}
+    sense_cap     {7.07}
+    out_n         {4 0.15 1}
+    out_p         {6 0.35 1}
+    vcm_switch    {1 0.15 1}
+    ctrl_switch   {4 0.15 1}
+    ctrl_switch_p {6 0.35 1}
+    empty_switch  {0.5 0.15 1}
+    bypass_bias   {22}
+    bypass_cas    {15}
 }
 
 proc ota_fet {name model size d g s b} {
@@ -349,12 +350,13 @@ proc ota_devices {} {
             lappend list [ota_fet xota_s_${pair}_out_${side}_p pfet_01v8_lvt out_p $output $sense_b $top vdd]
             lappend list [ota_fet xota_s_${pair}_vcm_$side nfet_01v8_lvt vcm_switch vcm $reset $top vss]
             lappend list [ota_fet xota_s_${pair}_ctrl_$side nfet_01v8_lvt ctrl_switch $bottom $sense ${o}ctrl vss]
+            lappend list [ota_fet xota_s_${pair}_ctrl_${side}_b pfet_01v8_lvt ctrl_switch_p $bottom $sense_b ${o}ctrl vdd]
             lappend list [ota_fet xota_s_${pair}_empty_$side nfet_01v8_lvt empty_switch $bottom $reset vcm vss]
         }
     }
     lappend list [cap xota_c_bypass_bias [lindex $ota_size(bypass_bias) 0] bias vdd]
     lappend list [cap xota_c_bypass_nbias [lindex $ota_size(bypass_bias) 0] ${o}nbias vss]
-    lappend list [cap xota_c_bypass_casn [lindex $ota_size(bypass_cas) 0] ${o}casn vss]
+    lappend list [cap xota_c_bypass_casn [lindex $ota_size(bypass_cas) 0] ${o}casn ${o}tail]
     lappend list [cap xota_c_bypass_casp [lindex $ota_size(bypass_cas) 0] ${o}casp vdd]
     return $list
 }
