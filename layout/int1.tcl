@@ -12,7 +12,6 @@ tech unlock *
 
 # Grid and pitches, in microns
 set device_gap 2.0
-set row_width 150.0
 set track_pitch 0.7
 set trunk_pitch 0.8
 set trunk_start -1.5
@@ -70,7 +69,6 @@ proc via_at {type x y} {
     }
 }
 
-# Place a kit device with its origin at x y and return the origin
 set generated [dict create]
 
 # Return the generator parameters with a tag that keeps their cell name unique.
@@ -93,6 +91,7 @@ proc unique_params {generator params} {
     }
 }
 
+# Place a kit device with its origin at x y and return the origin
 proc place {generator name x y params} {
     box values 0 0 0 0
     magic::gencell sky130::$generator $name {*}[unique_params $generator $params]
@@ -129,9 +128,9 @@ proc use_box {name} {
 # ---------------------------------------------------------------
 # Terminals and tracks
 #
-# Every terminal rises on metal 2 (metal 4 for capacitor plates) to a metal 3
-# track in the channel next to its row, and every net that has tracks in more
-# than one place joins them on a metal 4 trunk left of the block.
+# Every terminal rises on metal 2 (metal 4 for capacitor plates) to a track in
+# the channel next to its row, and every net that has tracks in more than one
+# channel joins them on a vertical metal 4 trunk.
 
 set terminals {}
 set channel_nets [dict create]
@@ -386,7 +385,6 @@ proc device_nets {spec} {
     }
 }
 
-
 # Draw a body tie on the left side of a guard ring
 proc body_tie {name x y below net} {
     lassign [outline $name] hw hh
@@ -410,6 +408,9 @@ proc place_at_bottom {generator name x y_bottom params} {
 }
 
 # Draw a transistor and register its terminals
+# The generator is asked for every gate contact on the bottom row (min_allc 0),
+# so one poly bar can join them, and it widens the finger pitch of gates shorter
+# than 0.185 um to 0.48 um.
 proc draw_fet {spec x y_bottom above below} {
     lassign $spec kind name model w l nf d g s b
     set gate_to_contact [expr {[string match pfet* $model] ? 0.32 : 0.275}]
@@ -485,6 +486,7 @@ proc draw_cap {name side x y} {
 
 set obstacles {}
 
+# Draw a capacitor in a device row and register its plates
 proc draw_row_cap {spec x y_bottom below} {
     global obstacles track_bottom
     lassign $spec kind name side top_net bottom_net
@@ -608,29 +610,22 @@ proc tracks_height {nets} {
 
 set top_nets {suma topp sumb topn}
 
-# Return nets in the order their tracks and trunks take: the p side, the shared
-# nets, then the n side, so that no p net runs beside its n twin. The feedback
-# sides come first and last, because a capacitance between them or to a sampling
-# net loads the amplifier differentially.
+# Rank a net by its side: the p side's feedback net, DAC nodes and other nets,
+# the shared nets, then the n side's in mirror order
 proc side_rank {net} {
-        if {[regexp {^fbp$} $net]} {
-            set side 0
-        } elseif {[regexp {^fbn$} $net]} {
-            set side 6
-        } elseif {[regexp {^d[0-9]p} $net]} {
-            set side 1
-        } elseif {[regexp {^d[0-9]n} $net]} {
-            set side 5
-        } elseif {[regexp {(^|_)(inp|x2n|outp|dac1_[0-9])$|(_p|p)$} $net]} {
-            set side 2
-        } elseif {[regexp {(^|_)(inn|x2p|outn|dac1b_[0-9])$|(_n|n)$} $net]} {
-            set side 4
-        } else {
-            set side 3
-        }
-        return $side
+    if {$net eq "fbp"} { return 0 }
+    if {$net eq "fbn"} { return 6 }
+    if {[regexp {^d[0-9]p} $net]} { return 1 }
+    if {[regexp {^d[0-9]n} $net]} { return 5 }
+    if {[regexp {(^|_)(inp|x2n|outp|dac1_[0-9])$|(_p|p)$} $net]} { return 2 }
+    if {[regexp {(^|_)(inn|x2p|outn|dac1b_[0-9])$|(_n|n)$} $net]} { return 4 }
+    return 3
 }
 
+# Return nets in the order their tracks and trunks take, so that no p net runs
+# beside its n twin. The feedback sides come first and last, because a
+# capacitance between them, or to a sampling net, loads the amplifier
+# differentially.
 proc side_order {nets} {
     set keyed {}
     foreach net $nets { lappend keyed [list [side_rank $net] $net] }
@@ -762,7 +757,6 @@ for {set r 4} {$r >= 0} {incr r -1} {
 }
 set y [expr {$y + 1.3 + $unit_half_h}]
 dict set row_y ring_top $y
-set array_top [expr {$y + $unit_half_h}]
 
 # Draw every unit
 for {set column 0} {$column < $array_columns} {incr column} {
