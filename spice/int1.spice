@@ -8,7 +8,7 @@
 * Amplifier
 * The common-mode loop senses fbp and fbn, so a probe between the outputs and the
 * feedback side opens the differential and the common-mode loops together.
-xota sumb suma outp outn fbp fbn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias ota fingers=48 control_size=16
+xota sumb suma outp outn fbp fbn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias ota fingers=48 control_size=12
 
 * Integrating capacitors
 * Every unit is its own instance, because copies made with m share one mismatch draw.
@@ -43,9 +43,11 @@ xcln3 clmn vcm clear_b clear vdd vss tgate w=1    ; as xclp3
 
 * Top plates
 * The early phases open these first, so the charge they inject does not depend on the signal.
-* The top plates reset to vsum, a ladder tap above vcm, and the summing nodes settle
-* there within a few clocks, which gives the input pair's tail more headroom.
-xtp1 topp vsum p1e p1e_b vdd vss tgate w=10       ; 43 units reset to vsum, 0.5 ns at ss_cold
+* The top plates reset to vsum, and the summing nodes settle near it within a few
+* clocks. Tie vsum to vcm: a level above vcm gives the input pair more headroom, but the
+* voltage coefficient of the capacitors then moves the coefficient by about 0.4% for
+* each 50 mV.
+xtp1 topp vsum p1e p1e_b vdd vss tgate w=10       ; 43 units reset, 0.5 ns at ss_cold
 xtp2 topp suma p2e p2e_b vdd vss tgate w=40       ; in the feedback network, 0.3 ns on 2.15 pF keeps 7 deg at 64 MHz
 xtn1 topn vsum p1e p1e_b vdd vss tgate w=10       ; as xtp1
 xtn2 topn sumb p2e p2e_b vdd vss tgate w=40       ; as xtp2

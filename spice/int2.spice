@@ -6,7 +6,7 @@
 + chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss bias
 
 * Amplifier
-xota sumb suma wp wn fbp fbn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias ota fingers=18 control_size=18
+xota sumb suma wp wn fbp fbn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias ota fingers=18 control_size=12
 
 * Integrating capacitors
 xcip0 suma fbp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -41,8 +41,8 @@ xcln3 clmn vcm clear_b clear vdd vss tgate w=1    ; as xclp3
 * Top plates with the input chopper
 * Chop swaps which summing node each top-plate bus dumps into, so x1, u and the DAC
 * all change sign together. The chop lines are static through phase 2. The top plates
-* reset to vsum, a ladder tap above vcm, for the input pair's tail headroom.
-xtp1 topp vsum p1e p1e_b vdd vss tgate w=6        ; 26 units reset to vsum, 0.5 ns at ss_cold
+* reset to vsum, which the top level ties to vcm, as in the first integrator.
+xtp1 topp vsum p1e p1e_b vdd vss tgate w=6        ; 26 units reset, 0.5 ns at ss_cold
 xtp2 topp chp p2e p2e_b vdd vss tgate w=24        ; in series with the chopper, 0.4 ns on 1.3 pF at ss_cold
 xtn1 topn vsum p1e p1e_b vdd vss tgate w=6        ; as xtp1
 xtn2 topn chn p2e p2e_b vdd vss tgate w=24        ; as xtp2
