@@ -42,10 +42,9 @@ xmn_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=14
 * lvt for headroom above the tail at VCM, moderate inversion for gm near 1.5 mS
 xm_input_p drain_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2 units, 40 uA, so a first stage whose input pair is cut off still pulls its output
-* down within a few nanoseconds, and the loads, which follow ctrl, cannot hold it up
-xm_start_p drain_p nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* About 5 uA, so a first stage whose input pair is cut off still pulls its output down
+xm_start_p drain_p nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
 * lvt for headroom above the input drains
 xm_casn_p first_p casn drain_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,10 +59,9 @@ xm_load_p load_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=8
 * lvt for headroom above the tail at VCM, moderate inversion for gm near 1.5 mS
 xm_input_n drain_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 2 units, 40 uA, so a first stage whose input pair is cut off still pulls its output
-* down within a few nanoseconds, and the loads, which follow ctrl, cannot hold it up
-xm_start_n drain_n nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* About 5 uA, so a first stage whose input pair is cut off still pulls its output down
+xm_start_n drain_n nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
 * lvt for headroom above the input drains
 xm_casn_n first_n casn drain_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
