@@ -10,7 +10,7 @@ xintegrate x1_p_integrate x1_n_integrate x1_p_integrate x1_n_integrate
 
 * Amplifier alone
 * As in int2, and about 0.4 pF a side, the first integrator's load
-.param fingers=18 zero_length=4.87 control_size=12 load_side=14.14
+.param fingers=18 zero_length=4.87 control_size=18 load_side=14.14
 
 .include benches/ota_loop.spice
 

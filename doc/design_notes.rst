@@ -48,6 +48,70 @@ Loop benches on an asymmetric DAC state
    where the margin was 92). The loop benches hold every DAC element with both sides on
    the same reference.
 
+Common-mode loop open at dc in the operating point
+   In the first resonator run with clear (coefficient bench, ss_cold, nominal, schematic)
+   the operating point held the first amplifier's outputs at 1.68 V with ctrl at 0 V, and
+   once the first stage was loaded only through the common-mode mirror, the second
+   amplifier sat with every node at 0 V, its tail and loads off. The sense capacitors give
+   ctrl no dc path. Clear now switches in a resistive sense from both outputs to ctrl, so
+   the loop is closed at dc, and the operating point has ctrl and both outputs near vcm.
+
+Common-mode margin of 15 degrees
+   With the whole first-stage load on the common-mode mirror, the common-mode loop gain
+   rose about 2.5 times and ota1_loop read 15.5 deg at tt (schematic), with the mirror
+   pole near the 131 MHz crossover. Shorter mirror devices and a larger ctrl capacitor
+   brought it to 42 deg.
+
+Hold margin lost to the second-stage gates
+   A 0.5 um second stage gained 4 dB at ss_hot but doubled the gate capacitance behind
+   the nulling resistor, and the hold margin fell to 40.6 deg at ff_cold (ota1_loop,
+   schematic). The second stage went back to 0.35 um.
+
+Own-output sampling capacitor in the hold loop
+   In phase 1 the 13-unit capacitor loads the first amplifier through its sampling
+   switch. At w = 12 it acts as a plain 650 fF load. At w = 4 the switch resistance
+   isolates it above about 250 MHz, and the hold margin at ff_cold rose from 51.7 to
+   58.2 deg (ota1_loop, schematic), while the capacitor still settles in 0.9 ns at
+   ss_cold. The x2 sampling switches went to w = 4 for the second amplifier alike.
+
+Sense switch pole at ss_cold
+   The common-mode margin at ss_cold stayed at 42 to 44 deg whatever the division. The
+   loop gain phase fell from -97 deg at 1 MHz to -147 deg at the 66 MHz crossover
+   (ota1_loop, ss_cold, schematic). ctrl sits near vcm, where body effect leaves the
+   lone 2 um NMOS that joins each sense capacitor to ctrl near 50 kohm at ss_cold.
+   Transmission gates with a 4 um NMOS raised the margin to 62 deg at the same division.
+
+Coefficient moved by the top-plate level
+   With the top plates reset to tp2, 0.1 V above vcm, the resonator read 1.6387 at tt
+   (coefficient bench, nominal, schematic), with tp1 1.6319 and with vcm 1.6253. The
+   integrating capacitors then hold a different common-mode voltage from the sampling
+   capacitors, and the voltage coefficient of the MIM capacitors turns the difference
+   into a ratio error of about 0.4% for each 50 mV. The benches tie vsum to vcm, and the
+   top level must do the same. The first cut's +0.10% at tt has the same cause, since
+   switch injection holds about 0.15 V of common mode across the integrating capacitors.
+
+Common-mode latch after clear at ss_cold
+   With the top plates at vcm the summing nodes leave clear at vcm, where the tail has
+   about 0.14 V at ss_cold and the common-mode loop ratio is below 1.6. In the coefficient
+   bench at ss_cold, seed 1 (schematic), x1's common mode fell to 0.12 V in the first
+   phase 1 after release, the summing nodes to 0.38 V and the tail to 6 mV, and every
+   phase 2 dump pulled it back up to 1.4 V, so the fit read -0.48. A division of 10 um
+   kept seed 1 linear but left 43 deg of common-mode margin at ff_cold, and a 40 uA
+   start-up pull-down neither stopped the cycle nor kept the gain (4 dB lost at tt).
+   The summing nodes need a higher level that does not bias the capacitors apart, or a
+   tail that keeps its current at vcm at ss_cold.
+
+Settling taken by the reference
+   int1_step at ss_cold settles in 24.3 ns with the ladder and in 22.2 ns with ideal
+   references (schematic), so the ladder's recovery takes about 2 ns of the window.
+
+Gain at ss_hot
+   The cascoded first stage leaves about 0.58 V from vdd to the first-stage output at
+   ss_hot, which the PMOS load and its cascode share. Their saturation voltages of 0.15 to
+   0.2 V leave the cascode close to triode at ss_hot and ff_cold, and the 0.35 um second
+   stage adds only about 20 dB. The gain over +-0.4 V a side is 77.7 dB at ss_hot
+   (amplifier alone, schematic).
+
 Quantizer
 ---------
 
