@@ -64,14 +64,14 @@ rb5 hi dac1b_5 200
 rb6 hi dac1b_6 200
 
 * Resonator, loops joined at the feedback side
-* The top plates reset to vcm. A level above vcm gives the input pair more headroom,
-* but it biases the integrating and sampling capacitors differently, and their voltage
-* coefficient then moves the coefficient by about 0.4% for each 50 mV.
-xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm vcm
+* The top plates reset to tp2, 0.1 V above vcm, which keeps the input pair's tail in
+* saturation at ss_cold. It biases the integrating and sampling capacitors differently,
+* and their voltage coefficient moves the coefficient by about 0.4% for each 50 mV.
+xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm tp2
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
 + p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss b1 int1
-xint2 inp inn x1p x1n x2p x2n wp wn wp wn vrp2 vrn2 vcm vcm
+xint2 inp inn x1p x1n x2p x2n wp wn wp wn vrp2 vrn2 vcm tp2
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
 + chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss b2 int2

@@ -101,11 +101,11 @@ rinp input inp 100
 rinn input inn 100
 
 * Integrators
-xint1 inp inn x2p x2n x1_out_p x1_out_n x1_p x1_n vrp vrn vcm vcm
+xint1 inp inn x2p x2n x1_out_p x1_out_n x1_p x1_n vrp vrn vcm tp2
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
 + p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd 0 b1 int1
-xint2 inp inn x1_p x1_n x2p x2n w_out_p w_out_n w_p w_n vrp2 vrn2 vcm vcm
+xint2 inp inn x1_p x1_n x2p x2n w_out_p w_out_n w_p w_n vrp2 vrn2 vcm tp2
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
 + chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd 0 b2 int2
@@ -129,8 +129,8 @@ ctb5 tb5 0 5f
 ctb6 tb6 0 5f
 
 * Settle the floating nodes
-xaid_sum1 x1_p x1_n xint1.suma xint1.sumb vcm sum_aid
-xaid_sum2 w_p w_n xint2.suma xint2.sumb vcm sum_aid
+xaid_sum1 x1_p x1_n xint1.suma xint1.sumb tp2 sum_aid
+xaid_sum2 w_p w_n xint2.suma xint2.sumb tp2 sum_aid
 xaid1 x1_p x1_n xint1.xota.ctrl ctrl_aid
 xaid2 w_p w_n xint2.xota.ctrl ctrl_aid
 
@@ -171,8 +171,8 @@ ein_n in_n sum gain_input 0 -0.5
 .ends alone
 
 * Open-loop gain
-* Three copies with the summing nodes 0.1 V above vcm at 1.8 V, where switch charge
-* injection holds them once clear is released, with the outputs
+* Three copies with the summing nodes at the top-plate level, 0.1 V above vcm at 1.8 V,
+* with the outputs
 * 0.4 V a side below, at and above vcm. The middle one also takes an ac current into
 * both outputs for the sense division.
 vsupply_alone vdd_alone 0 {vdd}

@@ -41,7 +41,7 @@ xcln3 clmn vcm clear_b clear vdd vss tgate w=1    ; as xclp3
 * Top plates with the input chopper
 * Chop swaps which summing node each top-plate bus dumps into, so x1, u and the DAC
 * all change sign together. The chop lines are static through phase 2. The top plates
-* reset to vsum, which the top level ties to vcm, as in the first integrator.
+* reset to vsum, as in the first integrator.
 xtp1 topp vsum p1e p1e_b vdd vss tgate w=6        ; 26 units reset, 0.5 ns at ss_cold
 xtp2 topp chp p2e p2e_b vdd vss tgate w=24        ; in series with the chopper, 0.4 ns on 1.3 pF at ss_cold
 xtn1 topn vsum p1e p1e_b vdd vss tgate w=6        ; as xtp1
