@@ -171,7 +171,8 @@ ein_n in_n sum gain_input 0 -0.5
 .ends alone
 
 * Open-loop gain
-* Three copies at the top-plate level, 0.1 V above vcm at 1.8 V, with the outputs
+* Three copies with the summing nodes at the top-plate level, 0.1 V above vcm at 1.8 V,
+* with the outputs
 * 0.4 V a side below, at and above vcm. The middle one also takes an ac current into
 * both outputs for the sense division.
 vsupply_alone vdd_alone 0 {vdd}
