@@ -288,7 +288,7 @@ array set ota_size {
     cm_tail       {2 0.5 7}
     cm_pair       {4 0.5 4}
     cmfb_p        {8 0.35 4}
-    ctrl_cap      {16}
+    ctrl_cap      {12}
     clear_n       {1 0.15 1}
     clear_p       {3 0.35 1}
     sense_cap     {7.07}
