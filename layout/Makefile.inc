@@ -1,6 +1,7 @@
 # First integrator layout
 
 MAGIC ?= magic
+PYTHON ?= python3
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-picture
