@@ -86,20 +86,24 @@ Coefficient moved by the top-plate level
    (coefficient bench, nominal, schematic), with tp1 1.6319 and with vcm 1.6253. The
    integrating capacitors then hold a different common-mode voltage from the sampling
    capacitors, and the voltage coefficient of the MIM capacitors turns the difference
-   into a ratio error of about 0.4% for each 50 mV. The benches tie vsum to vcm, and the
-   top level must do the same. The first cut's +0.10% at tt has the same cause, since
-   switch injection holds about 0.15 V of common mode across the integrating capacitors.
+   into a ratio error of about 0.4% for each 50 mV. The first cut's +0.10% at tt has the
+   same cause, since switch injection holds about 0.15 V of common mode across the
+   integrating capacitors. With vsum at vcm the latch below returns at ss_cold, so the
+   benches keep tp2 and the coefficient carries this offset until the latch is solved
+   another way.
 
 Common-mode latch after clear at ss_cold
-   With the top plates at vcm the summing nodes leave clear at vcm, where the tail has
-   about 0.14 V at ss_cold and the common-mode loop ratio is below 1.6. In the coefficient
-   bench at ss_cold, seed 1 (schematic), x1's common mode fell to 0.12 V in the first
-   phase 1 after release, the summing nodes to 0.38 V and the tail to 6 mV, and every
-   phase 2 dump pulled it back up to 1.4 V, so the fit read -0.48. A division of 10 um
-   kept seed 1 linear but left 43 deg of common-mode margin at ff_cold, and a 40 uA
-   start-up pull-down neither stopped the cycle nor kept the gain (4 dB lost at tt).
-   The summing nodes need a higher level that does not bias the capacitors apart, or a
-   tail that keeps its current at vcm at ss_cold.
+   The summing nodes leave clear at the output common mode, vcm, where the tail has about
+   0.14 V at ss_cold and the common-mode loop ratio is below 1.6. With the top plates at
+   vcm, in the coefficient bench at ss_cold, seed 1 (schematic), x1's common mode fell to
+   0.12 V in the first phase 1 after release, the summing nodes to 0.38 V and the tail
+   to 6 mV, and every phase 2 dump pulled it back up to 1.4 V, so the fit read -0.48.
+   With the top plates at tp2 the phase 2 dumps lift the summing nodes within two clocks,
+   but seed 2 at ss_cold still fell into the same cycle with a division of 12 um (fit
+   0.98). A division of 10 um kept seed 1 linear but left 43 deg of common-mode margin at
+   ff_cold, and a 40 uA start-up pull-down neither stopped the cycle nor kept the gain
+   (4 dB lost at tt). The summing nodes need a higher level at release that does not bias
+   the capacitors apart, or a tail that keeps its current at vcm at ss_cold.
 
 Settling taken by the reference
    int1_step at ss_cold settles in 24.3 ns with the ladder and in 22.2 ns with ideal
@@ -239,8 +243,31 @@ corners on the loop benches and on the step bench, from schematic netlists.
      - 55.0 / 57.4 deg (ff_cold)
      - 26.8 ns (ss_cold)
      - 68.4 dB
+   * - 4
+     - first stage loaded only through the common-mode mirror, a common-mode pair, a
+       resistive sense switched in by clear, top plates 0.1 V above vcm, 0.5 um second
+       stage
+     - 40.6 / 47.5 deg (ff_cold)
+     - 23.0 ns (ss_cold)
+     - 80.8 dB (ss_hot, amplifier alone)
+   * - 5
+     - 0.35 um second stage of 48 fingers, 280 uA tail, cascode gate on the tail, own-output
+       sampling switch at w = 4, 1.4 kohm nulling resistor
+     - 58.2 / 42.7 deg (ff_cold / ss_cold)
+     - 24.3 ns (ss_cold)
+     - 77.7 dB (ss_hot)
+   * - 6
+     - transmission-gate sense switches, common-mode division of 12 um (first amplifier)
+       and 18 um (second)
+     - 57.6 / 49.0 deg (ff_cold)
+     - 22.5 ns (ss_cold), 24.1 ns (ss_hot)
+     - 76.4 dB (ss_hot)
 
-Pass 3 meets every locked margin at every corner, and it is the one in the design.
+Pass 6 was run at all four corners on both loop benches and at both slow corners on the
+step bench, from schematic netlists with nominal devices. The figures of passes 4 and 5
+come from the corners that the table names.
+
+Pass 3 meets every locked margin at every corner, and it was the design until pass 6.
 Its continuous-time common-mode margin does not show the discrete-time behaviour of the
 switched-capacitor loop. At ss, in the resonator and step benches, the first amplifier's
 common mode falls into a rail-to-rail limit cycle that changes sign every phase, for
@@ -250,6 +277,19 @@ bring the sense-to-control charge-sharing gain of the alternating sense pairs do
 that the common-mode error shrinks every phase instead of overshooting, and must check
 it with a transient of the integrator at ss over mismatch seeds, not only with the loop
 probe.
+
+Pass 6 is the design now. It meets every locked margin at every corner: the first
+amplifier's differential margin is 57.6 deg at its worst corner, ff_cold, and its
+common-mode margin 49.0 deg; the second amplifier's are 56.1 and 55.7 deg, both at
+ff_cold. The first integrator settles in 22.5 ns at ss_cold and 24.1 ns at ss_hot,
+inside 25 ns but short of the 22 ns aim at ss_hot, where the ladder takes about 2 ns.
+The gain over +-0.4 V a side is 76.4 dB at ss_hot and 78.3 dB at tt, short of 80 dB. The
+common-mode loop ratio from vcm + 0.05 V up, where the summing nodes stay after release,
+is 2.9 to 9.1 for the first amplifier and 1.8 to 5.7 for the second, and it falls to 0.4
+to 1.6 at the levels that the first clocks of clear reach. The resonator still falls
+into the common-mode cycle for some seeds at ss_cold, and with the top plates at tp2 its
+coefficient carries the capacitor voltage-coefficient offset, so resonator_coefficient
+stays open.
 
 Bench CPU time
 --------------
@@ -264,14 +304,14 @@ cores, so the figures are upper bounds.
      - Clocks
      - CPU a run
    * - coefficient
-     - 20 (4 warm-up)
-     - 60 to 80 s
+     - 15 (3 in clear)
+     - COEFCPU
    * - int1_step
-     - 13
-     - 120 to 130 s
+     - 11.5 (3 in clear)
+     - 57 to 62 s
    * - ota1_loop, ota2_loop
-     - AC
-     - 170 to 265 s
+     - AC, one operating point and two probe runs
+     - 42 to 76 s
    * - modulator
      - 50 (2 in reset)
      - about 9 min

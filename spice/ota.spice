@@ -23,13 +23,14 @@ xmp_casn casn bias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8
 * Stand on the tail, so the input drains sit about 0.25 V above it at every corner and
 * follow it when the summing nodes move. Its 20 uA returns through the tail.
 xmn_casn casn casn tail vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
++ ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * PMOS cascode gate
 * One unit
 xmn_casp casp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Narrow enough to leave about 0.3 V across the loads at ss_cold
+* Wide enough that the cascodes keep 0.3 V at ss_hot, where the first-stage outputs sit
+* highest, while the loads keep 0.2 V at ss_cold
 xmp_casp casp casp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -48,7 +49,7 @@ xm_start_p drain_p nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
 * lvt for headroom above the input drains
 xm_casn_p first_p casn drain_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lvt for headroom under the loads, 1 um long for gain
+* lvt and wide for headroom under the loads, 1 um long for gain
 xm_casp_p first_p casp load_p vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=20
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Mirror of the common-mode amplifier, the whole load, so a starved tail starves it too
@@ -65,7 +66,7 @@ xm_start_n drain_n nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5
 * lvt for headroom above the input drains
 xm_casn_n first_n casn drain_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* lvt for headroom under the loads, 1 um long for gain
+* lvt and wide for headroom under the loads, 1 um long for gain
 xm_casp_n first_n casp load_n vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m=20
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Mirror of the common-mode amplifier, the whole load, so a starved tail starves it too
@@ -73,7 +74,7 @@ xm_load_n load_n cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=8
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Second stage, outp
-* 20 uA a finger, lvt to keep the first-stage outputs near 1.2 V
+* 20 uA a finger, lvt so the first-stage outputs sit near 1 V
 xm_drive_p outp first_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 m={fingers}
 + ad=1.015 as=1.015 pd=7.58 ps=7.58
 * 20 uA a unit
@@ -85,7 +86,7 @@ xr_zero_p first_p zero_p vss sky130_fd_pr__res_high_po w=1.41 l={zero_length}
 xc_miller_p zero_p outp sky130_fd_pr__cap_mim_m3_1 w=12.25 l=12.25
 
 * Second stage, outn
-* 20 uA a finger, lvt to keep the first-stage outputs near 1.2 V
+* 20 uA a finger, lvt so the first-stage outputs sit near 1 V
 xm_drive_n outn first_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 m={fingers}
 + ad=1.015 as=1.015 pd=7.58 ps=7.58
 * 20 uA a unit
@@ -114,7 +115,8 @@ xmn_cm_reference vdd vcm cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
 * Half of each load, so the loads carry twice the sense current
 xmp_cmfb cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=4
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Divide the sensed common mode, so the common-mode crossover sits near 70 MHz at tt
+* Divide the sensed common mode, so the common-mode crossover sits near 60 MHz at tt.
+* Each integrator sets the size for its own second stage.
 xc_ctrl ctrl vss sky130_fd_pr__cap_mim_m3_1 w={control_size} l={control_size}
 
 * Common-mode sense in clear
