@@ -5,13 +5,13 @@
 .include spice/int1.spice
 
 * Timing
-* Clear is released just after phase 1 of clock 2 begins. The DAC holds code 5 from the
-* start, and x2 steps from +0.2 V to -0.2 V differential in the gap before clock 6, so
-* the x2 weight and the offset separate in the fit.
+* Clear is released as phase 1 of clock 3 begins. The DAC holds code 5 from the start,
+* and x2 steps from +0.2 V to -0.2 V differential in the gap before clock 7, so the x2
+* weight and the offset separate in the fit.
 .param tclk = 62.5n
 .param tedge = 0.2n
-.param trelease = {2*tclk + 2n}
-.param tx2 = {6*tclk - 0.5n}
+.param tclear = {3*tclk + 1.5n}
+.param tx2 = {7*tclk - 0.5n}
 .param x2half = 0.1
 
 * Supplies and bias
@@ -69,10 +69,6 @@ rx2n x2ns x2n 100
 
 * Phases and clear from bench sources
 .include benches/bench_phases.spice
-vclear clears 0 pwl(0 {vdd} {trelease} {vdd} {trelease + tedge} 0)
-vclear_b clearbs 0 pwl(0 0 {trelease} 0 {trelease + tedge} {vdd})
-rclear clears clear 50
-rclear_b clearbs clear_b 50
 
 * DAC held at code 5 through the latches' 200 ohm
 vhi hi 0 {vdd}
@@ -93,7 +89,7 @@ rb5 hi dac1b_5 200
 rb6 hi dac1b_6 200
 
 * First integrator, joined at the feedback side
-xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm
+xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm tp2
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
 + p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss b1 int1
@@ -103,7 +99,7 @@ set num_threads=1
 option klu
 option reltol=1e-4
 save x1p x1n x2p x2n
-tran 0.5n 635n
+tran 0.5n 690n
 let x1d = v(x1p) - v(x1n)
 let x2d = v(x2p) - v(x2n)
 
@@ -112,7 +108,7 @@ let x2d = v(x2p) - v(x2n)
 echo "n x1 x2" > gain.txt
 let n = 0
 while n < 8
-  let t = (n + 2)*62.5e-9 + 28.5e-9
+  let t = (n + 3)*62.5e-9 + 28.5e-9
   meas tran sample_x1 find x1d at=$&t
   meas tran sample_x2 find x2d at=$&t
   echo "$&n $&sample_x1 $&sample_x2" >> gain.txt

@@ -7,14 +7,16 @@ xbias ibias b1 b2 vdd vss bias
 xladder vdd vss vrp vrp2 vrn2 vrn vcm tp3 tp2 tp1 tn1 tn2 tn3 ladder
 
 * Resonator
+* Both integrators reset their top plates to tp2, 0.1 V above vcm at 1.8 V, which gives
+* the amplifiers' input pairs more tail headroom.
 * Each amplifier output is joined to its feedback side here, the place where the
 * loop benches insert their probe. The comparator latches drive the DAC selects
 * directly, because every DAC switch is in series with a phase-2 switch.
-xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm
+xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm tp2
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6
 + thermb0 thermb1 thermb2 thermb3 thermb4 thermb5 thermb6
 + p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss b1 int1
-xint2 inp inn x1p x1n x2p x2n w2p w2n w2p w2n vrp2 vrn2 vcm
+xint2 inp inn x1p x1n x2p x2n w2p w2n w2p w2n vrp2 vrn2 vcm tp2
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6
 + thermb0 thermb1 thermb2 thermb3 thermb4 thermb5 thermb6
 + chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss b2 int2
