@@ -16,7 +16,7 @@ comma := ,
 crossings: rtl
 	signoff sim $(CROSSINGS_CONFIG) $(subst $(comma), ,$(CROSSINGS_BENCHES)) \
 		--corner $(CROSSINGS_CORNERS) --samples 0 -j $(CROSSINGS_CORES) --out $(CROSSINGS_OUT)
-	$(PYTHON) -m lasso_notch.crossings $(CROSSINGS_OUT)/spec/values.csv --config $(CROSSINGS_CONFIG) \
+	$(PYTHON) -m lasso_notch.crossings $(CROSSINGS_OUT)/spec --config $(CROSSINGS_CONFIG) \
 		--benches $(CROSSINGS_BENCHES) --corners $(CROSSINGS_CORNERS) --output $(CROSSINGS_OUT)/table.rst
 
 # Run the whole circuit through a +3 dBFS burst and judge its recovery
