@@ -229,3 +229,302 @@ cores, so the figures are upper bounds.
 
 The whole circuit costs about 7 s of CPU a clock at tt with KLU, 1.3 times less than
 with ngspice's default solver and with identical results to 0.1 mV.
+
+Systematic error of the resonator coefficient
+---------------------------------------------
+
+Over 20 mismatch seeds the coefficient bench centred at 1.6266 at tt and read up to
+1.6317 at ff_cold, while mismatch alone spreads about 0.13% either way. The cause was
+found on nominal devices (no mismatch) with the coefficient bench's circuit in scratch
+decks that replace one kind of element at a time. These decks are not committed. Every
+figure below is a schematic simulation of 16 clocks fitted by the bench's own fit, with
+the bench's reltol of 1e-3 unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - a at tt
+     - a at ff_cold
+   * - as drawn
+     - 1.62706 (+0.127%)
+     - 1.63042 (+0.333%)
+   * - as drawn, reltol 1e-4
+     - 1.62663 (+0.100%)
+     -
+   * - ideal amplifiers (gain 1e6), real switches and capacitors
+     - 1.62505 (+0.003%)
+     - 1.62503 (+0.002%)
+   * - real amplifiers, ideal charge-free switches with no junctions
+     - 1.62277 (-0.137%)
+     -
+   * - ideal amplifiers and ideal switches
+     - 1.62499 (0.000%)
+     -
+   * - second integrator's chopper moved (see below)
+     - 1.62200 (-0.184%)
+     - 1.62239 (-0.161%)
+   * - chopper moved, ideal amplifiers with 71.6 dB of gain
+     - 1.62224 (-0.170%)
+     -
+   * - chopper moved, ideal amplifiers with 80 dB of gain
+     - 1.62398 (-0.063%)
+     -
+
+The fit, its forcing terms and the capacitor model are exact. With ideal amplifiers and
+ideal switches the fit returns 1.62499. The kit's MIM model is a plain area-and-edge
+capacitor with no bottom-plate or parasitic term, so 13 and 8 equal drawn units give
+exactly 13:8, and the top-plate buses, wire loads and switch junctions moved a by no
+more than 0.003% in the ideal-amplifier runs. The sampling instant within phase 2 (50,
+55 or 60 ns) changes a by less than 1e-5, and fitting the last 12 clocks in place of 16
+moves it by 0.01 to 0.02%. The simulator's tolerance accounts for 0.027% at tt.
+
+The error therefore lies in the amplifiers and in how the real switches act with them.
+To see where, the per-clock samples of the as-drawn runs were fitted one integrator at
+a time (x1 at the end of phase 2 against the x1 and x2 that phase 1 sampled).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - First integrator's self-gain (ideal -0.625)
+     - Second integrator's self-gain (ideal -1)
+     - Second integrator's x1 weight (ideal 0.375)
+   * - as drawn, tt
+     - -0.62286
+     - -1.00418
+     - 0.37598
+   * - as drawn, ff_cold
+     - -0.62287
+     - -1.00749
+     - 0.37728
+   * - ideal switches, tt
+     - -0.62340
+     - -0.99938
+     - 0.37460
+   * - chopper moved, ff_cold
+     - -0.62285
+     - -0.99947
+     - 0.37457
+
+Second integrator gained 0.4 to 0.8% a clock through its chopper
+   The second integrator's self-gain must lie just inside -1. As drawn it was -1.0042 at
+   tt and -1.0075 at ff_cold, and the resonator's trace is the sum of the two
+   self-gains, so this alone raised a by 0.26% and 0.46%. The waveform of the ff_cold
+   run (clock 12) showed the amplifier's output at 315.06 mV at the end of phase 2 and
+   317.89 mV in the next phase 1, a step of 0.9%, while its summing-node difference
+   moved only from -71 to -81 uV. The step happened while chop moved. The output chopper
+   then swaps the parasitic capacitance of the x2 lines onto the opposite outputs and
+   kicks them apart by a charge proportional to x2, and the summing nodes swung 42 mV
+   apart. At the same moment both halves of the top-plate chopper conduct for a fraction
+   of a nanosecond. Placed between the top-plate switches and the summing nodes, they
+   joined the two floating summing nodes through the chopper node, and part of the
+   kicked charge crossed from one integrating capacitor to the other. The chopper now
+   sits on the bus side of the top-plate switches, where its short joins only the
+   top-plate buses, which phase 1 resets. The self-gain then reads -0.9995 and the x1
+   weight 0.3746, both the finite-gain values.
+
+First amplifier's gain falls between the phases
+   In the ff_cold run the first amplifier's output over its summing-node difference was
+   about 4,400 at the end of phase 2 and 3,000 at the end of phase 1, because the
+   summing nodes' common mode rises from 0.934 to 0.970 V and the tail from 0.27 to
+   0.30 V when the summing nodes float. x1 at the top-plate sampling instant was
+   378 ppm smaller than at the end of phase 2, plus 0.2 mV. This lowers a by about
+   0.04% and is part of the finite-gain error below.
+
+What remains is the amplifiers' finite gain. With the chopper moved the error is -0.18%
+at tt and -0.16% at ff_cold, the same as that of ideal amplifiers of 71.6 dB, and it
+falls to -0.06% at 80 dB. The systematic error comes under 0.1% at every corner only
+with both changes: the chopper order in spice/int2.spice, and the 80 dB of DC gain
+that the plan asks of both amplifiers over the output swing. Moving the chopper alone
+turns today's +0.13% at tt into -0.18%, because the two errors partly cancelled.
+The bench's reltol of 1e-3 adds about +0.03%, which the budget can carry, so the bench
+keeps it to save about 16% of its CPU time (82 s against 70 s a run at tt).
+
+Crossings
+---------
+
+Each block's shortest bench runs once at the crossings of the specification's ranges,
+outside CI. The configuration benches/crossings.toml includes signoff/lasso_notch.toml,
+so it shares its cells, benches and rows, and adds three corners and one row. CI never
+reads it, because it runs only the configurations in signoff/. You start the run with
+``make crossings``, which needs the line ``include benches/crossings.mk`` in the
+Makefile, and it writes build/crossings/table.rst. It runs ``signoff sim`` with
+``--samples 0``, so the sampled coefficient row is left out, and the row
+crossing_coefficient runs the coefficient bench once at each corner on nominal devices.
+int1_gain joins the run by itself once it is listed in signoff/lasso_notch.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+   * - ff_hot_low
+     - ff
+     - 1.71 V
+     - 85 C
+     - low
+   * - ss_passives_low
+     - ss
+     - 1.71 V
+     - -40 C
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+
+The slow and cold crossing is the locked ss_cold corner, which is repeated here so
+that the table holds every crossing. The fast and hot corner at low supply keeps the
+fast process's low resistors and capacitors. ss_passives_low puts the slow transistors
+at the end of the range where the switches and the amplifier's headroom are weakest
+(1.71 V, -40 C) against the smallest compensation capacitors and nulling resistors,
+which take away phase margin, and against the smallest unit capacitors, beside which
+the fixed parasitics weigh most. ff_passives_high puts the fast transistors at the
+corner where the first amplifier's margin was lowest (1.89 V, -40 C) against the
+largest loads and the slowest reference string.
+
+The table below comes from the run build/crossings (``make crossings``, schematic
+netlists, nominal devices, one run a bench and corner, 20.7 minutes on one core) on the
+circuits before the chopper change in the second integrator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+     - Sign-off's verdict
+   * - ota1_phase_margin (ota1_loop)
+     - at least 55 deg
+     - 66.431
+     - 51.427
+     - 67.449
+     - 62.27
+     - missed on the schematic
+   * - int1_settling (int1_step)
+     - at most 25 ns
+     - 26.813
+     - 19.016
+     - 27.077
+     - 22.021
+     - missed on the schematic
+   * - ota1_cm_phase_margin (ota1_loop)
+     - at least 45 deg
+     - 61.101
+     - 65.144
+     - 53.414
+     - 69.802
+     - met on the schematic
+   * - ota2_phase_margin (ota2_loop)
+     - at least 55 deg
+     - 82.558
+     - 56.712
+     - 71.221
+     - 69.068
+     - met on the schematic
+   * - ota2_cm_phase_margin (ota2_loop)
+     - at least 45 deg
+     - 61.529
+     - 64.996
+     - 53.67
+     - 66.703
+     - met on the schematic
+   * - tgate_on_resistance (tgate)
+     - at most 300 ohm
+     - 285.71
+     - 122.48
+     - 285.71
+     - 87.11
+     - met on the schematic
+   * - comparator_decision (strongarm)
+     - at most 5 ns
+     - 1.3266
+     - 1.1884
+     - 1.3266
+     - 0.97856
+     - met on the schematic
+   * - reference_settling (ladder)
+     - at most 0.03 %
+     - 0.00097166
+     - 3.2389e-05
+     - 6.4777e-05
+     - 0.00093773
+     - met on the schematic
+   * - phase_nonoverlap (phases)
+     - at least 1 ns
+     - 1.7544
+     - 1.563
+     - 1.7544
+     - 1.2113
+     - met on the schematic
+   * - phase_early_lead (phases)
+     - at least 0.5 ns
+     - 1.2298
+     - 1.0382
+     - 1.2298
+     - 0.7763
+     - met on the schematic
+   * - strobe_after_phase2 (phases)
+     - at least 0 ns
+     - 0.5076
+     - 0.3104
+     - 0.5076
+     - 0.2713
+     - met on the schematic
+   * - phase_code_errors (phases)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met on the schematic
+   * - crossing_coefficient (coefficient)
+     - 1.620125 to 1.629875
+     - -0.03988
+     - 1.5865
+     - -0.058633
+     - 1.6274
+     - missed on the schematic
+
+The blocks that are not being reworked hold every row at every crossing. The largest
+switch on-resistance is 285.7 ohm at both slow crossings (limit 300), the comparator
+decides within 1.33 ns, the reference error is at most 0.001% of V_R, and the phases
+keep at least 1.21 ns of non-overlap and 0.78 ns of early lead at ff_passives_high.
+The bias block has no bench of its own. It sets every amplifier current in the loop,
+integrator and coefficient benches, and the amplifier power read there (2.90 to 3.32 mW
+for the first amplifier) shows it working at every crossing.
+
+Integrators latched at both slow crossings
+   At ss_cold and ss_passives_low the coefficient bench reads -0.040 and -0.059 and the
+   step bench loses its step (x1 moves by -0.083 V at ss_passives_low), the common-mode
+   latch of the first amplifier that the clear function is to cure.
+
+First amplifier's gain collapses at ff_hot_low
+   Both amplifiers read 46.1 dB of DC gain at ff, 1.71 V, 85 C, against 71.2 dB at
+   ff_passives_high, and the first amplifier's hold-loop margin falls to 51.4 degrees.
+   Its operating point in the gain network showed the first-stage output at 1.328 V,
+   0.38 V under the supply, because the lvt second-stage drivers need little gate drive
+   when fast and hot. The lvt PMOS cascode, with its gate at 0.738 V and its source at
+   1.506 V, keeps only 0.18 V across itself against about 0.4 V of overdrive, so it is
+   in triode. The free-running resonator then reads 1.5865, 2.4% low. The cascode gate
+   must follow the first-stage output level, which belongs to the amplifier rework, and
+   the case must be listed as pending until that rework has been run at this crossing.
+
+Coefficient at ff_passives_high
+   The nominal run reads 1.6274 (+0.15%), below the +0.33% of ff_cold. The chopper
+   error (see Systematic error of the resonator coefficient) scales with the parasitic
+   capacitance of the x2 lines over the integrating capacitor, so it is expected to be
+   smaller with this corner's larger capacitors. No run separated the two.
