@@ -528,3 +528,37 @@ Coefficient at ff_passives_high
    error (see Systematic error of the resonator coefficient) scales with the parasitic
    capacitance of the x2 lines over the integrating capacitor, so it is expected to be
    smaller with this corner's larger capacitors. No run separated the two.
+
+Overload recovery
+-----------------
+
+The whole circuit must return to normal operation after an input overload without a
+reset. benches/overload.sp drives it at ss_cold with a -6 dBFS tone at 6.4 MHz that
+rises to +3 dBFS from clock 15 to clock 35 and then runs for 40 more clocks. The three
+input sources switch on whole periods of the tone, so the input has no phase step.
+``make overload`` runs it through ``signoff sim`` with benches/crossings.toml, and
+``python3 -m lasso_notch.overload`` judges each clock after the burst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A clock after the burst is normal when
+     - Read at
+   * - x1's common mode lies within 0.1 V of vdd/2
+     - 0.1 ns before the strobe
+   * - x1 lies inside the quantizer's range of 4 steps
+     - 0.1 ns before the strobe
+   * - the output code is within one level of an ideal quantizer's code for that x1
+     - 40 ns after the strobe, after the register
+
+The measurement prints each clock, then ``recovered = 1`` and ``recovery_clocks``, the
+clocks from the burst's end until every later clock is normal. If any of the last eight
+clocks is not normal it prints ``recovered = 0`` and exits with an error. It fails on a
+missing or garbled file, on a run with fewer than eight clocks after the burst, and on
+an input that does not exceed full scale before the burst's end or still exceeds it
+after.
+
+The full run has not been made yet, because the top level is to change when clear comes
+from the phase generator. A smoke run of the deck for five clocks at tt (build/cross/
+overload_smoke, schematic, 31 s of CPU) loaded and simulated the whole circuit, and the
+measurement rejected its record as too short.
