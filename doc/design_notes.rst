@@ -329,8 +329,11 @@ First amplifier's gain falls between the phases
    about 4,400 at the end of phase 2 and 3,000 at the end of phase 1, because the
    summing nodes' common mode rises from 0.934 to 0.970 V and the tail from 0.27 to
    0.30 V when the summing nodes float. x1 at the top-plate sampling instant was
-   378 ppm smaller than at the end of phase 2, plus 0.2 mV. This lowers a by about
-   0.04% and is part of the finite-gain error below.
+   360 to 380 ppm smaller than at the end of phase 2, plus 0.2 mV. The difference is
+   static: x1 moves by less than 20 ppm from 15 ns into phase 1 to the sampling
+   instant, so the kick of the sampling capacitors and the flash has died out, and the
+   13-unit bottom plates follow x1 within 15 ppm when phase 1e falls. The step lowers a
+   by about 0.04% and is part of the finite-gain error below.
 
 What remains is the amplifiers' finite gain. With the chopper moved the error is -0.18%
 at tt and -0.16% at ff_cold, the same as that of ideal amplifiers of 71.6 dB, and it
