@@ -238,7 +238,9 @@ Over 20 mismatch seeds the coefficient bench centred at 1.6266 at tt and read up
 found on nominal devices (no mismatch) with the coefficient bench's circuit in scratch
 decks that replace one kind of element at a time. These decks are not committed. Every
 figure below is a schematic simulation of 16 clocks fitted by the bench's own fit, with
-the bench's reltol of 1e-3 unless a row says otherwise.
+the bench's reltol of 1e-3 unless a row says otherwise. The scratch decks ran without
+the HSPICE compatibility mode that sign-off sets. With it, the as-drawn circuit read
+1.62705 and the moved chopper 1.62200 at tt, the same as without it.
 
 .. list-table::
    :header-rows: 1
@@ -341,6 +343,22 @@ falls to -0.06% at 80 dB. The systematic error comes under 0.1% at every corner 
 with both changes: the chopper order in spice/int2.spice, and the 80 dB of DC gain
 that the plan asks of both amplifiers over the output swing. Moving the chopper alone
 turns today's +0.13% at tt into -0.18%, because the two errors partly cancelled.
+
+Moving the chopper slowed the second integrator's common-mode start
+   Over 20 mismatch seeds at tt (coefficient bench, run build/cross/coef_tt_fix,
+   schematic) the moved chopper gave 1.6209 to 1.6276 for 16 seeds, and 1.3825,
+   1.4630, 1.5404 and 1.6105 for seeds 3, 6, 14 and 5. The waveform of seed 3 showed
+   both amplifiers starting latched, as every seed does today, but the second one
+   escaped later. Its output common mode was 0.000 V at the end of phase 1 in clock 2
+   and 0.058 V in clock 4, against 0.944 and 0.900 V with the chopper in its old place,
+   and settled only in clock 7, after the fit's window opens at clock 4. Fitted from
+   clock 8 the same run reads 1.62168, the finite-gain value. The likely cause is that
+   the chopper node and two chopper switches no longer load the summing nodes, about
+   300 fF each by the junction and overlap estimate, so in phase 1 a summing node
+   follows its output common mode more closely and the positive common-mode path is
+   stronger. The chopper change must therefore land with the clear function and the
+   common-mode rework of the amplifiers, and the coefficient row must be run again over
+   20 seeds at every corner with both.
 The bench's reltol of 1e-3 adds about +0.03%, which the budget can carry, so the bench
 keeps it to save about 16% of its CPU time (82 s against 70 s a run at tt).
 
