@@ -359,6 +359,14 @@ Moving the chopper slowed the second integrator's common-mode start
    stronger. The chopper change must therefore land with the clear function and the
    common-mode rework of the amplifiers, and the coefficient row must be run again over
    20 seeds at every corner with both.
+
+Moving the chopper cost the second amplifier's hold-loop margin
+   With the lighter summing nodes the phase-1 hold loop of the second amplifier has a
+   larger feedback factor. On the ota2_loop bench (run build/cross/ota2_fix, schematic)
+   its crossover is 275 MHz at tt and 304 MHz at ff_cold, and the margin 59.5 and
+   52.6 degrees, against 63.8 and 61.0 degrees before the change, so ota2_phase_margin
+   misses 55 degrees at ff_cold. The phase-2 loop keeps 82 degrees or more. The second
+   amplifier's compensation must be set for the lighter summing node in the same rework.
 The bench's reltol of 1e-3 adds about +0.03%, which the budget can carry, so the bench
 keeps it to save about 16% of its CPU time (82 s against 70 s a run at tt).
 
