@@ -344,6 +344,9 @@ with both changes: the chopper order in spice/int2.spice, and the 80 dB of DC ga
 that the plan asks of both amplifiers over the output swing. Moving the chopper alone
 turns today's +0.13% at tt into -0.18%, because the two errors partly cancelled.
 
+The bench's reltol of 1e-3 adds about +0.03%, which the budget can carry, so the bench
+keeps it to save about 16% of its CPU time (82 s against 70 s a run at tt).
+
 Moving the chopper slowed the second integrator's common-mode start
    Over 20 mismatch seeds at tt (coefficient bench, run build/cross/coef_tt_fix,
    schematic) the moved chopper gave 1.6209 to 1.6276 for 16 seeds, and 1.3825,
@@ -367,8 +370,6 @@ Moving the chopper cost the second amplifier's hold-loop margin
    52.6 degrees, against 63.8 and 61.0 degrees before the change, so ota2_phase_margin
    misses 55 degrees at ff_cold. The phase-2 loop keeps 82 degrees or more. The second
    amplifier's compensation must be set for the lighter summing node in the same rework.
-The bench's reltol of 1e-3 adds about +0.03%, which the budget can carry, so the bench
-keeps it to save about 16% of its CPU time (82 s against 70 s a run at tt).
 
 Crossings
 ---------
