@@ -368,7 +368,8 @@ Moving the chopper cost the second amplifier's hold-loop margin
    larger feedback factor. On the ota2_loop bench (run build/cross/ota2_fix, schematic)
    its crossover is 275 MHz at tt and 304 MHz at ff_cold, and the margin 59.5 and
    52.6 degrees, against 63.8 and 61.0 degrees before the change, so ota2_phase_margin
-   misses 55 degrees at ff_cold. The phase-2 loop keeps 82 degrees or more. The second
+   misses 55 degrees at ff_cold. At ss_cold and ss_hot (run build/cross/ota2_fix_ss)
+   it keeps 84.3 and 68.2 degrees. The phase-2 loop keeps 82 degrees or more. The second
    amplifier's compensation must be set for the lighter summing node in the same rework.
 
 Crossings
