@@ -14,6 +14,8 @@ OVERLOAD_STEPS = 4
 CODE_TOLERANCE = 1
 CODE_READ_DELAY = 40e-9
 JUDGED_CLOCKS = 8
+TONE_CLOCKS = 20
+TONE_TOLERANCE_DB = 1.5
 
 
 def clock_states(wave, vdd, prefix="xdut."):
@@ -61,38 +63,62 @@ def normal_clocks(x1_steps, common_mode, code, vdd):
             & (np.abs(code - ideal_code(x1_steps)) <= CODE_TOLERANCE))
 
 
-def recovery(wave, vdd, burst_end, prefix="xdut."):
-    """Clocks after burst_end until the loop stays in normal operation, or None if it never does."""
+def tone_error_db(code, u_steps, tone_hz, sample_rate_hz=1 / CLOCK_PERIOD):
+    """Level of the tone in the code against the input's, in dB, from the same clocks.
+
+    Both levels are read at the tone frequency. The signal transfer is a delay of one
+    clock, so only the magnitudes are compared.
+    """
+    phase = np.exp(-2j * np.pi * tone_hz / sample_rate_hz * np.arange(len(code)))
+    output = abs(np.sum((code - (CODE_COUNT - 1) / 2) * phase))
+    given = abs(np.sum(u_steps * phase))
+    if given == 0 or output == 0:
+        raise WaveformError("the code or the input holds no tone")
+    return 20 * np.log10(output / given)
+
+
+def recovery(wave, vdd, burst_end, tone_hz=6.4e6, prefix="xdut."):
+    """Clocks after burst_end until the loop stays in normal operation, or None if it never does.
+
+    Returns that count, the tone error of the last 20 clocks in dB, the clocks after the
+    burst and their normal flags. The loop has recovered when its last eight clocks are
+    normal and its code carries the input tone within 1.5 dB.
+    """
     clocks, x1_steps, common_mode, code, u_steps = clock_states(wave, vdd, prefix)
 
     # Check that the input holds the burst where it is said to end
     burst = clocks < burst_end
     after = ~burst
-    if np.count_nonzero(after) < JUDGED_CLOCKS:
-        raise WaveformError(f"fewer than {JUDGED_CLOCKS} clocks follow the burst at clock {burst_end}")
+    if np.count_nonzero(after) < TONE_CLOCKS:
+        raise WaveformError(f"fewer than {TONE_CLOCKS} clocks follow the burst at clock {burst_end}")
     if not np.any(np.abs(u_steps[burst]) > FULL_SCALE_STEPS):
         raise WaveformError(f"the input never exceeds full scale before clock {burst_end}")
     if np.any(np.abs(u_steps[after]) > FULL_SCALE_STEPS):
         raise WaveformError(f"the input still exceeds full scale after clock {burst_end}")
 
+    # Compare the tone of the last clocks
+    error_db = tone_error_db(code[after][-TONE_CLOCKS:], u_steps[after][-TONE_CLOCKS:], tone_hz)
+
     # Find the last abnormal clock after the burst
     normal = normal_clocks(x1_steps[after], common_mode[after], code[after], vdd)
-    if not np.all(normal[-JUDGED_CLOCKS:]):
-        return None, clocks[after], normal
+    if not np.all(normal[-JUDGED_CLOCKS:]) or abs(error_db) > TONE_TOLERANCE_DB:
+        return None, error_db, clocks[after], normal
     failing = np.nonzero(~normal)[0]
     first = 0 if len(failing) == 0 else failing[-1] + 1
-    return int(clocks[after][first] - burst_end), clocks[after], normal
+    return int(clocks[after][first] - burst_end), error_db, clocks[after], normal
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("file")
     parser.add_argument("--burst-end", type=int, required=True, help="clock at which the burst ends")
+    parser.add_argument("--tone-hz", type=float, default=6.4e6, help="input tone, Hz")
     parser.add_argument("--vdd", type=float, help="supply, V (default: SIGNOFF_VDD)")
     arguments = parser.parse_args(argv)
     try:
         vdd = supply_voltage(arguments.vdd)
-        clocks_after, clocks, normal = recovery(read_wave(arguments.file), vdd, arguments.burst_end)
+        wave = read_wave(arguments.file)
+        clocks_after, error_db, clocks, normal = recovery(wave, vdd, arguments.burst_end, arguments.tone_hz)
     except WaveformError as error:
         print(f"overload: {error}", file=sys.stderr)
         return 1
@@ -100,8 +126,9 @@ def main(argv=None):
     # Report each clock after the burst
     for clock, state in zip(clocks, normal):
         print(f"overload: clock {clock} {'normal' if state else 'abnormal'}")
+    print(f"tone_error_db = {error_db:.3f}")
     if clocks_after is None:
-        print(f"overload: the loop is not in normal operation over the last {JUDGED_CLOCKS} clocks")
+        print("overload: the loop is not back in normal operation with the input tone in its code")
         print("recovered = 0")
         return 1
     print("recovered = 1")

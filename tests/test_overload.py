@@ -5,11 +5,12 @@ import pytest
 
 from lasso_notch.overload import ideal_code, main, recovery
 from lasso_notch.waves import WaveformError, read_wave
+from tests.ideal_modulator import run_modulator
 
 PERIOD = 62.5e-9
 VDD = 1.8
 STEP = 0.2
-CLOCKS = 40
+CLOCKS = 50
 BURST_END = 20
 
 
@@ -50,11 +51,18 @@ def write_wave(path, x1_steps, codes, common_mode=None, burst_level=1.41, tone_l
     path.write_text("\n".join(lines) + "\n")
 
 
-def normal_run(recover_at):
-    """x1 saturated at +6 steps with code 7 until recover_at, then a tone of 1.5 steps."""
+def normal_run(recover_at, tone_gain=1.0):
+    """x1 saturated at +6 steps with code 7 until recover_at, then the ideal loop on the -6 dBFS tone.
+
+    tone_gain scales the input that the loop sees, so a gain below 1 gives a loop whose
+    x1 and code agree but whose code carries too little of the tone.
+    """
     clocks = np.arange(CLOCKS)
-    x1 = np.where(clocks < recover_at, 6.0, 1.5 * np.sin(2 * np.pi * 0.4 * clocks) + 0.1)
-    return x1, ideal_code(x1)
+    u = 0.5 * 3.5 * np.sin(2 * np.pi * 6.4e6 * (clocks * PERIOD + 2e-9))
+    x1, v = run_modulator(tone_gain * u)
+    x1 = np.where(clocks < recover_at, 6.0, x1)
+    codes = np.where(clocks < recover_at, 7, (v + 3.5).astype(int))
+    return x1, codes
 
 
 # Known answers
@@ -69,15 +77,16 @@ def test_recovery_known_answer(tmp_path):
     print("overload: x1 saturated until clock 24 recovers 4 clocks after the burst")
     path = tmp_path / "wave.txt"
     write_wave(path, *normal_run(24))
-    clocks_after, _, _ = recovery(read_wave(path), VDD, BURST_END, prefix="xdut.")
+    clocks_after, error_db, _, _ = recovery(read_wave(path), VDD, BURST_END, prefix="xdut.")
     assert clocks_after == 4
+    assert abs(error_db) < 0.5
 
 
 def test_recovery_immediate(tmp_path):
     print("overload: a loop that stays normal recovers in 0 clocks")
     path = tmp_path / "wave.txt"
     write_wave(path, *normal_run(BURST_END))
-    clocks_after, _, _ = recovery(read_wave(path), VDD, BURST_END)
+    clocks_after, _, _, _ = recovery(read_wave(path), VDD, BURST_END)
     assert clocks_after == 0
 
 
@@ -95,8 +104,17 @@ def test_inverted_code_is_abnormal(tmp_path):
     path = tmp_path / "wave.txt"
     x1, codes = normal_run(24)
     write_wave(path, x1, 7 - codes)
-    clocks_after, _, _ = recovery(read_wave(path), VDD, BURST_END)
+    clocks_after, _, _, _ = recovery(read_wave(path), VDD, BURST_END)
     assert clocks_after is None
+
+
+def test_weak_tone_is_not_recovered(tmp_path):
+    print("overload: a loop whose code carries the tone 4.4 dB low has not recovered")
+    path = tmp_path / "wave.txt"
+    write_wave(path, *normal_run(24, tone_gain=0.6))
+    clocks_after, error_db, _, _ = recovery(read_wave(path), VDD, BURST_END)
+    assert clocks_after is None
+    assert -6 < error_db < -3
 
 
 def test_command_prints_figures(tmp_path, capsys):
@@ -146,4 +164,4 @@ def test_truncated_run_fails(tmp_path):
     path = tmp_path / "wave.txt"
     write_wave(path, *normal_run(24))
     with pytest.raises(WaveformError, match="follow the burst"):
-        recovery(read_wave(path), VDD, 36)
+        recovery(read_wave(path), VDD, 35)
