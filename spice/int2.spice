@@ -29,18 +29,14 @@ xcin7 sumb fbn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * Top plates with the input chopper
 * Chop swaps which summing node each top-plate bus dumps into, so x1, u and the DAC
 * all change sign together. The chop lines are static through phase 2.
-* Keep the chopper on the bus side of the top-plate switches. Its switches conduct
-* together for a moment while chop moves, and on the summing-node side that short let
-* charge cross between the floating summing nodes as the output chopper kicked the
-* outputs, which raised this integrator's self-gain to -1.004 at tt.
 xtp1 topp vcm p1e p1e_b vdd vss tgate w=6         ; 26 units reset to vcm, 0.5 ns at ss_cold
-xtp2 chp suma p2e p2e_b vdd vss tgate w=24        ; in series with the chopper, 0.4 ns on 1.3 pF at ss_cold
+xtp2 topp chp p2e p2e_b vdd vss tgate w=24        ; in series with the chopper, 0.4 ns on 1.3 pF at ss_cold
 xtn1 topn vcm p1e p1e_b vdd vss tgate w=6         ; as xtp1
-xtn2 chn sumb p2e p2e_b vdd vss tgate w=24        ; as xtp2
-xcp1 topp chp chop chop_b vdd vss tgate w=24      ; static during the dump, sized as xtp2
-xcp2 topp chn chop_b chop vdd vss tgate w=24      ; crossed path
-xcn1 topn chn chop chop_b vdd vss tgate w=24      ; as xcp1
-xcn2 topn chp chop_b chop vdd vss tgate w=24      ; crossed path
+xtn2 topn chn p2e p2e_b vdd vss tgate w=24        ; as xtp2
+xcp1 chp suma chop chop_b vdd vss tgate w=24      ; static during the dump, sized as xtp2
+xcp2 chp sumb chop_b chop vdd vss tgate w=24      ; crossed path
+xcn1 chn sumb chop chop_b vdd vss tgate w=24      ; as xcp1
+xcn2 chn suma chop_b chop vdd vss tgate w=24      ; crossed path
 
 * Output chopper
 * The first integrator samples x2 through these in phase 1, after chop has settled.
