@@ -321,10 +321,11 @@ Second integrator gained 0.4 to 0.8% a clock through its chopper
    apart. At the same moment both halves of the top-plate chopper conduct for a fraction
    of a nanosecond. Placed between the top-plate switches and the summing nodes, they
    joined the two floating summing nodes through the chopper node, and part of the
-   kicked charge crossed from one integrating capacitor to the other. The chopper now
-   sits on the bus side of the top-plate switches, where its short joins only the
-   top-plate buses, which phase 1 resets. The self-gain then reads -0.9995 and the x1
-   weight 0.3746, both the finite-gain values.
+   kicked charge crossed from one integrating capacitor to the other. With the chopper
+   moved to the bus side of the top-plate switches, where its short joins only the
+   top-plate buses, which phase 1 resets, the self-gain reads -0.9995 and the x1 weight
+   0.3746, both the finite-gain values. The move waits for the amplifier rework, for
+   the reasons below.
 
 First amplifier's gain falls between the phases
    In the ff_cold run the first amplifier's output over its summing-node difference was
@@ -340,9 +341,13 @@ First amplifier's gain falls between the phases
 What remains is the amplifiers' finite gain. With the chopper moved the error is -0.18%
 at tt and -0.16% at ff_cold, the same as that of ideal amplifiers of 71.6 dB, and it
 falls to -0.06% at 80 dB. The systematic error comes under 0.1% at every corner only
-with both changes: the chopper order in spice/int2.spice, and the 80 dB of DC gain
-that the plan asks of both amplifiers over the output swing. Moving the chopper alone
-turns today's +0.13% at tt into -0.18%, because the two errors partly cancelled.
+with both changes: the chopper on the bus side of the top-plate switches in the second
+integrator, and the 80 dB of DC gain that the plan asks of both amplifiers over the
+output swing. Moving the chopper alone turns today's +0.13% at tt into -0.18%, because
+the two errors partly cancelled. The chopper move also lightens the summing nodes, and
+on today's amplifiers that strengthens the common-mode latch and lowers the second
+amplifier's hold-loop margin, as the notes below show, so spice/int2.spice keeps the
+old order until the amplifier rework can be run with it.
 
 The bench's reltol of 1e-3 adds about +0.03%, which the budget can carry, so the bench
 keeps it to save about 16% of its CPU time (82 s against 70 s a run at tt).
@@ -359,9 +364,14 @@ Moving the chopper slowed the second integrator's common-mode start
    the chopper node and two chopper switches no longer load the summing nodes, about
    300 fF each by the junction and overlap estimate, so in phase 1 a summing node
    follows its output common mode more closely and the positive common-mode path is
-   stronger. The chopper change must therefore land with the clear function and the
-   common-mode rework of the amplifiers, and the coefficient row must be run again over
-   20 seeds at every corner with both.
+   stronger. At ff_cold (run build/cross/coef_ff_fix, 20 seeds, schematic) 19 of 20
+   seeds read between -0.035 and 0.702. In seed 1 the second amplifier's output common
+   mode was 0.000 V, its summing nodes 0.02 to 0.19 V and its tail 0.000 V at the end
+   of every phase 1 from clock 1 to the end, and its output common mode 1.30 V in
+   every phase 2: the latch of the first transistor cut, now in the second integrator.
+   The chopper change must therefore land with the clear function and the common-mode
+   rework of the amplifiers, and the coefficient row must be run again over 20 seeds at
+   every corner with both.
 
 Moving the chopper cost the second amplifier's hold-loop margin
    With the lighter summing nodes the phase-1 hold loop of the second amplifier has a
