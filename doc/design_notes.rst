@@ -436,7 +436,7 @@ largest loads and the slowest reference string.
 
 The table below comes from the run build/crossings (``make crossings``, schematic
 netlists, nominal devices, one run a bench and corner, 20.7 minutes on one core) on the
-circuits before the chopper change in the second integrator.
+circuits as they stand, with the second integrator's chopper in its old place.
 
 .. list-table::
    :header-rows: 1
@@ -592,12 +592,16 @@ input sources switch on whole periods of the tone, so the input has no phase ste
    * - the output code is within one level of an ideal quantizer's code for that x1
      - 40 ns after the strobe, after the register
 
-The measurement prints each clock, then ``recovered = 1`` and ``recovery_clocks``, the
-clocks from the burst's end until every later clock is normal. If any of the last eight
-clocks is not normal it prints ``recovered = 0`` and exits with an error. It fails on a
-missing or garbled file, on a run with fewer than eight clocks after the burst, and on
-an input that does not exceed full scale before the burst's end or still exceeds it
-after.
+A loop can also settle into a wrong state in which x1 and the code agree. The
+measurement therefore also compares the tone in the code with the input tone over the
+last 20 clocks (8 periods of the tone) and prints the difference as ``tone_error_db``.
+The ideal loop of the tests reads within 0.5 dB over 20 clocks. It prints each clock,
+then ``recovered = 1`` and ``recovery_clocks``, the clocks from the burst's end until
+every later clock is normal. If any of the last eight clocks is not normal, or the tone
+differs by more than 1.5 dB, it prints ``recovered = 0`` and exits with an error. It
+fails on a missing or garbled file, on a run with fewer than 20 clocks after the burst,
+and on an input that does not exceed full scale before the burst's end or still
+exceeds it after.
 
 The full run has not been made yet, because the top level is to change when clear comes
 from the phase generator. A smoke run of the deck for five clocks at tt (build/cross/
