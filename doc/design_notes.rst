@@ -603,7 +603,19 @@ fails on a missing or garbled file, on a run with fewer than 20 clocks after the
 and on an input that does not exceed full scale before the burst's end or still
 exceeds it after.
 
-The full run has not been made yet, because the top level is to change when clear comes
-from the phase generator. A smoke run of the deck for five clocks at tt (build/cross/
-overload_smoke, schematic, 31 s of CPU) loaded and simulated the whole circuit, and the
-measurement rejected its record as too short.
+A smoke run of the deck for five clocks at tt (build/cross/overload_smoke, schematic,
+31 s of CPU) loaded and simulated the whole circuit, and the measurement rejected its
+record as too short. The full run was then made once with ``make overload`` on today's
+circuits (build/overload, ss_cold, schematic, about 9 minutes on one core). It prints
+``recovered = 1``, ``recovery_clocks = 6`` and ``tone_error_db = -0.052``. x1 peaked at
+8.9 steps and its common mode fell to 0.56 V during the burst, and from clock 41 on x1
+stayed within 2.9 steps and its common mode between 0.78 and 0.88 V. Note that the loop
+was not in normal operation before the burst either. From clock 3 to clock 15, on the
+-6 dBFS tone, x1 reached 5.6 steps and the code sat at 0 or 7 for most clocks, the
+slow start-up that the startup row shows at ss_cold. The run must be repeated once
+clear comes from the phase generator, which changes the top level.
+
+With the second integrator's chopper moved (see Systematic error of the resonator
+coefficient) the same run was normal from 6 clocks after the burst, but its code
+carried the tone 4.48 dB below the input in a pattern that repeated every five clocks,
+so the measurement printed ``recovered = 0``.
