@@ -617,6 +617,5 @@ clear comes from the phase generator, which changes the top level.
 
 With the second integrator's chopper moved (see Systematic error of the resonator
 coefficient) an earlier run in the same folder, since replaced, was normal from 6
-clocks after the burst, but its code
-carried the tone 4.48 dB below the input in a pattern that repeated every five clocks,
-so the measurement printed ``recovered = 0``.
+clocks after the burst, but its code carried the tone 4.48 dB below the input in a
+pattern that repeated every five clocks, so the measurement printed ``recovered = 0``.
