@@ -387,8 +387,9 @@ Crossings
 
 Each block's shortest bench runs once at the crossings of the specification's ranges,
 outside CI. The configuration benches/crossings.toml includes signoff/lasso_notch.toml,
-so it shares its cells, benches and rows, and adds three corners and one row. CI never
-reads it, because it runs only the configurations in signoff/. You start the run with
+so it shares its cells, benches and rows. It adds three corners, the row
+crossing_coefficient, and the overload bench with its row (see Overload recovery). CI
+never reads it, because it runs only the configurations in signoff/. You start the run with
 ``make crossings``, which needs the line ``include benches/crossings.mk`` in the
 Makefile, and it writes build/crossings/table.rst. It runs ``signoff sim`` with
 ``--samples 0``, so the sampled coefficient row is left out, and the row
