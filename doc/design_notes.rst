@@ -391,7 +391,8 @@ so it shares its cells, benches and rows. It adds three corners, the row
 crossing_coefficient, and the overload bench with its row (see Overload recovery). CI
 never reads it, because it runs only the configurations in signoff/. You start the run with
 ``make crossings``, which needs the line ``include benches/crossings.mk`` in the
-Makefile, and it writes build/crossings/table.rst. It runs ``signoff sim`` with
+Makefile, and it writes build/crossings/table.rst even when a row misses, then fails
+with sign-off's status. It runs ``signoff sim`` with
 ``--samples 0``, so the sampled coefficient row is left out, and the row
 crossing_coefficient runs the coefficient bench once at each corner on nominal devices.
 int1_gain joins the run by itself once it is listed in signoff/lasso_notch.toml.
@@ -436,8 +437,9 @@ corner where the first amplifier's margin was lowest (1.89 V, -40 C) against the
 largest loads and the slowest reference string.
 
 The table below comes from the run build/crossings (``make crossings``, schematic
-netlists, nominal devices, one run a bench and corner, 20.7 minutes on one core) on the
-circuits as they stand, with the second integrator's chopper in its old place.
+netlists, nominal devices, one run a bench and corner, about 21 minutes on one core) on the
+circuits as they stand, with the second integrator's chopper in its old place. A
+second run of the same target gave the same table to the last digit.
 
 .. list-table::
    :header-rows: 1
