@@ -389,12 +389,12 @@ Each block's shortest bench runs once at the crossings of the specification's ra
 outside CI. The configuration benches/crossings.toml includes signoff/lasso_notch.toml,
 so it shares its cells, benches and rows. It adds three corners, the row
 crossing_coefficient, and the overload bench with its row (see Overload recovery). CI
-never reads it, because it runs only the configurations in signoff/. You start the run with
-``make crossings``, which needs the line ``include benches/crossings.mk`` in the
-Makefile, and it writes build/crossings/table.rst even when a row misses, then fails
-with sign-off's status. It runs ``signoff sim`` with
-``--samples 0``, so the sampled coefficient row is left out, and the row
-crossing_coefficient runs the coefficient bench once at each corner on nominal devices.
+never reads it, because it runs only the configurations in signoff/. You start the run
+with ``make crossings``, which needs the line ``include benches/crossings.mk`` in the
+Makefile. It writes build/crossings/table.rst even when a row misses, then fails with
+sign-off's status. It runs ``signoff sim`` with ``--samples 0``, so the sampled
+coefficient row is left out, and the row crossing_coefficient runs the coefficient
+bench once at each corner on nominal devices.
 int1_gain joins the run by itself once it is listed in signoff/lasso_notch.toml.
 
 .. list-table::
@@ -437,8 +437,8 @@ corner where the first amplifier's margin was lowest (1.89 V, -40 C) against the
 largest loads and the slowest reference string.
 
 The table below comes from the run build/crossings (``make crossings``, schematic
-netlists, nominal devices, one run a bench and corner, about 21 minutes on one core) on the
-circuits as they stand, with the second integrator's chopper in its old place. A
+netlists, nominal devices, one run a bench and corner, about 21 minutes on one core) on
+the circuits as they stand, with the second integrator's chopper in its old place. A
 second run of the same target gave the same table to the last digit.
 
 .. list-table::
@@ -552,14 +552,16 @@ integrator and coefficient benches, and the amplifier power read there (2.90 to 
 for the first amplifier) shows it working at every crossing.
 
 Integrators latched at both slow crossings
-   At ss_cold and ss_passives_low the coefficient bench reads -0.040 and -0.059 and the
-   step bench loses its step (x1 moves by -0.083 V at ss_passives_low), the common-mode
-   latch of the first amplifier that the clear function is to cure.
+   At ss_cold and ss_passives_low the coefficient bench reads -0.040 and -0.059, and
+   the step bench's final step is 0.430 V and -0.083 V against 0.798 and 0.907 V at the
+   fast crossings. This is the common-mode latch of the first amplifier that the clear
+   function is to cure.
 
-First amplifier's gain collapses at ff_hot_low
+Amplifier gain collapses at ff_hot_low
    Both amplifiers read 46.1 dB of DC gain at ff, 1.71 V, 85 C, against 71.2 dB at
    ff_passives_high, and the first amplifier's hold-loop margin falls to 51.4 degrees.
-   Its operating point in the gain network showed the first-stage output at 1.328 V,
+   An operating point of the first amplifier's gain network, taken from the same run's
+   deck in a scratch copy, showed the first-stage output at 1.328 V,
    0.38 V under the supply, because the lvt second-stage drivers need little gate drive
    when fast and hot. The lvt PMOS cascode, with its gate at 0.738 V and its source at
    1.506 V, keeps only 0.18 V across itself against about 0.4 V of overdrive, so it is
