@@ -561,11 +561,10 @@ Amplifier gain collapses at ff_hot_low
    Both amplifiers read 46.1 dB of DC gain at ff, 1.71 V, 85 C, against 71.2 dB at
    ff_passives_high, and the first amplifier's hold-loop margin falls to 51.4 degrees.
    An operating point of the first amplifier's gain network, taken from the same run's
-   deck in a scratch copy, showed the first-stage output at 1.328 V,
-   0.38 V under the supply, because the lvt second-stage drivers need little gate drive
-   when fast and hot. The lvt PMOS cascode, with its gate at 0.738 V and its source at
-   1.506 V, keeps only 0.18 V across itself against about 0.4 V of overdrive, so it is
-   in triode. The free-running resonator then reads 1.5865, 2.4% low. The cascode gate
+   deck in a scratch copy, showed the first-stage output at 1.328 V, 0.38 V under the
+   supply, because the lvt second-stage drivers need little gate drive when fast and
+   hot. The lvt PMOS cascode, with its gate at 0.738 V and its source at 1.506 V, keeps
+   only 0.18 V across itself against about 0.4 V of overdrive, so it is in triode. The free-running resonator then reads 1.5865, 2.4% low. The cascode gate
    must follow the first-stage output level, which belongs to the amplifier rework, and
    the case must be listed as pending until that rework has been run at this crossing.
 
