@@ -266,6 +266,9 @@ the HSPICE compatibility mode that sign-off sets. With it, the as-drawn circuit 
    * - second integrator's chopper moved (see below)
      - 1.62200 (-0.184%)
      - 1.62239 (-0.161%)
+   * - chopper in place, driven by non-overlapping lines (0.4 ns gaps)
+     - 1.62394 (-0.065%)
+     - 1.62336 (-0.101%)
    * - chopper moved, ideal amplifiers with 71.6 dB of gain
      - 1.62224 (-0.170%)
      -
@@ -308,6 +311,14 @@ a time (x1 at the end of phase 2 against the x1 and x2 that phase 1 sampled).
      - -0.62285
      - -0.99947
      - 0.37457
+   * - chopper on non-overlapping lines, tt
+     - -0.62286
+     - -1.00106
+     - 0.37508
+   * - chopper on non-overlapping lines, ff_cold
+     - -0.62287
+     - -1.00043
+     - 0.37480
 
 Second integrator gained 0.4 to 0.8% a clock through its chopper
    The second integrator's self-gain must lie just inside -1. As drawn it was -1.0042 at
@@ -325,7 +336,11 @@ Second integrator gained 0.4 to 0.8% a clock through its chopper
    moved to the bus side of the top-plate switches, where its short joins only the
    top-plate buses, which phase 1 resets, the self-gain reads -0.9995 and the x1 weight
    0.3746, both the finite-gain values. The move waits for the amplifier rework, for
-   the reasons below.
+   the reasons below. The short is the main path. With the chopper in its old place
+   but its two halves driven by separate lines that leave 0.4 ns with both halves off
+   around the output chopper's edge, the self-gain reads -1.0011 at tt and -1.0004 at
+   ff_cold. What remains is the charge that the floating chopper node carries from one
+   summing node to the other.
 
 First amplifier's gain falls between the phases
    In the ff_cold run the first amplifier's output over its summing-node difference was
