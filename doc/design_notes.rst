@@ -364,6 +364,18 @@ on today's amplifiers that strengthens the common-mode latch and lowers the seco
 amplifier's hold-loop margin, as the notes below show, so spice/int2.spice keeps the
 old order until the amplifier rework can be run with it.
 
+Driving the chopper's two halves from separate non-overlapping lines is the other
+cure. It keeps the summing nodes as they are, so it leaves the common-mode start and the
+hold-loop margin alone, but it needs two more chop lines from the phase generator, with
+a gap of at least 0.4 ns around the output chopper's edge, and four more ports on the
+second integrator. It was tried in a scratch copy of the project with bench sources
+for the four lines (coefficient bench, 20 seeds, schematic). At tt every seed read
+1.6227 to 1.6254 (centre about 1.6240, -0.06%). At ff_cold 19 seeds read 1.6217 to
+1.6245 (about -0.11%) and seed 9 lost its common mode (0.033), as one seed in 19 did
+before. The residual self-gain of -1.0011 at tt still partly offsets the finite-gain
+error, so with amplifiers of 80 dB this cure is expected to leave a little less than
+the -0.06% of the moved chopper, which was not run.
+
 The bench's reltol of 1e-3 adds about +0.03%, which the budget can carry, so the bench
 keeps it to save about 16% of its CPU time (82 s against 70 s a run at tt).
 
