@@ -372,9 +372,10 @@ second integrator. It was tried in a scratch copy of the project with bench sour
 for the four lines (coefficient bench, 20 seeds, schematic). At tt every seed read
 1.6227 to 1.6254 (centre about 1.6240, -0.06%). At ff_cold 19 seeds read 1.6217 to
 1.6245 (about -0.11%) and seed 9 lost its common mode (0.033), as one seed in 19 did
-before. The residual self-gain of -1.0011 at tt still partly offsets the finite-gain
-error, so with amplifiers of 80 dB this cure is expected to leave a little less than
-the -0.06% of the moved chopper, which was not run.
+before. Against the moved chopper, the residual chopper charge adds 0.12% at tt and
+0.06% at ff_cold on the nominal runs. If it does not change with the amplifiers' gain,
+this cure would read about +0.06% at tt and near zero at ff_cold with amplifiers of
+80 dB. That was not run.
 
 The bench's reltol of 1e-3 adds about +0.03%, which the budget can carry, so the bench
 keeps it to save about 16% of its CPU time (82 s against 70 s a run at tt).
