@@ -356,9 +356,9 @@ First amplifier's gain falls between the phases
 What remains is the amplifiers' finite gain. With the chopper moved the error is -0.18%
 at tt and -0.16% at ff_cold, the same as that of ideal amplifiers of 71.6 dB, and it
 falls to -0.06% at 80 dB. The systematic error comes under 0.1% at every corner only
-with both changes: the chopper on the bus side of the top-plate switches in the second
-integrator, and the 80 dB of DC gain that the plan asks of both amplifiers over the
-output swing. Moving the chopper alone turns today's +0.13% at tt into -0.18%, because
+with both changes: a cure of the chopper error (the chopper on the bus side of the
+top-plate switches, or the drive described next), and the 80 dB of DC gain that the
+plan asks of both amplifiers over the output swing. Moving the chopper alone turns today's +0.13% at tt into -0.18%, because
 the two errors partly cancelled. The chopper move also lightens the summing nodes, and
 on today's amplifiers that strengthens the common-mode latch and lowers the second
 amplifier's hold-loop margin, as the notes below show, so spice/int2.spice keeps the
@@ -366,9 +366,9 @@ old order until the amplifier rework can be run with it.
 
 Driving the chopper's two halves from separate non-overlapping lines is the other
 cure. It keeps the summing nodes as they are, so it leaves the common-mode start and the
-hold-loop margin alone, but it needs two more chop lines from the phase generator, with
-a gap of at least 0.4 ns around the output chopper's edge, and four more ports on the
-second integrator. It was tried in a scratch copy of the project with bench sources
+hold-loop margin alone, but it needs two more chop lines from the phase generator,
+which leave both halves off for a moment around the output chopper's edge (0.4 ns was
+tried), and four more ports on the second integrator. It was tried in a scratch copy of the project with bench sources
 for the four lines (coefficient bench, 20 seeds, schematic). At tt every seed read
 1.6227 to 1.6254 (centre about 1.6240, -0.06%). At ff_cold 19 seeds read 1.6217 to
 1.6245 (about -0.11%) and seed 9 lost its common mode (0.033), as one seed in 19 did
