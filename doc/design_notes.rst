@@ -229,3 +229,425 @@ cores, so the figures are upper bounds.
 
 The whole circuit costs about 7 s of CPU a clock at tt with KLU, 1.3 times less than
 with ngspice's default solver and with identical results to 0.1 mV.
+
+Systematic error of the resonator coefficient
+---------------------------------------------
+
+Over 20 mismatch seeds the coefficient bench centred at 1.6266 at tt and read up to
+1.6317 at ff_cold, while mismatch alone spreads about 0.13% either way. The cause was
+found on nominal devices (no mismatch) with the coefficient bench's circuit in scratch
+decks that replace one kind of element at a time. These decks are not committed. Every
+figure below is a schematic simulation of 16 clocks fitted by the bench's own fit, with
+the bench's reltol of 1e-3 unless a row says otherwise. The scratch decks ran without
+the HSPICE compatibility mode that sign-off sets. With it, the as-drawn circuit read
+1.62705 and the moved chopper 1.62200 at tt, the same as without it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - a at tt
+     - a at ff_cold
+   * - as drawn
+     - 1.62706 (+0.127%)
+     - 1.63042 (+0.333%)
+   * - as drawn, reltol 1e-4
+     - 1.62663 (+0.100%)
+     -
+   * - ideal amplifiers (gain 1e6), real switches and capacitors
+     - 1.62505 (+0.003%)
+     - 1.62503 (+0.002%)
+   * - real amplifiers, ideal charge-free switches with no junctions
+     - 1.62277 (-0.137%)
+     -
+   * - ideal amplifiers and ideal switches
+     - 1.62499 (0.000%)
+     -
+   * - second integrator's chopper moved (see below)
+     - 1.62200 (-0.184%)
+     - 1.62239 (-0.161%)
+   * - chopper in place, driven by non-overlapping lines (0.4 ns gaps)
+     - 1.62394 (-0.065%)
+     - 1.62336 (-0.101%)
+   * - chopper moved, ideal amplifiers with 71.6 dB of gain
+     - 1.62224 (-0.170%)
+     -
+   * - chopper moved, ideal amplifiers with 80 dB of gain
+     - 1.62398 (-0.063%)
+     -
+
+The fit, its forcing terms and the capacitor model are exact. With ideal amplifiers and
+ideal switches the fit returns 1.62499. The kit's MIM model is a plain area-and-edge
+capacitor with no bottom-plate or parasitic term, so 13 and 8 equal drawn units give
+exactly 13:8, and the top-plate buses, wire loads and switch junctions moved a by no
+more than 0.003% in the ideal-amplifier runs. The sampling instant within phase 2 (50,
+55 or 60 ns) changes a by less than 1e-5, and fitting the last 12 clocks in place of 16
+moves it by 0.01 to 0.02%. The simulator's tolerance accounts for 0.027% at tt.
+
+The error therefore lies in the amplifiers and in how the real switches act with them.
+To see where, the per-clock samples of the as-drawn runs were fitted one integrator at
+a time (x1 at the end of phase 2 against the x1 and x2 that phase 1 sampled).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - First integrator's self-gain (ideal -0.625)
+     - Second integrator's self-gain (ideal -1)
+     - Second integrator's x1 weight (ideal 0.375)
+   * - as drawn, tt
+     - -0.62286
+     - -1.00418
+     - 0.37598
+   * - as drawn, ff_cold
+     - -0.62287
+     - -1.00749
+     - 0.37728
+   * - ideal switches, tt
+     - -0.62340
+     - -0.99938
+     - 0.37460
+   * - chopper moved, ff_cold
+     - -0.62285
+     - -0.99947
+     - 0.37457
+   * - chopper on non-overlapping lines, tt
+     - -0.62286
+     - -1.00106
+     - 0.37508
+   * - chopper on non-overlapping lines, ff_cold
+     - -0.62287
+     - -1.00043
+     - 0.37480
+
+Second integrator gained 0.4 to 0.8% a clock through its chopper
+   The second integrator's self-gain must lie just inside -1. As drawn it was -1.0042 at
+   tt and -1.0075 at ff_cold, and the resonator's trace is the sum of the two
+   self-gains, so this alone raised a by 0.26% and 0.46%. The waveform of the ff_cold
+   run (clock 12) showed the amplifier's output at 315.06 mV at the end of phase 2 and
+   317.89 mV in the next phase 1, a step of 0.9%, while its summing-node difference
+   moved only from -71 to -81 uV. The step happened while chop moved. The output chopper
+   then swaps the parasitic capacitance of the x2 lines onto the opposite outputs and
+   kicks them apart by a charge proportional to x2, and the summing nodes swung 42 mV
+   apart. At the same moment both halves of the top-plate chopper conduct for a fraction
+   of a nanosecond. Placed between the top-plate switches and the summing nodes, they
+   joined the two floating summing nodes through the chopper node, and part of the
+   kicked charge crossed from one integrating capacitor to the other. With the chopper
+   moved to the bus side of the top-plate switches, where its short joins only the
+   top-plate buses, which phase 1 resets, the self-gain reads -0.9995 and the x1 weight
+   0.3746, both the finite-gain values. The move waits for the amplifier rework, for
+   the reasons below. The short is the main path. With the chopper in its old place
+   but its two halves driven by separate lines that leave 0.4 ns with both halves off
+   around the output chopper's edge, the self-gain reads -1.0011 at tt and -1.0004 at
+   ff_cold. What remains is the charge that the floating chopper node carries from one
+   summing node to the other.
+
+First amplifier's gain falls between the phases
+   In the ff_cold run the first amplifier's output over its summing-node difference was
+   about 4,400 at the end of phase 2 and 3,000 at the end of phase 1, because the
+   summing nodes' common mode rises from 0.934 to 0.970 V and the tail from 0.27 to
+   0.30 V when the summing nodes float. x1 at the top-plate sampling instant was
+   360 to 380 ppm smaller than at the end of phase 2, plus 0.2 mV. The difference is
+   static: x1 moves by less than 20 ppm from 15 ns into phase 1 to the sampling
+   instant, so the kick of the sampling capacitors and the flash has died out, and the
+   13-unit bottom plates follow x1 within 15 ppm when phase 1e falls. The step lowers a
+   by about 0.04% and is part of the finite-gain error below.
+
+What remains is the amplifiers' finite gain. With the chopper moved the error is -0.18%
+at tt and -0.16% at ff_cold, the same as that of ideal amplifiers of 71.6 dB, and it
+falls to -0.06% at 80 dB. The systematic error comes under 0.1% at every corner only
+with both changes: a cure of the chopper error (the chopper on the bus side of the
+top-plate switches, or the drive described next), and the 80 dB of DC gain that the
+plan asks of both amplifiers over the output swing. Moving the chopper alone turns today's +0.13% at tt into -0.18%, because
+the two errors partly cancelled. The chopper move also lightens the summing nodes, and
+on today's amplifiers that strengthens the common-mode latch and lowers the second
+amplifier's hold-loop margin, as the notes below show, so spice/int2.spice keeps the
+old order until the amplifier rework can be run with it.
+
+Driving the chopper's two halves from separate non-overlapping lines is the other
+cure. It keeps the summing nodes as they are, so it leaves the common-mode start and the
+hold-loop margin alone, but it needs two more chop lines from the phase generator,
+which leave both halves off for a moment around the output chopper's edge (0.4 ns was
+tried), and four more ports on the second integrator. It was tried in a scratch copy of the project with bench sources
+for the four lines (coefficient bench, 20 seeds, schematic). At tt every seed read
+1.6227 to 1.6254 (centre about 1.6240, -0.06%). At ff_cold 19 seeds read 1.6217 to
+1.6245 (about -0.11%) and seed 9 lost its common mode (0.033), as one seed in 19 did
+before. Against the moved chopper, the residual chopper charge adds 0.12% at tt and
+0.06% at ff_cold on the nominal runs. If it does not change with the amplifiers' gain,
+this cure would read about +0.06% at tt and near zero at ff_cold with amplifiers of
+80 dB. That was not run.
+
+The bench's reltol of 1e-3 adds about +0.03%, which the budget can carry, so the bench
+keeps it to save about 16% of its CPU time (82 s against 70 s a run at tt).
+
+Moving the chopper slowed the second integrator's common-mode start
+   Over 20 mismatch seeds at tt (coefficient bench, run build/cross/coef_tt_fix,
+   schematic) the moved chopper gave 1.6209 to 1.6276 for 16 seeds, and 1.3825,
+   1.4630, 1.5404 and 1.6105 for seeds 3, 6, 14 and 5. The waveform of seed 3 showed
+   both amplifiers starting latched, as every seed does today, but the second one
+   escaped later. Its output common mode was 0.000 V at the end of phase 1 in clock 2
+   and 0.058 V in clock 4, against 0.944 and 0.900 V with the chopper in its old place,
+   and settled only in clock 7, after the fit's window opens at clock 4. Fitted from
+   clock 8 the same run reads 1.62168, the finite-gain value. The likely cause is that
+   the chopper node and two chopper switches no longer load the summing nodes, about
+   300 fF each by the junction and overlap estimate, so in phase 1 a summing node
+   follows its output common mode more closely and the positive common-mode path is
+   stronger. At ff_cold (run build/cross/coef_ff_fix, 20 seeds, schematic) 19 of 20
+   seeds read between -0.035 and 0.702. In seed 1 the second amplifier's output common
+   mode was 0.000 V, its summing nodes 0.02 to 0.19 V and its tail 0.000 V at the end
+   of every phase 1 from clock 1 to the end, and its output common mode 1.30 V in
+   every phase 2: the latch of the first transistor cut, now in the second integrator.
+   The chopper change must therefore land with the clear function and the common-mode
+   rework of the amplifiers, and the coefficient row must be run again over 20 seeds at
+   every corner with both.
+
+Moving the chopper cost the second amplifier's hold-loop margin
+   With the lighter summing nodes the phase-1 hold loop of the second amplifier has a
+   larger feedback factor. On the ota2_loop bench (run build/cross/ota2_fix, schematic)
+   its crossover is 275 MHz at tt and 304 MHz at ff_cold, and the margin 59.5 and
+   52.6 degrees, against 63.8 and 61.0 degrees before the change, so ota2_phase_margin
+   misses 55 degrees at ff_cold. At ss_cold and ss_hot (run build/cross/ota2_fix_ss)
+   it keeps 84.3 and 68.2 degrees. The phase-2 loop keeps 82 degrees or more. The second
+   amplifier's compensation must be set for the lighter summing node in the same rework.
+
+Crossings
+---------
+
+Each block's shortest bench runs once at the crossings of the specification's ranges,
+outside CI. The configuration benches/crossings.toml includes signoff/lasso_notch.toml,
+so it shares its cells, benches and rows. It adds three corners, the row
+crossing_coefficient, and the overload bench with its row (see Overload recovery). CI
+never reads it, because it runs only the configurations in signoff/. You start the run
+with ``make crossings``, which needs the line ``include benches/crossings.mk`` in the
+Makefile. It writes build/crossings/table.rst even when a row misses, then fails with
+sign-off's status. It runs ``signoff sim`` with ``--samples 0``, so the sampled
+coefficient row is left out, and the row crossing_coefficient runs the coefficient
+bench once at each corner on nominal devices.
+int1_gain joins the run by itself once it is listed in signoff/lasso_notch.toml.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+   * - ff_hot_low
+     - ff
+     - 1.71 V
+     - 85 C
+     - low
+   * - ss_passives_low
+     - ss
+     - 1.71 V
+     - -40 C
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+
+The slow and cold crossing is the locked ss_cold corner, which is repeated here so
+that the table holds every crossing. The fast and hot corner at low supply keeps the
+fast process's low resistors and capacitors. ss_passives_low puts the slow transistors
+at the end of the range where the switches and the amplifier's headroom are weakest
+(1.71 V, -40 C) against the smallest compensation capacitors and nulling resistors,
+which take away phase margin, and against the smallest unit capacitors, beside which
+the fixed parasitics weigh most. ff_passives_high puts the fast transistors at the
+corner where the first amplifier's margin was lowest (1.89 V, -40 C) against the
+largest loads and the slowest reference string.
+
+The table below comes from the run build/crossings (``make crossings``, schematic
+netlists, nominal devices, one run a bench and corner, about 21 minutes on one core) on
+the circuits as they stand, with the second integrator's chopper in its old place. A
+second run of the same target gave the same table to the last digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - ss_cold
+     - ff_hot_low
+     - ss_passives_low
+     - ff_passives_high
+     - Sign-off's verdict
+   * - ota1_phase_margin (ota1_loop)
+     - at least 55 deg
+     - 66.431
+     - 51.427
+     - 67.449
+     - 62.27
+     - missed on the schematic
+   * - int1_settling (int1_step)
+     - at most 25 ns
+     - 26.813
+     - 19.016
+     - 27.077
+     - 22.021
+     - missed on the schematic
+   * - ota1_cm_phase_margin (ota1_loop)
+     - at least 45 deg
+     - 61.101
+     - 65.144
+     - 53.414
+     - 69.802
+     - met on the schematic
+   * - ota2_phase_margin (ota2_loop)
+     - at least 55 deg
+     - 82.558
+     - 56.712
+     - 71.221
+     - 69.068
+     - met on the schematic
+   * - ota2_cm_phase_margin (ota2_loop)
+     - at least 45 deg
+     - 61.529
+     - 64.996
+     - 53.67
+     - 66.703
+     - met on the schematic
+   * - tgate_on_resistance (tgate)
+     - at most 300 ohm
+     - 285.71
+     - 122.48
+     - 285.71
+     - 87.11
+     - met on the schematic
+   * - comparator_decision (strongarm)
+     - at most 5 ns
+     - 1.3266
+     - 1.1884
+     - 1.3266
+     - 0.97856
+     - met on the schematic
+   * - reference_settling (ladder)
+     - at most 0.03 %
+     - 0.00097166
+     - 3.2389e-05
+     - 6.4777e-05
+     - 0.00093773
+     - met on the schematic
+   * - phase_nonoverlap (phases)
+     - at least 1 ns
+     - 1.7544
+     - 1.563
+     - 1.7544
+     - 1.2113
+     - met on the schematic
+   * - phase_early_lead (phases)
+     - at least 0.5 ns
+     - 1.2298
+     - 1.0382
+     - 1.2298
+     - 0.7763
+     - met on the schematic
+   * - strobe_after_phase2 (phases)
+     - at least 0 ns
+     - 0.5076
+     - 0.3104
+     - 0.5076
+     - 0.2713
+     - met on the schematic
+   * - phase_code_errors (phases)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - met on the schematic
+   * - crossing_coefficient (coefficient)
+     - 1.620125 to 1.629875
+     - -0.03988
+     - 1.5865
+     - -0.058633
+     - 1.6274
+     - missed on the schematic
+
+The blocks that are not being reworked hold every row at every crossing. The largest
+switch on-resistance is 285.7 ohm at both slow crossings (limit 300), the comparator
+decides within 1.33 ns, the reference error is at most 0.001% of V_R, and the phases
+keep at least 1.21 ns of non-overlap and 0.78 ns of early lead at ff_passives_high.
+The bias block has no bench of its own. It sets every amplifier current in the loop,
+integrator and coefficient benches, and the amplifier power read there (2.90 to 3.32 mW
+for the first amplifier) shows it working at every crossing.
+
+Integrators latched at both slow crossings
+   At ss_cold and ss_passives_low the coefficient bench reads -0.040 and -0.059, and
+   the step bench's final step is 0.430 V and -0.083 V against 0.798 and 0.907 V at the
+   fast crossings. This is the common-mode latch of the first amplifier that the clear
+   function is to cure.
+
+Amplifier gain collapses at ff_hot_low
+   Both amplifiers read 46.1 dB of DC gain at ff, 1.71 V, 85 C, against 71.2 dB at
+   ff_passives_high, and the first amplifier's hold-loop margin falls to 51.4 degrees.
+   An operating point of the first amplifier's gain network, taken from the same run's
+   deck in a scratch copy, showed the first-stage output at 1.328 V, 0.38 V under the
+   supply, because the lvt second-stage drivers need little gate drive when fast and
+   hot. The lvt PMOS cascode, with its gate at 0.738 V and its source at 1.506 V, keeps
+   only 0.18 V across itself against about 0.4 V of overdrive, so it is in triode. The free-running resonator then reads 1.5865, 2.4% low. The cascode gate
+   must follow the first-stage output level, which belongs to the amplifier rework, and
+   the case must be listed as pending until that rework has been run at this crossing.
+
+Coefficient at ff_passives_high
+   The nominal run reads 1.6274 (+0.15%), below the +0.33% of ff_cold. The chopper
+   error (see Systematic error of the resonator coefficient) scales with the parasitic
+   capacitance of the x2 lines over the integrating capacitor, so it is expected to be
+   smaller with this corner's larger capacitors. No run separated the two.
+
+Overload recovery
+-----------------
+
+The whole circuit must return to normal operation after an input overload without a
+reset. benches/overload.sp drives it at ss_cold with a -6 dBFS tone at 6.4 MHz that
+rises to +3 dBFS from clock 15 to clock 35 and then runs for 40 more clocks. The three
+input sources switch on whole periods of the tone, so the input has no phase step.
+``make overload`` runs it through ``signoff sim`` with benches/crossings.toml, and
+``python3 -m lasso_notch.overload`` judges each clock after the burst.
+
+.. list-table::
+   :header-rows: 1
+
+   * - A clock after the burst is normal when
+     - Read at
+   * - x1's common mode lies within 0.1 V of vdd/2
+     - 0.1 ns before the strobe
+   * - x1 lies inside the quantizer's range of 4 steps
+     - 0.1 ns before the strobe
+   * - the output code is within one level of an ideal quantizer's code for that x1
+     - 40 ns after the strobe, after the register
+
+A loop can also settle into a wrong state in which x1 and the code agree. The
+measurement therefore also compares the tone in the code with the input tone over the
+last 20 clocks (8 periods of the tone) and prints the difference as ``tone_error_db``.
+The ideal loop of the tests reads within 0.5 dB over 20 clocks. It prints each clock,
+then ``recovered = 1`` and ``recovery_clocks``, the clocks from the burst's end until
+every later clock is normal. If any of the last eight clocks is not normal, or the tone
+differs by more than 1.5 dB, it prints ``recovered = 0`` and exits with an error. It
+fails on a missing or garbled file, on a run with fewer than 20 clocks after the burst,
+and on an input that does not exceed full scale before the burst's end or still
+exceeds it after.
+
+A smoke run of the deck for five clocks at tt (build/cross/overload_smoke, schematic,
+31 s of CPU) loaded and simulated the whole circuit, and the measurement rejected its
+record as too short. The full run was then made once with ``make overload`` on today's
+circuits (build/overload, ss_cold, schematic, about 9 minutes on one core). It prints
+``recovered = 1``, ``recovery_clocks = 6`` and ``tone_error_db = -0.052``. x1 peaked at
+8.9 steps and its common mode fell to 0.56 V during the burst, and from clock 41 on x1
+stayed within 2.9 steps and its common mode between 0.78 and 0.88 V. Note that the loop
+was not in normal operation before the burst either. From clock 3 to clock 15, on the
+-6 dBFS tone, x1 reached 5.6 steps and the code sat at 0 or 7 for most clocks, the
+slow start-up that the startup row shows at ss_cold. The run must be repeated once
+clear comes from the phase generator, which changes the top level.
+
+With the second integrator's chopper moved (see Systematic error of the resonator
+coefficient) an earlier run in the same folder, since replaced, was normal from 6
+clocks after the burst, but its code carried the tone 4.48 dB below the input in a
+pattern that repeated every five clocks, so the measurement printed ``recovered = 0``.
