@@ -12,6 +12,7 @@ export TMPDIR := /tmp
 all: rtl
 
 include rtl/Makefile.inc
+include benches/crossings.mk
 
 # Install the Python packages the measurements import
 setup:

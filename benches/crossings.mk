@@ -3,7 +3,7 @@
 CROSSINGS_CONFIG = benches/crossings.toml
 CROSSINGS_OUT = build/crossings
 CROSSINGS_CORNERS = ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
-CROSSINGS_BENCHES = tgate,strongarm,ladder,phases,ota1_loop,ota2_loop,int1_step,coefficient$(if $(shell grep -s 'name = "int1_gain"' signoff/lasso_notch.toml),$(comma)int1_gain)
+CROSSINGS_BENCHES = tgate,strongarm,ladder,phases,ota1_loop,ota2_loop,int1_step,coefficient,int1_gain
 CROSSINGS_CORES ?= 2
 OVERLOAD_OUT = build/overload
 OVERLOAD_CORNER ?= ss_cold
