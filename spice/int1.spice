@@ -8,7 +8,7 @@
 * Amplifier
 * The common-mode loop senses fbp and fbn, so a probe between the outputs and the
 * feedback side opens the differential and the common-mode loops together.
-xota sumb suma outp outn fbp fbn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias ota fingers=48
+xota sumb suma outp outn fbp fbn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias ota fingers=48 control_size=12
 
 * Integrating capacitors
 * Every unit is its own instance, because copies made with m share one mismatch draw.
@@ -43,9 +43,11 @@ xcln3 clmn vcm clear_b clear vdd vss tgate w=1    ; as xclp3
 
 * Top plates
 * The early phases open these first, so the charge they inject does not depend on the signal.
-* The top plates reset to vsum, a ladder tap above vcm, and the summing nodes settle
-* there within a few clocks, which gives the input pair's tail more headroom.
-xtp1 topp vsum p1e p1e_b vdd vss tgate w=10       ; 43 units reset to vsum, 0.5 ns at ss_cold
+* The top plates reset to vsum, and the summing nodes settle near it within a few
+* clocks. A level 0.1 V above vcm keeps the input pair's tail in saturation at ss_cold,
+* but it biases the integrating and sampling capacitors differently, and the voltage
+* coefficient of the capacitors then moves the coefficient by about 0.4% for each 50 mV.
+xtp1 topp vsum p1e p1e_b vdd vss tgate w=10       ; 43 units reset, 0.5 ns at ss_cold
 xtp2 topp suma p2e p2e_b vdd vss tgate w=40       ; in the feedback network, 0.3 ns on 2.15 pF keeps 7 deg at 64 MHz
 xtn1 topn vsum p1e p1e_b vdd vss tgate w=10       ; as xtp1
 xtn2 topn sumb p2e p2e_b vdd vss tgate w=40       ; as xtp2
@@ -73,7 +75,7 @@ xcun6 topn un sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcun7 topn un sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * Second state, weight -1 by crossing
-xsxp1 x2n xp p1 p1_b vdd vss tgate w=8   ; as the input branch
+xsxp1 x2n xp p1 p1_b vdd vss tgate w=4   ; 400 fF, 0.6 ns at ss_cold, and isolates it from the second amplifier
 xsxp2 xp vcm p2 p2_b vdd vss tgate w=8   ; bottom plate to vcm for the dump
 xcxp0 topp xp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcxp1 topp xp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
@@ -83,7 +85,7 @@ xcxp4 topp xp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcxp5 topp xp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcxp6 topp xp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcxp7 topp xp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xsxn1 x2p xn p1 p1_b vdd vss tgate w=8   ; as the input branch
+xsxn1 x2p xn p1 p1_b vdd vss tgate w=4   ; as xsxp1
 xsxn2 xn vcm p2 p2_b vdd vss tgate w=8   ; bottom plate to vcm for the dump
 xcxn0 topn xn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcxn1 topn xn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
