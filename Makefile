@@ -9,17 +9,18 @@ export TMPDIR := /tmp
 
 .PHONY: all setup main test signoff sim plots clean
 
-all: rtl
+all: rtl layout
 
 include rtl/Makefile.inc
 include benches/crossings.mk
+include layout/Makefile.inc
 
 # Install the Python packages the measurements import
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # Run the typical whole-circuit bench
-main: setup rtl
+main: setup rtl layout
 	signoff sim $(CONFIG) modulator_tt --corner tt
 
 # Run the measurement tests
@@ -27,11 +28,11 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # Run one bench at one corner
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Run the whole sign-off
-signoff: rtl
+signoff: rtl layout
 	signoff run $(CONFIG)
 
 # Draw the datasheet plots from the last sign-off runs
