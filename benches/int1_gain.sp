@@ -5,13 +5,16 @@
 .include spice/int1.spice
 
 * Timing
-* Clear is released as phase 1 of clock 3 begins. The DAC holds code 5 from the start,
-* and x2 steps from +0.2 V to -0.2 V differential in the gap before clock 7, so the x2
-* weight and the offset separate in the fit.
+* The run starts from zero on every node (uic), because the extracted block's operating
+* point does not converge and its transient search costs ten minutes. Clear is held for
+* five clocks while the supplies, references and common-mode loops come up, and is
+* released as phase 1 of clock 5 begins. The DAC holds code 5 from the start, and x2
+* steps from +0.2 V to -0.2 V differential in the gap before clock 9, so the x2 weight
+* and the offset separate in the fit.
 .param tclk = 62.5n
 .param tedge = 0.2n
-.param tclear = {3*tclk + 1.5n}
-.param tx2 = {7*tclk - 0.5n}
+.param tclear = {5*tclk + 1.5n}
+.param tx2 = {9*tclk - 0.5n}
 .param x2half = 0.1
 
 * Supplies and bias
@@ -99,7 +102,7 @@ set num_threads=1
 option klu
 option reltol=1e-4
 save x1p x1n x2p x2n
-tran 0.5n 690n
+tran 0.5n 815n uic
 let x1d = v(x1p) - v(x1n)
 let x2d = v(x2p) - v(x2n)
 
@@ -108,7 +111,7 @@ let x2d = v(x2p) - v(x2n)
 echo "n x1 x2" > gain.txt
 let n = 0
 while n < 8
-  let t = (n + 3)*62.5e-9 + 28.5e-9
+  let t = (n + 5)*62.5e-9 + 28.5e-9
   meas tran sample_x1 find x1d at=$&t
   meas tran sample_x2 find x2d at=$&t
   echo "$&n $&sample_x1 $&sample_x2" >> gain.txt

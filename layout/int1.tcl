@@ -172,17 +172,6 @@ set array_map {
     "3 6 R X I R I X R 4 0"
 }
 
-# Set the own-output unit count, 13 or 12
-# At 12 the centre unit of each side is left as a shorted dummy.
-set own_units 13
-if {$own_units == 12} {
-    set centre_row [lindex $array_map 2]
-    lset centre_row 5 -
-    lset array_map 2 $centre_row
-} elseif {$own_units != 13} {
-    error "int1: the array holds 12 or 13 own-output units, not $own_units"
-}
-
 set unit_w 4.85
 set unit_pitch_x 8.0
 set unit_half_h 2.625
