@@ -65,8 +65,8 @@ rb6 hi dac1b_6 200
 
 * Resonator, loops joined at the feedback side
 * The top plates reset to tp2, 0.1 V above vcm, which keeps the input pair's tail in
-* saturation at ss_cold. It biases the integrating and sampling capacitors differently,
-* and their voltage coefficient moves the coefficient by about 0.4% for each 50 mV.
+* saturation at ss_cold. This level also raises the fitted coefficient by about 0.8% at
+* tt, by a mechanism not yet separated (the kit's MIM model is a linear capacitor).
 xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm tp2
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6

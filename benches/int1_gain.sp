@@ -1,7 +1,13 @@
 * int1_gain: first integrator's own-output gain after clear
 
-* Blocks above the leaf cells
+* Blocks
+* The loads, the references and the bias are schematics in every configuration. Where
+* a configuration lists them as cells, it supplies them in place of these copies.
+.include spice/tgate.spice
+.include spice/strongarm.spice
 .include spice/flash.spice
+.include spice/ladder.spice
+.include spice/bias.spice
 .include spice/int1.spice
 
 * Timing

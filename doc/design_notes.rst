@@ -1,8 +1,9 @@
 Design notes
 ============
 
-These notes keep each design failure met while the first cut was built, with its cause
-and its fix. Figures come from schematic simulations unless a note says otherwise.
+These notes keep each design failure met while the modulator was built and reworked,
+with its cause and its fix. Figures come from schematic simulations unless a note says
+otherwise.
 
 Switches and amplifiers
 -----------------------
@@ -84,13 +85,13 @@ Sense switch pole at ss_cold
 Coefficient moved by the top-plate level
    With the top plates reset to tp2, 0.1 V above vcm, the resonator read 1.6387 at tt
    (coefficient bench, nominal, schematic), with tp1 1.6319 and with vcm 1.6253. The
-   integrating capacitors then hold a different common-mode voltage from the sampling
-   capacitors, and the voltage coefficient of the MIM capacitors turns the difference
-   into a ratio error of about 0.4% for each 50 mV. The first cut's +0.10% at tt has the
-   same cause, since switch injection holds about 0.15 V of common mode across the
-   integrating capacitors. With vsum at vcm the latch below returns at ss_cold, so the
-   benches keep tp2 and the coefficient carries this offset until the latch is solved
-   another way.
+   kit's MIM model is a linear capacitor with no voltage coefficient, so the capacitors
+   are not the cause. The second integrator's chopper, whose two halves conduct together
+   while chop moves (see "Second integrator gained 0.4 to 0.8% a clock through its
+   chopper" below), passes charge between the summing nodes in a way that depends on
+   their level, and is the likely cause, but the two effects have not been separated by
+   a run. With vsum at vcm the latch below returns at ss_cold, so the benches keep tp2
+   and the coefficient carries this offset until the latch is solved another way.
 
 Common-mode latch after clear at ss_cold
    The summing nodes leave clear at the output common mode, vcm, where the tail has about
@@ -199,10 +200,11 @@ Free-running resonator started on a wild orbit
    beyond the amplifier's linear range, and the fitted coefficient came out between
    1.30 and 1.65 over mismatch seeds at tt. Holding both select lines of every element
    low instead added 0.57 V of common-mode charge a clock and drove the amplifier into
-   its limit cycle at ss_cold. The coefficient and step benches now set elements 0 to 2,
-   clear 3 to 5 and hold only element 6 with both lines low for four clocks, so the DAC
-   adds no differential charge while the common mode settles, and then hold their code. The first sample then
-   reads 0.486 V against the ideal 0.4875 V.
+   its limit cycle at ss_cold. The first cut's benches therefore set elements 0 to 2,
+   cleared 3 to 5 and held only element 6 with both lines low for four clocks before
+   holding their code, and the first sample then read 0.486 V against the ideal
+   0.4875 V. The benches now start from clear instead, which empties both integrators
+   while the DAC code is already held.
 
 Notch fit through the start-up
    Fitted from clock 4 of the 48-clock run, the notch read 6.08 MHz, because the reset
@@ -288,8 +290,8 @@ common-mode loop ratio from vcm + 0.05 V up, where the summing nodes stay after 
 is 2.9 to 9.1 for the first amplifier and 1.8 to 5.7 for the second, and it falls to 0.4
 to 1.6 at the levels that the first clocks of clear reach. The resonator still falls
 into the common-mode cycle for some seeds at ss_cold, and with the top plates at tp2 its
-coefficient carries the capacitor voltage-coefficient offset, so resonator_coefficient
-stays open.
+coefficient carries the offset of "Coefficient moved by the top-plate level", so
+resonator_coefficient stays open.
 
 Bench CPU time
 --------------
@@ -305,7 +307,7 @@ cores, so the figures are upper bounds.
      - CPU a run
    * - coefficient
      - 15 (3 in clear)
-     - COEFCPU
+     - 18 to 31 s while linear, more while the common mode cycles
    * - int1_step
      - 11.5 (3 in clear)
      - 57 to 62 s

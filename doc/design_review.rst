@@ -85,7 +85,9 @@ keeps each failing case, its severity, the fix, and the test or run that now cov
      - Once drawn, INT1's cell gets its layout key in the models configuration, so
        every INT1 row runs on the extracted netlist, and an analog configuration adds
        DRC, LVS and one row.
-     - Not built yet. The layout of INT1 is on the pending list.
+     - ``signoff/int1.toml`` checks the drawn INT1 with DRC and LVS and runs the
+       ``int1_own_gain`` row on its extracted netlist. The models configuration still
+       simulates INT1's schematic, which is on the pending list with its reason.
    * - 10
      - Chopping inverts every input of INT2. Wired with the equation's signs, the loop
        has eigenvalues -0.17 and -1.45 and no notch.

@@ -45,8 +45,8 @@ xcln3 clmn vcm clear_b clear vdd vss tgate w=1    ; as xclp3
 * The early phases open these first, so the charge they inject does not depend on the signal.
 * The top plates reset to vsum, and the summing nodes settle near it within a few
 * clocks. A level 0.1 V above vcm keeps the input pair's tail in saturation at ss_cold,
-* but it biases the integrating and sampling capacitors differently, and the voltage
-* coefficient of the capacitors then moves the coefficient by about 0.4% for each 50 mV.
+* but it also raises the fitted coefficient by about 0.8% at tt, by a mechanism not yet
+* separated (the kit's MIM model is a linear capacitor).
 xtp1 topp vsum p1e p1e_b vdd vss tgate w=10       ; 43 units reset, 0.5 ns at ss_cold
 xtp2 topp suma p2e p2e_b vdd vss tgate w=40       ; in the feedback network, 0.3 ns on 2.15 pF keeps 7 deg at 64 MHz
 xtn1 topn vsum p1e p1e_b vdd vss tgate w=10       ; as xtp1
