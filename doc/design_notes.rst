@@ -211,6 +211,23 @@ Notch fit through the start-up
    and the common-mode start-up break the loop equation. From clock 8 on it reads
    6.42 MHz.
 
+Start-up read the comparators' kick as a common-mode error
+   With the reworked amplifiers the startup bench at tt never became ready, because x1's
+   common mode read 53 to 59 mV above vcm against a 50 mV band. The waveform showed x1's
+   common mode 14 mV above vcm 0.3 ns before each strobe crossing and 54 mV at the
+   crossing itself, where the comparators' input devices and their charge-return dummies
+   kick x1. The measurement now samples the held levels 0.5 ns before each strobe, and
+   the same run is ready after 10 clocks.
+
+Extracted first integrator without an operating point
+   With INT1's extracted netlist the int1_gain bench spent more than ten CPU-minutes in
+   ngspice's transient operating-point search, after gmin and source stepping failed. A
+   shunt of 1 Tohm on every node (option rshunt) did not help. Started from zero on every
+   node (uic), with clear held for five clocks while the supplies, references and
+   common-mode loops come up, the same run takes about 40 s and reads -0.6235 at tt
+   against -0.6234 on the schematic. The other benches still start from an operating
+   point, so the models configuration simulates INT1's schematic.
+
 Latch nets stopped ngspice
    With a 20 ps step the phase bench stopped with "timestep too small" at the first
    falling clock edge, and its operating point took 22 s of gmin stepping. The bench

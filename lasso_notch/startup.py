@@ -10,6 +10,7 @@ from lasso_notch.waves import WaveformError, at, column, crossings, read_wave, s
 CLOCK_PERIOD = 62.5e-9
 COMMON_MODE_TOLERANCE = 0.05
 SUPPLY_FRACTION = 0.95
+SAMPLE_LEAD = 0.5e-9
 
 
 def ready_cycles(wave, vdd, prefix="xdut."):
@@ -25,16 +26,18 @@ def ready_cycles(wave, vdd, prefix="xdut."):
     strobes = strobes[strobes < time[-1] - 1e-9]
     if len(strobes) < 4:
         raise WaveformError(f"only {len(strobes)} strobes in the run")
-    supply = at(time, column(wave, "v(vdd)"), strobes)
-    vcm = at(time, column(wave, f"v({prefix}vcm)"), strobes)
-    x1p, x1n = (at(time, column(wave, f"v({prefix}x1{s})"), strobes) for s in "pn")
-    x2p, x2n = (at(time, column(wave, f"v({prefix}w2{s})"), strobes) for s in "pn")
+    # Sample the held levels just before each strobe, ahead of the comparators' own kick
+    held = np.maximum(strobes - SAMPLE_LEAD, time[0])
+    supply = at(time, column(wave, "v(vdd)"), held)
+    vcm = at(time, column(wave, f"v({prefix}vcm)"), held)
+    x1p, x1n = (at(time, column(wave, f"v({prefix}x1{s})"), held) for s in "pn")
+    x2p, x2n = (at(time, column(wave, f"v({prefix}w2{s})"), held) for s in "pn")
     checks = [supply > SUPPLY_FRACTION * vdd,
               np.abs((x1p + x1n) / 2 - vcm) < COMMON_MODE_TOLERANCE,
               np.abs((x2p + x2n) / 2 - vcm) < COMMON_MODE_TOLERANCE,
               np.abs(x1p - x1n) < 4 * 0.2 * vdd / 1.8]
     for line in ("b1", "b2"):
-        level = at(time, column(wave, f"v({prefix}{line})"), strobes)
+        level = at(time, column(wave, f"v({prefix}{line})"), held)
         checks.append(np.abs(level - level[-1]) < 0.02 * abs(level[-1]))
     # Read the code half a clock after each strobe, where its register has settled
     code = np.zeros(len(strobes), dtype=int)

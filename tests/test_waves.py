@@ -221,3 +221,23 @@ def test_clear_common_mode(tmp_path):
     write_wave(path, columns)
     with pytest.raises(WaveformError, match="no column"):
         clear_common_mode(read_wave(path), VDD, summing, feedback)
+
+
+def test_ready_cycles_ignore_the_strobe_kick(tmp_path):
+    print("startup: a common-mode kick that starts with each strobe does not count")
+    columns = startup_run(6)
+    time = columns["time"]
+    phase = np.mod(time, PERIOD)
+    kick = np.where((phase >= 61.25e-9) & (phase < 61.25e-9 + 0.4e-9), 0.2, 0.0)
+    columns["v(xdut.x1p)"] = columns["v(xdut.x1p)"] + kick
+    columns["v(xdut.x1n)"] = columns["v(xdut.x1n)"] + kick
+    path = tmp_path / "wave.txt"
+    write_wave(path, columns)
+    assert ready_cycles(read_wave(path), VDD) == 7
+    print("startup: the same offset held before the strobe still counts")
+    held = np.where(time > 15 * PERIOD, 0.2, 0.0)
+    columns["v(xdut.x1p)"] = columns["v(xdut.x1p)"] + held
+    columns["v(xdut.x1n)"] = columns["v(xdut.x1n)"] + held
+    write_wave(path, columns)
+    with pytest.raises(WaveformError, match="not ready"):
+        ready_cycles(read_wave(path), VDD)

@@ -6,7 +6,7 @@ The first integrator (INT1) is drawn by one Magic Tcl script, layout/int1.tcl, f
 
 ## Building
 
-Run `make -f layout/Makefile.inc layout` from the project's root, or `make layout` once the top Makefile includes layout/Makefile.inc. The script writes build/layout/int1.gds and its Magic cells, and Magic's log goes to build/layout/int1.log. A run takes about 15 s on one core. `make layout-picture` redraws doc/int1_layout.png and doc/int1_array.png.
+Run `make layout` from the project's root. The script writes build/layout/int1.gds and its Magic cells, and Magic's log goes to build/layout/int1.log. A run takes about 15 s on one core. `make layout-picture` redraws doc/int1_layout.png and doc/int1_array.png.
 
 Check the drawn block with signoff:
 
@@ -40,7 +40,7 @@ A column shares one top-plate net on metal 4. The bottom plates fall on metal 4 
 
 ## Changing the design
 
-The own-output unit count is set by `own_units` (13, or 12 for the planted fault, which leaves the centre unit of each side as a dummy). Every amplifier size is one entry of the `ota_size` table at the top of the amplifier's section, as width, length and multiplier. A size change is a one-line edit there, followed by `make layout` and the checks above.
+The assignment of every unit is the `array_map` table near the top of the capacitor section. Every amplifier size is one entry of the `ota_size` table at the top of the amplifier's section, as width, length and multiplier. A size change is a one-line edit there, followed by `make layout` and the checks above.
 
 ## Ports and labels
 
@@ -54,4 +54,4 @@ Every port of `int1` is labelled on its metal 4 trunk in the top cell. The summi
 
 ## Planted faults
 
-tests/faults/int1_layout_unit_swap.patch types the centre own-output unit as an integrating unit, which LVS must catch. tests/faults/int1_twelve_units_layout.patch.part sets `own_units` to 12, the layout half of the twelve-unit fault, so LVS still matches when the schematic half drops one unit a side.
+tests/faults/int1_layout_unit_swap.patch types the centre own-output unit as an integrating unit, which LVS must catch. tests/faults/int1_twelve_units.patch turns the centre own-output unit into a dummy and drops one own-output unit a side from spice/int1.spice, so LVS still matches and the int1_own_gain row must catch a coefficient of 12/8.
