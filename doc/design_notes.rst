@@ -541,12 +541,10 @@ outside CI. The configuration benches/crossings.toml includes signoff/lasso_notc
 so it shares its cells, benches and rows. It adds three corners, the row
 crossing_coefficient, and the overload bench with its row (see Overload recovery). CI
 never reads it, because it runs only the configurations in signoff/. You start the run
-with ``make crossings``, which needs the line ``include benches/crossings.mk`` in the
-Makefile. It writes build/crossings/table.rst even when a row misses, then fails with
+with ``make crossings``. It writes build/crossings/table.rst even when a row misses, then fails with
 sign-off's status. It runs ``signoff sim`` with ``--samples 0``, so the sampled
 coefficient row is left out, and the row crossing_coefficient runs the coefficient
 bench once at each corner on nominal devices.
-int1_gain joins the run by itself once it is listed in signoff/lasso_notch.toml.
 
 .. list-table::
    :header-rows: 1
@@ -588,9 +586,11 @@ corner where the first amplifier's margin was lowest (1.89 V, -40 C) against the
 largest loads and the slowest reference string.
 
 The table below comes from the run build/crossings (``make crossings``, schematic
-netlists, nominal devices, one run a bench and corner, about 21 minutes on one core) on
-the circuits as they stand, with the second integrator's chopper in its old place. A
-second run of the same target gave the same table to the last digit.
+netlists, nominal devices, one run a bench and corner, about 15 CPU-minutes) on the
+reworked amplifiers of pass 6 with clear, and it replaces a first run on the first
+cut's amplifiers. That first run showed the common-mode latch at both slow crossings
+and the amplifiers' gain falling to 46 dB at ff_hot_low, and the blocks that were not
+reworked held every row, as they still do.
 
 .. list-table::
    :header-rows: 1
@@ -604,39 +604,74 @@ second run of the same target gave the same table to the last digit.
      - Sign-off's verdict
    * - ota1_phase_margin (ota1_loop)
      - at least 55 deg
-     - 66.431
-     - 51.427
-     - 67.449
-     - 62.27
-     - missed on the schematic
+     - 61.966
+     - 56.737
+     - 71.874
+     - 59.32
+     - met on the schematic
    * - int1_settling (int1_step)
      - at most 25 ns
-     - 26.813
-     - 19.016
-     - 27.077
-     - 22.021
+     - 22.548
+     - 27.255
+     - 16.849
+     - 27.4
      - missed on the schematic
    * - ota1_cm_phase_margin (ota1_loop)
      - at least 45 deg
-     - 61.101
-     - 65.144
-     - 53.414
-     - 69.802
-     - met on the schematic
+     - 51.575
+     - 51.838
+     - 41.435
+     - 59.484
+     - missed on the schematic
    * - ota2_phase_margin (ota2_loop)
      - at least 55 deg
-     - 82.558
-     - 56.712
-     - 71.221
-     - 69.068
-     - met on the schematic
+     - 81.217
+     - 49.071
+     - 70.007
+     - 65.233
+     - missed on the schematic
    * - ota2_cm_phase_margin (ota2_loop)
      - at least 45 deg
-     - 61.529
-     - 64.996
-     - 53.67
-     - 66.703
+     - 57.077
+     - 54.185
+     - 48.83
+     - 64.331
      - met on the schematic
+   * - int1_own_gain (int1_gain)
+     - -0.629875 to -0.620125
+     - -0.62404
+     - -0.61527
+     - -0.6241
+     - -0.62379
+     - missed on the schematic
+   * - ota1_open_loop_gain (ota1_loop)
+     - at least 80 dB
+     - 82.922
+     - 56.46
+     - 82.922
+     - 80.597
+     - missed on the schematic
+   * - ota2_open_loop_gain (ota2_loop)
+     - at least 80 dB
+     - 82.92
+     - 56.458
+     - 82.92
+     - 80.595
+     - missed on the schematic
+   * - ota1_cm_loop_ratio (ota1_loop)
+     - at least 3
+     - 0.59498
+     - 0.84883
+     - 0.56557
+     - 1.6996
+     - missed on the schematic
+   * - ota2_cm_loop_ratio (ota2_loop)
+     - at least 3
+     - 0.37038
+     - 0.53585
+     - 0.35432
+     - 1.0634
+     - missed on the schematic
    * - tgate_on_resistance (tgate)
      - at most 300 ohm
      - 285.71
@@ -660,24 +695,24 @@ second run of the same target gave the same table to the last digit.
      - met on the schematic
    * - phase_nonoverlap (phases)
      - at least 1 ns
-     - 1.7544
+     - 1.7851
      - 1.563
-     - 1.7544
-     - 1.2113
+     - 1.7851
+     - 1.2133
      - met on the schematic
    * - phase_early_lead (phases)
      - at least 0.5 ns
-     - 1.2298
-     - 1.0382
-     - 1.2298
-     - 0.7763
+     - 1.2432
+     - 1.0389
+     - 1.2432
+     - 0.7758
      - met on the schematic
    * - strobe_after_phase2 (phases)
      - at least 0 ns
-     - 0.5076
-     - 0.3104
-     - 0.5076
-     - 0.2713
+     - 0.5134
+     - 0.3058
+     - 0.5134
+     - 0.2706
      - met on the schematic
    * - phase_code_errors (phases)
      - at most 0
@@ -688,42 +723,46 @@ second run of the same target gave the same table to the last digit.
      - met on the schematic
    * - crossing_coefficient (coefficient)
      - 1.620125 to 1.629875
-     - -0.03988
-     - 1.5865
-     - -0.058633
-     - 1.6274
+     - 1.6306
+     - 1.6275
+     - 1.6297
+     - 1.6416
      - missed on the schematic
 
-The blocks that are not being reworked hold every row at every crossing. The largest
-switch on-resistance is 285.7 ohm at both slow crossings (limit 300), the comparator
-decides within 1.33 ns, the reference error is at most 0.001% of V_R, and the phases
-keep at least 1.21 ns of non-overlap and 0.78 ns of early lead at ff_passives_high.
-The bias block has no bench of its own. It sets every amplifier current in the loop,
-integrator and coefficient benches, and the amplifier power read there (2.90 to 3.32 mW
-for the first amplifier) shows it working at every crossing.
+The switches, the comparator, the ladder and the phase generator hold every row at
+every crossing. The largest switch on-resistance is 285.7 ohm at both slow crossings
+(limit 300), the comparator decides within 1.33 ns, the reference error is at most
+0.001% of V_R, and the phases keep at least 1.21 ns of non-overlap and 0.78 ns of early
+lead at ff_passives_high. The bias block has no bench of its own. It sets every
+amplifier current in the loop, integrator and coefficient benches, and those benches
+run at every crossing.
 
-Integrators latched at both slow crossings
-   At ss_cold and ss_passives_low the coefficient bench reads -0.040 and -0.059, and
-   the step bench's final step is 0.430 V and -0.083 V against 0.798 and 0.907 V at the
-   fast crossings. This is the common-mode latch of the first amplifier that the clear
-   function is to cure.
+The reworked amplifiers miss rows at three crossings, so the crossings stay on the
+pending list until the next amplifier pass has been run there.
 
 Amplifier gain collapses at ff_hot_low
-   Both amplifiers read 46.1 dB of DC gain at ff, 1.71 V, 85 C, against 71.2 dB at
-   ff_passives_high, and the first amplifier's hold-loop margin falls to 51.4 degrees.
-   An operating point of the first amplifier's gain network, taken from the same run's
-   deck in a scratch copy, showed the first-stage output at 1.328 V, 0.38 V under the
-   supply, because the lvt second-stage drivers need little gate drive when fast and
-   hot. The lvt PMOS cascode, with its gate at 0.738 V and its source at 1.506 V, keeps
-   only 0.18 V across itself against about 0.4 V of overdrive, so it is in triode. The free-running resonator then reads 1.5865, 2.4% low. The cascode gate
-   must follow the first-stage output level, which belongs to the amplifier rework, and
-   the case must be listed as pending until that rework has been run at this crossing.
+   At ff, 1.71 V, 85 C both amplifiers read 56.5 dB of DC gain, against 80.6 dB at
+   ff_passives_high. In the first run the operating point showed the first-stage output
+   0.38 V under the supply, because the lvt second-stage drivers need little gate drive
+   when fast and hot, which leaves the lvt PMOS cascode in triode. The reworked
+   amplifier keeps the same output stage, so the same cause is expected. The low gain
+   also costs the first integrator its settling (27.3 ns), the second amplifier's hold
+   margin (49.1 deg) and int1_own_gain (-0.6153). The cascode gate must follow the
+   first-stage output level.
 
-Coefficient at ff_passives_high
-   The nominal run reads 1.6274 (+0.15%), below the +0.33% of ff_cold. The chopper
-   error (see Systematic error of the resonator coefficient) scales with the parasitic
-   capacitance of the x2 lines over the integrating capacitor, so it is expected to be
-   smaller with this corner's larger capacitors. No run separated the two.
+Common-mode margin at ss_passives_low
+   The first amplifier keeps 41.4 deg of common-mode margin at ss, 1.71 V, -40 C with
+   low resistors and capacitors, against 45 deg. The common-mode division capacitor
+   and the nulling resistor are both at their low end there.
+
+Settling at ff_passives_high
+   The first integrator settles in 27.4 ns at ff, 1.89 V, -40 C with high resistors and
+   capacitors, where its hold-loop margin is 59.3 deg. The larger unit capacitors raise
+   the load and lower the feedback factor in phase 2.
+
+Coefficient at the crossings
+   The nominal coefficient reads 1.6275 to 1.6416, the same offset that the top-plate
+   level gives at the locked corners (see "Coefficient moved by the top-plate level").
 
 Overload recovery
 -----------------
