@@ -313,36 +313,41 @@ resonator_coefficient stays open.
 Bench CPU time
 --------------
 
-One ngspice thread a run, measured on this machine while other runs shared its eight
-cores, so the figures are upper bounds.
+One ngspice thread a run, measured as the wall time of each run in the full sign-off
+run build/full, where seven runs shared the eight cores, so the figures are upper bounds.
+The whole models configuration took 21 minutes on eight cores and 106 CPU-minutes, and
+signoff/int1.toml, with its extraction, DRC, LVS and both faults, about 9 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Clocks
-     - CPU a run
+     - Time a run
    * - coefficient
      - 15 (3 in clear)
-     - 18 to 31 s while linear, more while the common mode cycles
+     - 17 to 176 s, the longest where the common mode cycles
    * - int1_step
      - 11.5 (3 in clear)
-     - 57 to 62 s
+     - 38 to 48 s
+   * - int1_gain
+     - 13 (5 in clear)
+     - 18 to 24 s on the schematic, about 40 s extracted
    * - ota1_loop, ota2_loop
      - AC, one operating point and two probe runs
-     - 42 to 76 s
+     - 57 to 65 s
    * - modulator
      - 50 (2 in reset)
-     - about 9 min
+     - 257 to 309 s
    * - modulator_tt
      - 162 (2 in reset)
-     - 1,160 s (7.2 s a clock)
+     - 711 s of CPU (4.4 s a clock), which the bench prints
    * - startup
-     - 40
-     - about 7 min
+     - 30 (about 6 in reset and clear)
+     - 99 to 134 s
    * - phases
      - 16
-     - 50 to 87 s
+     - 29 to 38 s
    * - strongarm, ladder, tgate
      - short transients and DC
      - 2 to 20 s
@@ -350,8 +355,8 @@ cores, so the figures are upper bounds.
      - Icarus
      - under 1 s
 
-The whole circuit costs about 7 s of CPU a clock at tt with KLU, 1.3 times less than
-with ngspice's default solver and with identical results to 0.1 mV.
+The first cut's whole circuit cost about 7 s of CPU a clock at tt with KLU, 1.3 times
+less than with ngspice's default solver and with identical results to 0.1 mV.
 
 Systematic error of the resonator coefficient
 ---------------------------------------------
@@ -797,17 +802,17 @@ fails on a missing or garbled file, on a run with fewer than 20 clocks after the
 and on an input that does not exceed full scale before the burst's end or still
 exceeds it after.
 
-A smoke run of the deck for five clocks at tt (build/cross/overload_smoke, schematic,
-31 s of CPU) loaded and simulated the whole circuit, and the measurement rejected its
-record as too short. The full run was then made once with ``make overload`` on today's
-circuits (build/overload, ss_cold, schematic, about 9 minutes on one core). It prints
-``recovered = 1``, ``recovery_clocks = 6`` and ``tone_error_db = -0.052``. x1 peaked at
-8.9 steps and its common mode fell to 0.56 V during the burst, and from clock 41 on x1
-stayed within 2.9 steps and its common mode between 0.78 and 0.88 V. Note that the loop
-was not in normal operation before the burst either. From clock 3 to clock 15, on the
--6 dBFS tone, x1 reached 5.6 steps and the code sat at 0 or 7 for most clocks, the
-slow start-up that the startup row shows at ss_cold. The run must be repeated once
-clear comes from the phase generator, which changes the top level.
+A smoke run of the deck for five clocks at tt (schematic, 31 s of CPU) loaded and
+simulated the whole circuit, and the measurement rejected its record as too short. A
+first full run on the first cut's circuits recovered 6 clocks after the burst, but that
+loop had not been in normal operation before the burst either.
+
+The recorded run is ``make overload`` on the reworked amplifiers with clear from the
+phase generator (build/overload, ss_cold, schematic, about 6 minutes on one core). It
+prints ``recovered = 1``, ``recovery_clocks = 3`` and ``tone_error_db = 0.129``. Every
+clock from clock 38, three clocks after the burst, is normal, and the code carries the
+tone within 0.13 dB of the input over the last 20 clocks, so the loop returns without a
+reset.
 
 With the second integrator's chopper moved (see Systematic error of the resonator
 coefficient) an earlier run in the same folder, since replaced, was normal from 6

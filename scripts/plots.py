@@ -46,7 +46,7 @@ def orbit_plot(table_path, output):
     axes.plot(np.arange(len(x1)), x1, "o-", color="tab:blue")
     axes.set_xlabel("clock")
     axes.set_ylabel("x1 (V, differential)")
-    axes.set_title("Free-running resonator at tt, mismatch seed 1, DAC held at +1.5 steps", fontsize=9)
+    axes.set_title("Free-running resonator at tt after clear, mismatch seed 1, DAC held at +1.5 steps", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)

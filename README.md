@@ -10,22 +10,28 @@ capacitor matching rather than on absolute values.
 The circuit is hand-written SPICE on the kit's devices, with one block a file in
 `spice/`. The clock-phase generator is synthesizable SystemVerilog in `rtl/`, mapped onto
 the kit's standard cells and simulated at transistor level in every whole-circuit run.
+The first integrator is drawn in Magic by `layout/int1.tcl` and passes DRC and LVS.
+
+While `rst_n` is low, and until the start of the second phase 1 after it rises, the
+phase generator asserts `clear`. Clear shorts each integrating capacitor through a
+T-switch, so both amplifiers start as unity-gain buffers with their common-mode loops
+closed, and the resonator starts empty.
 
 ## Block diagram
 
 ```
             +---------------------- INT1 ----------------------+
  inp/inn -->| 8 Cu u  +  8 Cu (-x2)  +  13 Cu (-x1)  -> C_I 8 Cu |--+--> x1 ----+
-            | DAC 7 x 2 Cu on vrp/vrn     OTA1 + SC CMFB        |  |           |
+            | DAC 7 x 2 Cu on vrp/vrn  ota + SC CMFB, clear     |  |           |
             +---------------------------------------------------+  |     +-----v-----+
                  ^                          ^                      |     |  flash    |
                  | x2                       | therm, thermb        |     | 7 x       |
             +----+----------- INT2 (chopped) ---------------+      |     | StrongARM |
  inp/inn -->| 8 Cu u + 3 Cu x1, top-plate chopper, C_I 8 Cu |<-----+     +-----+-----+
-            | DAC 7 x 1 Cu on vrp2/vrn2   OTA2 + SC CMFB    |                  |
+            | DAC 7 x 1 Cu on vrp2/vrn2  ota + CMFB, clear  |                  |
             +-----------------------------------------------+                  |
- ladder: vrp vrn vrp2 vrn2 vcm and thresholds    bias: mirrors from ibias      |
- phase_gen: p1 p1e p2 p2e, chop, strobe, code register  <----------------------+--> code[2:0]
+ ladder: vrp vrn vrp2 vrn2 vcm tp2 and thresholds    bias: mirrors from ibias  |
+ phase_gen: p1 p1e p2 p2e, chop, clear, strobe, code register  <---------------+--> code[2:0]
 ```
 
 ## Ports
@@ -41,49 +47,70 @@ the kit's standard cells and simulated at transistor level in every whole-circui
 
 ## Results
 
-Every figure below comes from a transistor-level ngspice run of the schematic netlists
-(no layout is drawn yet), through `signoff run signoff/lasso_notch.toml` or
-`signoff sim signoff/lasso_notch.toml BENCH --corner CORNER`. The corners are tt
-(1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V,
--40 C). A row marked open stands on `signoff/pending` with its reason.
+Every figure below comes from a transistor-level ngspice run through `signoff run
+signoff/lasso_notch.toml` (schematic netlists) or `signoff run signoff/int1.toml`
+(extracted INT1, capacitance only). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
+-40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). A row marked open stands on
+`signoff/pending` with its reason.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| tone_typical (modulator_tt) | -6.5 to -5.5 dBFS | -5.97 | | | | met |
-| power (modulator_tt) | at most 10 mW | 6.10 | | | | met |
-| resonator_coefficient (coefficient, 20 seeds) | 1.620125 to 1.629875 | 1.6244 to 1.6288 | 14 of 20 seeds lose the common mode | 11 of 20 seeds lose the common mode | up to 1.6317, 1 of 19 seeds run loses the common mode | open |
-| notch_all_corners (modulator) | 6.380 to 6.450 MHz | 6.427 | no notch | 6.433 | 6.426 | open |
-| ota1_phase_margin (ota1_loop) | at least 55 deg | 59.7 | 66.4 | 67.1 | 55.0 | met |
-| ota1_cm_phase_margin (ota1_loop) | at least 45 deg | 62.4 | 61.1 | 64.3 | 61.0 | met |
-| ota2_phase_margin (ota2_loop) | at least 55 deg | 63.8 | 82.6 | 69.1 | 61.0 | met |
-| ota2_cm_phase_margin (ota2_loop) | at least 45 deg | 60.6 | 61.5 | 63.8 | 57.4 | met |
-| int1_settling (int1_step) | at most 25 ns | | 26.8 | step lost | | open |
-| startup (startup) | at most 32 cycles | 7 | never ready | 8 | 8 | open |
+| tone_typical (modulator_tt) | -6.5 to -5.5 dBFS | -5.93 | | | | met |
+| power (modulator_tt) | at most 10 mW | 7.56 | | | | met |
+| resonator_coefficient (coefficient, 20 seeds) | 1.620125 to 1.629875 | 1.6366 to 1.6413 | 4 seeds latch, the others 1.6293 to 1.6316 | 2 seeds latch, the others 1.6316 to 1.6373 | 1.6430 to 1.6492 | open |
+| notch_all_corners (modulator) | 6.380 to 6.450 MHz | 6.383 | 6.404 | 6.419 | 6.425 | met |
+| ota1_phase_margin (ota1_loop) | at least 55 deg | 64.9 | 62.0 | 71.8 | 57.6 | met |
+| ota1_cm_phase_margin (ota1_loop) | at least 45 deg | 50.2 | 51.6 | 50.4 | 49.0 | met |
+| ota2_phase_margin (ota2_loop) | at least 55 deg | 61.1 | 81.2 | 67.2 | 56.1 | met |
+| ota2_cm_phase_margin (ota2_loop) | at least 45 deg | 56.7 | 57.1 | 56.7 | 55.6 | met |
+| int1_settling (int1_step) | at most 25 ns | | 22.5 | 24.1 | | met |
+| startup (startup) | at most 32 cycles | 10 | 8 | 9 | 9 | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | | met |
+| int1_own_gain (int1_gain), extracted INT1 | -0.629875 to -0.620125 | -0.6235 | -0.6257 | -0.6229 | -0.6290 | met |
+| int1_own_gain (int1_gain), schematic | -0.629875 to -0.620125 | -0.6234 | -0.6240 | -0.6233 | -0.6237 | met |
+| ota1_open_loop_gain, ota2_open_loop_gain (loop benches) | at least 80 dB | 78.3 | 82.9 | 76.4 | 80.6 | open |
+| ota1_cm_loop_ratio (ota1_loop) | at least 3 | 0.89 | 0.59 | 0.71 | 1.61 | open |
+| ota2_cm_loop_ratio (ota2_loop) | at least 3 | 0.56 | 0.37 | 0.44 | 1.02 | open |
 | peak_sndr, sfdr, model_agreement, logic rows | | | | | | open, not built |
 
-The first amplifier's DC gain, printed beside its margins, is 70.0, 84.4, 68.4 and
-71.2 dB at the four corners, short of the 80 dB the plan asks for. The project's own rows
-hold at every corner: the transmission gate's largest on-resistance is 131, 286, 192 and
-87 ohm (limit 300), the comparator decides in 1.21, 1.33, 1.48 and 0.98 ns (limit 5),
-the reference settles to within 0.0015% of V_R (limit 0.03%), and the phases keep
-1.78, 1.75, 1.86 and 1.21 ns of non-overlap (limit 1) with 1.10, 1.23, 1.36 and 0.78 ns
-of early lead (limit 0.5).
+The int1_own_gain row is the project's own. It fits INT1's own-output gain 1 - a after
+clear, with x2 stepped once, and it is the row that the twelve-unit fault must fail.
+The loop benches replace the switched-capacitor common-mode feedback by a 10 Mohm path
+and hold every switch, so their margins are small-signal only. The common-mode
+behaviour of the switched-capacitor loop is judged by the coefficient and startup
+transients. The project's other rows hold at every corner: the transmission gate's
+largest on-resistance is 131, 286, 192 and 87 ohm (limit 300), the comparator decides in
+1.21, 1.33, 1.48 and 0.98 ns (limit 5), the reference settles to within 0.0015% of V_R
+(limit 0.03%), and the phases keep 1.76, 1.79, 1.92 and 1.21 ns of non-overlap (limit
+1) with 1.11, 1.24, 1.35 and 0.78 ns of early lead (limit 0.5).
+
+The first integrator in `signoff/int1.toml` has zero DRC errors in the kit's KLayout
+deck and in Magic's full rules, matches its schematic in LVS, and covers 85,711 um².
+The models configuration still simulates INT1's schematic, because the extracted
+netlist's operating point does not converge (see `signoff/pending`). Each block's
+shortest bench was also run once at the crossings of the specification's ranges with
+`make crossings`, and the table is in `doc/design_notes.rst`.
 
 The plots below are drawn by `scripts/plots.py` (`make plots`) from the runs that made
 the table: the output spectrum of the 160-clock typical run, read from its last 150
-codes, and the resonator's x1 over the 16 clocks of the coefficient bench at tt.
+codes, and the resonator's x1 over the 12 clocks of the coefficient bench at tt after
+clear. The layout pictures are drawn by `make layout-picture`.
 
 ![Output spectrum of the typical transistor-level run](doc/modulator_tt_spectrum.png)
 
 ![Free-running resonator at tt](doc/coefficient_orbit.png)
 
+![The first integrator as drawn](doc/int1_layout.png)
+
+![Assignment of the unit capacitors in the first integrator's array](doc/int1_array.png)
+
 ## What you need
 
 The project needs `signoff`, the sign-off command installed on this machine, together
-with ngspice, Yosys, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. Only a run
-whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still
-has items on `signoff/pending`, each with its reason.
+with ngspice, Yosys, Icarus Verilog, Magic, Netgen and the sky130A PDK under
+`$PDK_ROOT`. The layout pictures also need KLayout's Python module. Only a run whose
+last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has
+items on `signoff/pending`, each with its reason.
 
 ## Getting started
 
@@ -99,23 +126,27 @@ and the measurement tests with
 make test
 ```
 
-Both install the Python packages first. CI (`.ci/run`) builds the netlist, runs the tests
-and then `signoff run` on each configuration in `signoff/`. On a clean clone with eight
-cores its spec runs took 1,848 s and 2,024 s in two runs, more than the 30 minutes aimed at,
-because the 162-clock typical run alone takes about 20 minutes. The planted fault then
-reruns the coefficient bench, whose 80 runs took about 14 minutes in the spec phase.
+Both install the Python packages first. CI (`.ci/run`) builds the phase generator's
+netlist and the drawn first integrator, runs the tests, then runs `signoff run` on each
+configuration in `signoff/` and prints its CPU time against a budget of 200 CPU-minutes.
+CI_TIMES
 
 `make signoff` runs the whole sign-off, and `make sim BENCH=coefficient CORNER=ss_cold`
-runs one bench at one corner. The Makefile names every job.
+runs one bench at one corner. `make layout` draws the first integrator, `make crossings`
+runs each block's shortest bench at the crossings of the specification's ranges, and
+`make overload` runs the whole circuit through an input overload at ss_cold. The last
+two are outside CI, and their results are recorded in `doc/design_notes.rst`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, with the reason for each size beside the device |
+| layout/ | the Magic script that draws the first integrator, and its guide |
 | rtl/ | the clock-phase generator, its synthesis script and its reset test |
-| benches/ | ngspice testbenches and the whole-circuit command bench |
-| lasso_notch/ | measurement code: code files, spectra, fits, settling and start-up |
+| benches/ | ngspice testbenches, the whole-circuit command bench and the crossings configuration |
+| lasso_notch/ | measurement code: code files, spectra, fits, settling, start-up and overload |
+| scripts/ | the netlist generator for the phase generator and the picture generators |
 | tests/ | tests of the measurement code, their generated cases and the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and the design notes |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | the design review, the design notes and the pictures |
