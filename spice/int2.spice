@@ -42,6 +42,10 @@ xcln3 clmn vcm clear_b clear vdd vss tgate w=1    ; as xclp3
 * Chop swaps which summing node each top-plate bus dumps into, so x1, u and the DAC
 * all change sign together. The chop lines are static through phase 2. The top plates
 * reset to vsum, as in the first integrator.
+* Both halves of the chopper conduct for a moment while chop moves, and charge then
+* crosses between the floating summing nodes, which makes this integrator's self-gain
+* about -1.004 at tt instead of just inside -1. A non-overlapping drive of the two
+* halves cures it in a scratch run and is not built yet.
 xtp1 topp vsum p1e p1e_b vdd vss tgate w=6        ; 26 units reset, 0.5 ns at ss_cold
 xtp2 topp chp p2e p2e_b vdd vss tgate w=24        ; in series with the chopper, 0.4 ns on 1.3 pF at ss_cold
 xtn1 topn vsum p1e p1e_b vdd vss tgate w=6        ; as xtp1
