@@ -47,9 +47,9 @@ closed, and the resonator starts empty.
 
 ## Results
 
-Every figure below comes from a transistor-level ngspice run through `signoff run
-signoff/lasso_notch.toml` (schematic netlists) or `signoff run signoff/int1.toml`
-(extracted INT1, capacitance only). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
+Every figure below comes from the clean-clone run of `.ci/run`, a transistor-level
+ngspice run through `signoff run signoff/lasso_notch.toml` (schematic netlists) or
+`signoff run signoff/int1.toml` (extracted INT1, capacitance only). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
 -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). A row marked open stands on
 `signoff/pending` with its reason.
 
