@@ -94,64 +94,19 @@ cy2n y2n vss 400f
 .control
 set num_threads=1
 option klu
+set wr_singlescale
+set wr_vecnames
 option reltol=1e-4
 save x1p x1n
 tran 0.2n 718n 655n
 let x1 = v(x1p) - v(x1n)
 
-* Read the step's ends
+* Write the step
 * Phase 2 of the step clock rises at 657.75 ns and is half on 0.1 ns later. Its early
-* phase starts to fall at 685.25 ns, which ends the window. The final value is x1 late
-* in the next phase 1, when the integrating capacitors hold it and the sampling
-* transient has died out.
-let start = 657.85e-9
-let finish = 685.25e-9
-let reference = 716e-9
-meas tran initial find x1 at=$&start
-meas tran final find x1 at=$&reference
-let step_v = final - initial
-let band = 1e-3 * abs(step_v)
-echo "step_v = $&step_v"
-echo "final_v = $&final"
-
-* Find the last time in phase 2 that x1 lies outside the band
-let points = length(time)
-let k = 0
-let last = -1
-while k < points
-  if time[k] >= start
-    if time[k] <= finish
-      if abs(x1[k] - final) > band
-        let last = k
-      end
-    end
-  end
-  let k = k + 1
-end
-if last < 0
-  echo "int1_step: x1 never left the band, the step did not happen"
-  quit 1
-end
-
-* Interpolate the entry into the band
-let before = x1[last] - final
-let after = x1[last + 1] - final
-let edge = band
-if before < 0
-  let edge = -band
-end
-let fraction = (edge - before) / (after - before)
-if fraction < 0
-  let fraction = 0
-end
-if fraction > 1
-  let fraction = 1
-end
-let settle_ns = 1e9 * (time[last] + fraction * (time[last + 1] - time[last]) - start)
-if time[last + 1] > finish
-  echo "int1_step: x1 was still outside the band when phase 2 ended"
-end
-echo "settle_ns = $&settle_ns"
+* phase starts to fall at 685.25 ns, which ends the settling window. The post script
+* reads the final value at 716 ns, late in the next phase 1, when the integrating
+* capacitors hold x1 and the sampling transient has died out.
+wrdata step.txt x1
 .endc
 
 .end

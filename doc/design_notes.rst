@@ -228,6 +228,13 @@ Extracted first integrator without an operating point
    against -0.6234 on the schematic. The other benches still start from an operating
    point, so the models configuration simulates INT1's schematic.
 
+Extracted row judged on the schematic
+   In signoff/int1.toml the int1_gain row first read "met on the schematic", because the
+   bench's loads (the flash, the ladder, the bias block and INT2's sampling switches)
+   were listed as cells without a layout. The configuration now lists only int1, with
+   the amplifier's and the transmission gate's schematics for its LVS, and the bench
+   includes the loads as its own schematics. The row then reads on the extracted block.
+
 Latch nets stopped ngspice
    With a 20 ps step the phase bench stopped with "timestep too small" at the first
    falling clock edge, and its operating point took 22 s of gmin stepping. The bench

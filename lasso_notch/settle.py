@@ -8,14 +8,20 @@ import numpy as np
 from lasso_notch.waves import WaveformError, at, read_wave
 
 
-def settling_time(time, value, start, end, tolerance):
-    """Time from start until value stays within tolerance of the step, the step ending at end.
+def settling_time(time, value, start, end, tolerance, reference=None):
+    """Time from start until value stays within tolerance of the step, within start to end.
 
-    The step is value(end) - value(start); the final value is value(end).
+    The final value is value(reference), read where the waveform has settled, or
+    value(end) without a reference. The step is the final value less value(start).
+    A waveform still outside the band when the window ends fails.
     """
     if not start < end:
         raise WaveformError("the settling window is empty")
-    initial, final = at(time, value, [start, end])
+    if reference is None:
+        reference = end
+    if reference < end:
+        raise WaveformError("the reference lies inside the settling window")
+    initial, final = at(time, value, [start, reference])
     step = final - initial
     if step == 0:
         raise WaveformError("the waveform does not step")
@@ -25,8 +31,8 @@ def settling_time(time, value, start, end, tolerance):
     if len(outside) == 0:
         return 0.0, step
     last = outside[-1]
-    if last + 1 >= len(time):
-        raise WaveformError("the waveform ends outside its settling band")
+    if last + 1 >= len(time) or time[last + 1] > end:
+        raise WaveformError("the waveform is still outside its settling band when the window ends")
     # Interpolate the last entry into the band
     before, after = value[last] - final, value[last + 1] - final
     edge = band if before > 0 else -band
@@ -41,13 +47,14 @@ def main(argv=None):
     parser.add_argument("--column", required=True)
     parser.add_argument("--start", type=float, required=True, help="step start, s")
     parser.add_argument("--end", type=float, required=True, help="end of the settling window, s")
+    parser.add_argument("--reference", type=float, help="time of the settled final value, s (default: --end)")
     parser.add_argument("--tolerance", type=float, default=1e-3)
     args = parser.parse_args(argv)
     try:
         wave = read_wave(args.file)
         if args.column not in wave:
             raise WaveformError(f"{args.file}: no column {args.column!r}")
-        settle, step = settling_time(wave["time"], wave[args.column], args.start, args.end, args.tolerance)
+        settle, step = settling_time(wave["time"], wave[args.column], args.start, args.end, args.tolerance, args.reference)
     except WaveformError as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1

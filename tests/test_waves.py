@@ -98,6 +98,23 @@ def test_settling_of_ringing_step():
     assert envelope - 3e-9 < settle <= envelope
 
 
+def test_settling_from_a_settled_reference():
+    print("settle: a slow tail reads short against the window's end, not against a settled reference")
+    time = np.linspace(0, 100e-9, 100001)
+    value = np.where(time < 5e-9, 0.0, 1 - 0.9 * np.exp(-(time - 5e-9) / 1e-9) - 0.1 * np.exp(-(time - 5e-9) / 8e-9))
+    short, _ = settling_time(time, value, 5e-9, 32e-9, 1e-3)
+    settled, step = settling_time(time, value, 5e-9, 80e-9, 1e-3, reference=99e-9)
+    assert step == pytest.approx(1.0, rel=1e-6)
+    assert settled == pytest.approx(8e-9 * np.log(100), rel=0.01)
+    assert short < settled - 5e-9
+    print("settle: a step still outside its band at the window's end fails")
+    with pytest.raises(WaveformError, match="still outside"):
+        settling_time(time, value, 5e-9, 32e-9, 1e-3, reference=99e-9)
+    print("settle: a reference inside the window fails")
+    with pytest.raises(WaveformError, match="reference"):
+        settling_time(time, value, 5e-9, 80e-9, 1e-3, reference=50e-9)
+
+
 def test_settling_without_step_fails():
     print("settle: a flat waveform fails")
     time = np.linspace(0, 1e-8, 11)
