@@ -129,10 +129,10 @@ make test
 Both install the Python packages first. CI (`.ci/run`) builds the phase generator's
 netlist and the drawn first integrator, runs the tests, then runs `signoff run` on each
 configuration in `signoff/` and prints its CPU time against a budget of 200 CPU-minutes.
-On a clean clone with eight cores and an empty HOME the whole of `.ci/run` took 23 min
-41 s and 130.0 CPU-minutes, of which the two sign-off runs took 1,399 s and the 162-clock
-typical run about 12 CPU-minutes. On a two-core machine the same CPU time should take
-about 65 minutes. That has not been run.
+On a clean clone with eight cores and an empty HOME the whole of `.ci/run` took 21 min
+37 s and 120.8 CPU-minutes, of which the two sign-off runs took 1,274 s and the
+162-clock typical run about 12 CPU-minutes. On a two-core machine the same CPU time
+should take about 60 minutes. That has not been run.
 
 `make signoff` runs the whole sign-off, and `make sim BENCH=coefficient CORNER=ss_cold`
 runs one bench at one corner. `make layout` draws the first integrator, `make crossings`
