@@ -87,7 +87,8 @@ xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm tp2
 xint2 inp inn x1p x1n y2p y2n wp wn wp wn vrp2 vrn2 vcm tp2
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
-+ chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss b2 int2
++ chop chop_b chop_straight chop_straight_b chop_cross chop_cross_b
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss b2 int2
 cy2p y2p vss 400f
 cy2n y2n vss 400f
 

@@ -72,6 +72,10 @@ rp2b phase2_b p2_b 100
 rp2eb phase2_b p2e_b 100
 rchop vdd chop 100
 rchop_b 0 chop_b 100
+rchop_straight vdd chop_straight 100
+rchop_straight_b 0 chop_straight_b 100
+rchop_cross 0 chop_cross 100
+rchop_cross_b vdd chop_cross_b 100
 rstrobe 0 strobe 100
 rclear 0 clear 100
 rclear_b vdd clear_b 100
@@ -108,7 +112,8 @@ xint1 inp inn x2p x2n x1_out_p x1_out_n x1_p x1_n vrp vrn vcm tp2
 xint2 inp inn x1_p x1_n x2p x2n w_out_p w_out_n w_p w_n vrp2 vrn2 vcm tp2
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
-+ chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd 0 b2 int2
++ chop chop_b chop_straight chop_straight_b chop_cross chop_cross_b
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd 0 b2 int2
 
 * Quantizer load
 xflash x1_p x1_n strobe t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6

@@ -33,7 +33,8 @@ Rtherm5 therm_source5 therm5 2k
 Rtherm6 therm_source6 therm6 2k
 
 Xdut clk rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b clear clear_b strobe
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b chop_straight chop_straight_b chop_cross chop_cross_b
++ clear clear_b strobe
 + code0 code1 code2 vdd vss phase_gen
 
 * Switch-gate loads of the integrators.
@@ -48,8 +49,16 @@ Cgate_p2 p2 0 0.3p
 Cgate_p2_b p2_b 0 1.0p
 Cgate_p2e p2e 0 0.3p
 Cgate_p2e_b p2e_b 0 1.4p
-Cgate_chop chop 0 0.4p
-Cgate_chop_b chop_b 0 0.4p
+
+* The chop lines drive only the output chopper. Each half of the top-plate chopper has
+* its own pair of lines, and its complement carries the pfet gates of two w = 24 switches,
+* which take 0.14 pF of gate charge in a transient at tt.
+Cgate_chop chop 0 0.1p
+Cgate_chop_b chop_b 0 0.1p
+Cgate_chop_straight chop_straight 0 0.06p
+Cgate_chop_straight_b chop_straight_b 0 0.2p
+Cgate_chop_cross chop_cross 0 0.06p
+Cgate_chop_cross_b chop_cross_b 0 0.2p
 
 * Comparator strobe inputs and code receiver
 Cgate_strobe strobe 0 0.3p
@@ -68,6 +77,10 @@ Cwire_p2e p2e 0 0.1p
 Cwire_p2e_b p2e_b 0 0.1p
 Cwire_chop chop 0 0.1p
 Cwire_chop_b chop_b 0 0.1p
+Cwire_chop_straight chop_straight 0 0.05p
+Cwire_chop_straight_b chop_straight_b 0 0.05p
+Cwire_chop_cross chop_cross 0 0.05p
+Cwire_chop_cross_b chop_cross_b 0 0.05p
 
 * Estimated wire loads of the strobe and code lines
 Cwire_strobe strobe 0 50f
@@ -80,6 +93,7 @@ Cwire_code2 code2 0 10f
 
 .control
 save vdd vvdd#branch clk p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b strobe
+save chop_straight chop_straight_b chop_cross chop_cross_b
 save therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2
 * Start from zero without an operating point, which takes longer than a clock to find.
 * The phases settle within the first clock, and the checks begin at clock 4.
@@ -99,6 +113,9 @@ let early_lead = 1
 let phase_width = 1
 let strobe_lag = 1
 let chop_gap = 1
+let chopper_nonoverlap = 1
+let chopper_gap = 1
+let chop_clearance = 1
 let phase_edge = 0
 let code_errors = 0
 let failed = 0
@@ -142,7 +159,43 @@ while clock lt 15
     let nonoverlap = gap
   end
 
-  * Check that both chop lines move inside the gap
+  * Find which half of the top-plate chopper turns off
+  let straight = -supply
+  meas tran straight find v(chop_straight) at=$&before_rising
+  if straight lt -0.5*supply
+    let failed = failed + 1
+  end
+  if straight gt middle
+    set leaving = chop_straight
+    set leaving_b = chop_straight_b
+    set entering = chop_cross
+    set entering_b = chop_cross_b
+  else
+    set leaving = chop_cross
+    set leaving_b = chop_cross_b
+    set entering = chop_straight
+    set entering_b = chop_straight_b
+  end
+
+  * Find the time with both halves off
+  let t1 = -1
+  let t2 = -1
+  let t3 = -1
+  let t4 = -1
+  meas tran t1 when v($leaving)=$&low fall=1 td=$&before_rising
+  meas tran t2 when v($leaving_b)=$&high rise=1 td=$&before_rising
+  meas tran t3 when v($entering)=$&low rise=1 td=$&before_rising
+  meas tran t4 when v($entering_b)=$&high fall=1 td=$&before_rising
+  if min(min(t1, t2), min(t3, t4)) lt 0
+    let failed = failed + 1
+  end
+  let halves_off = max(t1, t2)
+  let halves_on = min(t3, t4)
+  if halves_on - halves_off lt chopper_nonoverlap
+    let chopper_nonoverlap = halves_on - halves_off
+  end
+
+  * Check that both chop lines move inside the gap and while both halves are off
   foreach line chop chop_b
     let t9 = -1
     meas tran t9 when v($line)=$&middle cross=1 td=$&before_rising
@@ -151,6 +204,21 @@ while clock lt 15
     end
     if min(t9 - off, on - t9) lt chop_gap
       let chop_gap = min(t9 - off, on - t9)
+    end
+    if min(t9 - halves_off, halves_on - t9) lt chop_clearance
+      let chop_clearance = min(t9 - halves_off, halves_on - t9)
+    end
+  end
+
+  * Check that the halves move inside the gap
+  foreach line chop_straight chop_straight_b chop_cross chop_cross_b
+    let t9 = -1
+    meas tran t9 when v($line)=$&middle cross=1 td=$&before_rising
+    if t9 lt 0
+      let failed = failed + 1
+    end
+    if min(t9 - off, on - t9) lt chopper_gap
+      let chopper_gap = min(t9 - off, on - t9)
     end
   end
 
@@ -294,8 +362,12 @@ let early_lead_ns = early_lead/1n
 let phase_ns = phase_width/1n
 let strobe_lag_ns = strobe_lag/1n
 let chop_gap_ns = chop_gap/1n
+let chopper_nonoverlap_ns = chopper_nonoverlap/1n
+let chopper_gap_ns = chopper_gap/1n
+let chop_clearance_ns = chop_clearance/1n
 let phase_edge_ns = phase_edge/1n
 print nonoverlap_ns early_lead_ns phase_ns strobe_lag_ns chop_gap_ns phase_edge_ns
+print chopper_nonoverlap_ns chopper_gap_ns chop_clearance_ns
 print code_errors power_mw
 if failed gt 0
   echo "phases: $&failed measurements failed"

@@ -14,6 +14,10 @@ module phase_gen (
     output wire        p2e_b,
     output logic       chop,
     output logic       chop_b,
+    output logic       chop_straight,
+    output logic       chop_straight_b,
+    output logic       chop_cross,
+    output logic       chop_cross_b,
     output logic       clear,
     output logic       clear_b,
     output logic       strobe,
@@ -26,7 +30,9 @@ module phase_gen (
     logic phase1_late, phase2_late;
     logic phase1_hold, phase2_hold;
     logic [1:0] phase1_gap, phase2_gap;
+    logic blank_end, blank, blank_b;
     logic chop_state, chop_next;
+    logic straight_on, straight_on_b, cross_on, cross_on_b;
     logic clear_armed, clear_state;
     logic [3:0] sum, carry;
 
@@ -75,19 +81,37 @@ module phase_gen (
     // The early phase has already opened, so the integrator output is held when the comparators fire.
     (* keep *) sky130_fd_sc_hd__clkinv_8 strobe_driver (.A(p2), .Y(strobe));
 
-    // Toggle the chop bit as phase 2 falls.
-    // The register's clock-to-output delay places the edge inside the gap before phase 1.
+    // Blank the top-plate chopper from the fall of phase 2 until a short delay after the
+    // second gap delay. Both of its halves are off for the whole blank, and the chop bit
+    // moves inside it.
+    (* keep *) sky130_fd_sc_hd__clkdlybuf4s25_1 blank_end_delay (.A(phase2_gap[1]), .X(blank_end));
+    (* keep *) sky130_fd_sc_hd__nor2b_4 blank_gate (.A(p2), .B_N(blank_end), .Y(blank));
+    (* keep *) sky130_fd_sc_hd__nand2b_4 blank_b_gate (.A_N(p2), .B(blank_end), .Y(blank_b));
+
+    // Toggle the chop bit as the blank starts.
+    // The register's clock-to-output delay places the edge inside the blank, after the
+    // leaving half has turned off. A four-times register keeps that delay short at ss_cold.
     (* keep *) sky130_fd_sc_hd__clkinv_4 chop_toggle (.A(chop_state), .Y(chop_next));
+    (* keep *) sky130_fd_sc_hd__dfrtp_4 chop_register (.CLK(blank), .D(chop_next), .RESET_B(rst_n),
+                                                       .Q(chop_state));
 
-    always_ff @(negedge p2 or negedge rst_n)
-        if (!rst_n)
-            chop_state <= 1'b0;
-        else
-            chop_state <= chop_next;
-
-    // Drive the chop lines
+    // Drive the output chopper
     (* keep *) sky130_fd_sc_hd__clkinv_8 chop_driver (.A(chop_next), .Y(chop));
     (* keep *) sky130_fd_sc_hd__clkinv_8 chop_b_driver (.A(chop_state), .Y(chop_b));
+
+    // Select the top-plate chopper's halves.
+    // The chop lines feed the gates, so the register's own output stays lightly loaded.
+    (* keep *) sky130_fd_sc_hd__nand2_4 straight_gate (.A(chop), .B(blank_b), .Y(straight_on_b));
+    (* keep *) sky130_fd_sc_hd__nor2_8 straight_b_gate (.A(chop_b), .B(blank), .Y(straight_on));
+    (* keep *) sky130_fd_sc_hd__nand2_4 cross_gate (.A(chop_b), .B(blank_b), .Y(cross_on_b));
+    (* keep *) sky130_fd_sc_hd__nor2_8 cross_b_gate (.A(chop), .B(blank), .Y(cross_on));
+
+    // Drive the halves.
+    // The complements carry the wide pfet gates and get the larger inverters.
+    (* keep *) sky130_fd_sc_hd__clkinv_8 chop_straight_driver (.A(straight_on_b), .Y(chop_straight));
+    (* keep *) sky130_fd_sc_hd__clkinv_16 chop_straight_b_driver (.A(straight_on), .Y(chop_straight_b));
+    (* keep *) sky130_fd_sc_hd__clkinv_8 chop_cross_driver (.A(cross_on_b), .Y(chop_cross));
+    (* keep *) sky130_fd_sc_hd__clkinv_16 chop_cross_b_driver (.A(cross_on), .Y(chop_cross_b));
 
     // Hold clear until the start of the second phase 1 after reset.
     // The first register takes rst_n's release at a phase-2 start, so the second never sees

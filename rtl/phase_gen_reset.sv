@@ -8,7 +8,8 @@ module phase_gen_reset;
     logic rst_n = 1'b0;
     logic [6:0] therm = 7'b0110111;
     wire p1, p1_b, p1e, p1e_b, p2, p2_b, p2e, p2e_b;
-    wire chop, chop_b, clear, clear_b, strobe;
+    wire chop, chop_b, chop_straight, chop_straight_b, chop_cross, chop_cross_b;
+    wire clear, clear_b, strobe;
     wire [2:0] code;
     logic previous_chop;
     realtime release_time, clear_fall;
@@ -21,13 +22,23 @@ module phase_gen_reset;
 
     // Fail on any unknown output
     task automatic check_known(input string label);
-        logic [15:0] outputs;
-        outputs = {p1, p1_b, p1e, p1e_b, p2, p2_b, p2e, p2e_b, chop, chop_b, clear, clear_b, strobe, code};
+        logic [19:0] outputs;
+        outputs = {p1, p1_b, p1e, p1e_b, p2, p2_b, p2e, p2e_b, chop, chop_b,
+                   chop_straight, chop_straight_b, chop_cross, chop_cross_b, clear, clear_b, strobe, code};
         foreach (outputs[i])
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknown_outputs++;
         if ((^outputs) === 1'bx) begin
             $display("phase_gen_reset: FAIL unknown output %s at %t", label, $time);
+            failures++;
+        end
+    endtask
+
+    // Fail unless the top-plate chopper's halves follow chop
+    task automatic check_halves(input string label);
+        if (chop_straight !== chop || chop_straight_b !== ~chop || chop_cross !== ~chop || chop_cross_b !== chop) begin
+            $display("phase_gen_reset: FAIL chopper halves %b%b%b%b against chop %b %s at %t",
+                     chop_straight, chop_straight_b, chop_cross, chop_cross_b, chop, label, $time);
             failures++;
         end
     endtask
@@ -49,12 +60,14 @@ module phase_gen_reset;
         #20;
         check_known("in reset");
         check_cleared("in reset");
+        check_halves("in reset");
 
         // Check that the phases keep running in reset
         @(negedge clk);
         #20;
         check_known("in phase 2 of reset");
         check_cleared("in phase 2 of reset");
+        check_halves("in phase 2 of reset");
         if (p2 !== 1'b1 || p1 !== 1'b0) begin
             $display("phase_gen_reset: FAIL phases stopped in reset at %t", $time);
             failures++;
@@ -82,6 +95,7 @@ module phase_gen_reset;
         repeat (2) @(posedge clk);
         #20;
         check_known("after reset");
+        check_halves("after reset");
         if (code !== 3'd5) begin
             $display("phase_gen_reset: FAIL code %0d after reset", code);
             failures++;
@@ -95,12 +109,15 @@ module phase_gen_reset;
             $display("phase_gen_reset: FAIL chop stuck at %b after reset", chop);
             failures++;
         end
+        check_known("after chop toggled");
+        check_halves("after chop toggled");
 
         // Assert the reset again in the middle of phase 1
         rst_n = 1'b0;
         #1;
         check_known("on a second reset");
         check_cleared("on a second reset");
+        check_halves("on a second reset");
 
         // Report the figures, then fail the run on any failed check
         $display("unknown_outputs = %0d", unknown_outputs);

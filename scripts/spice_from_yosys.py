@@ -10,7 +10,8 @@ from pathlib import Path
 
 PORT_ORDER = (
     "clk rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6 "
-    "p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b clear clear_b strobe "
+    "p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b "
+    "chop_straight chop_straight_b chop_cross chop_cross_b clear clear_b strobe "
     "code0 code1 code2 vdd vss"
 ).split()
 

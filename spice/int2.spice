@@ -3,7 +3,8 @@
 .subckt int2 inp inn x1p x1n outp outn wp wn fbp fbn vrp2 vrn2 vcm vsum
 + dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6
 + dac1b_0 dac1b_1 dac1b_2 dac1b_3 dac1b_4 dac1b_5 dac1b_6
-+ chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss bias
++ chop chop_b chop_straight chop_straight_b chop_cross chop_cross_b
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss bias
 
 * Amplifier
 xota sumb suma wp wn fbp fbn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias ota fingers=18 control_size=18
@@ -40,20 +41,19 @@ xcln3 clmn vcm clear_b clear vdd vss tgate w=1    ; as xclp3
 
 * Top plates with the input chopper
 * Chop swaps which summing node each top-plate bus dumps into, so x1, u and the DAC
-* all change sign together. The chop lines are static through phase 2. The top plates
-* reset to vsum, as in the first integrator.
-* Both halves of the chopper conduct for a moment while chop moves, and charge then
-* crosses between the floating summing nodes, which makes this integrator's self-gain
-* about -1.004 at tt instead of just inside -1. A non-overlapping drive of the two
-* halves cures it in a scratch run and is not built yet.
+* all change sign together. The top plates reset to vsum, as in the first integrator.
+* The straight and crossed halves have their own lines, which are static through phase 2
+* and leave both halves off while chop moves. Driven together by chop, the halves
+* conducted at once for a moment and let charge cross between the floating summing
+* nodes, which made this integrator's self-gain about -1.004 at tt.
 xtp1 topp vsum p1e p1e_b vdd vss tgate w=6        ; 26 units reset, 0.5 ns at ss_cold
 xtp2 topp chp p2e p2e_b vdd vss tgate w=24        ; in series with the chopper, 0.4 ns on 1.3 pF at ss_cold
 xtn1 topn vsum p1e p1e_b vdd vss tgate w=6        ; as xtp1
 xtn2 topn chn p2e p2e_b vdd vss tgate w=24        ; as xtp2
-xcp1 chp suma chop chop_b vdd vss tgate w=24      ; static during the dump, sized as xtp2
-xcp2 chp sumb chop_b chop vdd vss tgate w=24      ; crossed path
-xcn1 chn sumb chop chop_b vdd vss tgate w=24      ; as xcp1
-xcn2 chn suma chop_b chop vdd vss tgate w=24      ; crossed path
+xcp1 chp suma chop_straight chop_straight_b vdd vss tgate w=24    ; static during the dump, sized as xtp2
+xcp2 chp sumb chop_cross chop_cross_b vdd vss tgate w=24          ; crossed path
+xcn1 chn sumb chop_straight chop_straight_b vdd vss tgate w=24    ; as xcp1
+xcn2 chn suma chop_cross chop_cross_b vdd vss tgate w=24          ; crossed path
 
 * Output chopper
 * The first integrator samples x2 through these in phase 1, after chop has settled.

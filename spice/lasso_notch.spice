@@ -19,7 +19,8 @@ xint1 inp inn x2p x2n x1p x1n x1p x1n vrp vrn vcm tp2
 xint2 inp inn x1p x1n x2p x2n w2p w2n w2p w2n vrp2 vrn2 vcm tp2
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6
 + thermb0 thermb1 thermb2 thermb3 thermb4 thermb5 thermb6
-+ chop chop_b p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss b2 int2
++ chop chop_b chop_straight chop_straight_b chop_cross chop_cross_b
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss b2 int2
 
 * Quantizer
 xflash x1p x1n strobe therm0 therm1 therm2 therm3 therm4 therm5 therm6
@@ -30,7 +31,8 @@ xflash x1p x1n strobe therm0 therm1 therm2 therm3 therm4 therm5 therm6
 * clear holds both integrators empty while rst_n is low and is released at the start
 * of the second phase 1 after rst_n rises.
 xlogic clk rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b clear clear_b strobe code0 code1 code2 vdd vss phase_gen
++ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b chop_straight chop_straight_b chop_cross chop_cross_b
++ clear clear_b strobe code0 code1 code2 vdd vss phase_gen
 
 * Estimated wire loads
 cwx1p x1p vss 60f   ; x1 route to the flash and the second integrator
@@ -43,6 +45,12 @@ cwp1e p1e vss 60f   ; early phases reach only the top-plate switches
 cwp1eb p1e_b vss 60f
 cwp2e p2e vss 60f
 cwp2eb p2e_b vss 60f
+cwchop chop vss 60f    ; chop lines reach only the second integrator
+cwchopb chop_b vss 60f
+cwstraight chop_straight vss 60f
+cwstraightb chop_straight_b vss 60f
+cwcross chop_cross vss 60f
+cwcrossb chop_cross_b vss 60f
 cwclear clear vss 40f      ; clear runs to both integrators' T-switches
 cwclearb clear_b vss 40f
 cwt0 therm0 vss 30f   ; each select line runs to both DACs and the logic

@@ -31,7 +31,7 @@ closed, and the resonator starts empty.
             | DAC 7 x 1 Cu on vrp2/vrn2  ota + CMFB, clear  |                  |
             +-----------------------------------------------+                  |
  ladder: vrp vrn vrp2 vrn2 vcm tp2 and thresholds    bias: mirrors from ibias  |
- phase_gen: p1 p1e p2 p2e, chop, clear, strobe, code register  <---------------+--> code[2:0]
+ phase_gen: p1 p1e p2 p2e, chop, chopper halves, clear, strobe, code  <--------+--> code[2:0]
 ```
 
 ## Ports
