@@ -90,8 +90,10 @@ Coefficient moved by the top-plate level
    while chop moves (see "Second integrator gained 0.4 to 0.8% a clock through its
    chopper" below), passes charge between the summing nodes in a way that depends on
    their level, and is the likely cause, but the two effects have not been separated by
-   a run. With vsum at vcm the latch below returns at ss_cold, so the benches keep tp2
-   and the coefficient carries this offset until the latch is solved another way.
+   a run. With vsum at vcm the latch below returns at ss_cold, so the benches keep tp2.
+   With the chopper's halves on non-overlapping lines the level no longer matters. The
+   nominal run at tt reads 1.6294 with tp2 (run build/chop_coef_nominal_tt, schematic)
+   and 1.6296 with vcm (the same deck with vsum at vcm, scratch run, schematic).
 
 Common-mode latch after clear at ss_cold
    The summing nodes leave clear at the output common mode, vcm, where the tail has about
@@ -168,8 +170,61 @@ Non-overlap too short
 Chop moving inside phase 2 or phase 1
    Clocked by the rising clock edge, chop changed while p2 was still high, because p2
    falls 1.3 to 2.1 ns after that edge. Clocked from the first tap of the gap chain, it
-   moved 0.05 ns after phase 1 started at ss_cold. It is now clocked by the fall of p2,
-   which puts it 0.39 ns (ff_cold) to 0.61 ns (ss_cold) inside the gap.
+   moved 0.05 ns after phase 1 started at ss_cold. Clocked by the fall of p2, it moved
+   0.39 ns (ff_cold) to 0.61 ns (ss_cold) inside the gap. It is now clocked by the
+   top-plate chopper's blank (see "Chopper halves timed from the chop register").
+
+Chopper halves timed from the chop register
+   The first drive of the second integrator's top-plate chopper took both halves'
+   edges from the chop register, the leaving half at once and the entering half after
+   two delay cells. In scratch phases runs (schematic, not kept) the halves overlapped
+   by 0.51 ns at ff_cold, and at ss_cold the entering half moved 0.28 ns after phase 1
+   had begun. The waveforms showed why. At ff_cold the complement lines, which carry
+   the wide pfet gates, rose in 0.85 ns from a nand2_4. At ss_cold the register's
+   output moved 0.51 ns into the 1.8 ns gap, which left the delays after it no room.
+   The halves are now blanked from the fall of p2 until a short delay after the second
+   gap delay, each gate drives its line through a clkinv_8 or clkinv_16, and the chop
+   register is clocked by the blank itself, so chop moves inside the blank.
+
+Chop register too slow at ss_cold
+   Clocked by the blank, the one-times register with the halves' gates on its output
+   took 0.71 ns from clock to output at ss_cold, and the chop edge met the entering
+   half's edge. A four-times register with two inverters on its output, and gates fed
+   from the chop lines, leave at least 0.12 ns between the chop edge and either half's
+   edge (table below).
+
+The table gives the figures of the top-plate chopper's lines from the phases bench
+(runs build/chop_phases_CORNER, schematic). A half counts as off once both of its
+lines are within 10% of their off rails. An edge's place in the gap is read at the
+middle of its swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - both halves off (chopper_nonoverlap)
+     - at least 0.4 ns
+     - 0.849
+     - 0.692
+     - 0.749
+     - 0.569
+   * - halves' edges inside the gap (chopper_in_gap)
+     - at least 0 ns
+     - 0.230
+     - 0.129
+     - 0.189
+     - 0.134
+   * - chop edge inside the time with both halves off (chop_between_halves)
+     - at least 0 ns
+     - 0.280
+     - 0.122
+     - 0.200
+     - 0.184
 
 Logic too large for the whole-circuit runs
    The first generator registered the comparator code into DAC select flip-flops and
@@ -514,6 +569,24 @@ before. Against the moved chopper, the residual chopper charge adds 0.12% at tt 
 0.06% at ff_cold on the nominal runs. If it does not change with the amplifiers' gain,
 this cure would read about +0.06% at tt and near zero at ff_cold with amplifiers of
 80 dB. That was not run.
+
+The drive is now built (see "Chopper halves timed from the chop register"). Over 20
+seeds the coefficient reads 1.6281 to 1.6310 at tt (run build/chop_coef_tt) and 1.6277
+to 1.6317 at ff_cold (run build/chop_coef_ff_cold), against 1.6366 to 1.6413 and 1.6430
+to 1.6492 before, from the schematic with the top plates at tp2. Five or six seeds at
+each corner still read above 1.629875.
+
+Second integrator still gains 0.5% a clock
+   On the nominal run at tt with the new drive, fitted one integrator at a time as
+   above, the second integrator's self-gain is -1.0052 and its x1 weight 0.3772, and
+   the first integrator's self-gain is -0.6244 (scratch copy of the coefficient deck
+   that also samples x2, schematic). With vsum at vcm the same fit gives -1.0055. A
+   scratch run that holds both halves off for 2.2 ns, until 0.5 ns before phase 1,
+   gives -1.0052 and a = 1.6293, so the remaining error does not come from the halves'
+   timing inside the gap. Its cause is not found. The same runs show the second
+   integrator's summing nodes leaving clear 0.57 V above its outputs' common mode
+   (clear_cm2_mv = 570 in run build/chop_coef_nominal_tt), as they did with the old
+   drive (650 mV on seed 11, scratch run), which the next search should include.
 
 The bench's reltol of 1e-3 adds about +0.03%, which the budget can carry, so the bench
 keeps it to save about 16% of its CPU time (82 s against 70 s a run at tt).
