@@ -196,6 +196,9 @@ xratio_6 vdd_alone vcm_alone alone level={0.35*vdd/1.8} level_ac=1
 set num_threads=1
 
 * Check the operating point
+* A zero step deselects ngspice's transient fallback, so an operating point that gmin
+* and source stepping cannot reach stops the run instead of becoming a transient one.
+optran 1 1 1 0 10u 0
 echo "operating point with the phases held"
 op
 let power_mw = -i(vsupply_alone) * v(vdd_alone) * 1000 / 9

@@ -220,13 +220,63 @@ Start-up read the comparators' kick as a common-mode error
    the same run is ready after 10 clocks.
 
 Extracted first integrator without an operating point
-   With INT1's extracted netlist the int1_gain bench spent more than ten CPU-minutes in
-   ngspice's transient operating-point search, after gmin and source stepping failed. A
-   shunt of 1 Tohm on every node (option rshunt) did not help. Started from zero on every
-   node (uic), with clear held for five clocks while the supplies, references and
-   common-mode loops come up, the same run takes about 40 s and reads -0.6235 at tt
-   against -0.6234 on the schematic. The other benches still start from an operating
-   point, so the models configuration simulates INT1's schematic.
+   The transient benches start with clear asserted and every phase low. In that state
+   the extracted INT1 has no operating point that ngspice reaches: dynamic gmin stepping
+   stalls near 0.9 uS, true gmin stepping near 0.36 uS and source stepping near 0.78 V of
+   supply, and ngspice falls back to its transient search, which ran for more than 14
+   CPU-minutes on the int1_gain circuit without ending. The nodes left unconverged are
+   the first amplifier's outputs, summing nodes, ctrl and tail, so the common-mode loop
+   is where Newton fails.
+
+   The extracted netlist has the same nets as the schematic, and its solution is the
+   same. With its parallel fingers merged back into devices with m, it converges by
+   dynamic gmin stepping in 1.8 s and puts x1 within 0.1 uV of the schematic. The extracted
+   amplifier inside the schematic block converges only by true gmin stepping, and the
+   schematic amplifier inside the extracted block by dynamic gmin stepping in 2.3 s. Splitting every
+   finger into its own device does not change the circuit, but it changes the path that
+   gmin stepping follows, and that path meets a fold.
+
+   The fold comes from the clear state itself. Clear joins each summing node to its output
+   and ctrl to both outputs, so the input common mode follows the output common mode, and
+   the input pair and the second stage form a positive common-mode path against the
+   mirror's negative one. Started from zero (uic) on the schematic, the coefficient bench
+   at tt held both amplifiers' outputs near 1.77 V with the first tail at 0.07 V from
+   140 ns until clear fell at 189 ns, and read clear_cm_mv = 747.6 and a_eff = 1.6358
+   against -7.6 and 1.6386 from the operating point. The same start moved int1_step's
+   step from 0.89123 to 0.89176 V. Holding both outputs at 0.93 V through the operating
+   point (.ic) converged in 4 s, but after release the outputs rose to 1.72 V and then
+   fell to 0.41 V, where they stayed until the first phase 2. Neither start is defined,
+   so the benches keep their operating point.
+
+   In the int1_gain circuit at tt, with the transient search off, these did not converge:
+   gmin = 1e-10, gminsteps = 10, srcsteps = 10, itl1 = 1000, abstol = 1e-10, reltol = 1e-3,
+   the Sparse solver, and nodesets on the outputs, summing nodes and ctrl. gminfactor = 3
+   converged in the int1_gain and modulator circuits and failed in the coefficient and
+   int1_step circuits, so it is luck and not a fix.
+
+   The loop benches hold the phases with clear low and close both loops at dc through
+   their aids. There the extracted block converges by dynamic gmin stepping at all four
+   corners, and so does the start-up bench, whose supply ramps from 0 V. The loop benches
+   turn ngspice's transient search off, so a failed operating point stops the run. The
+   int1_gain bench runs from zero (uic) with five clocks of clear, and its own-output gain
+   reads -0.6235 at tt against -0.6234 on the schematic.
+
+   The clear state needs one solution before the transient benches can simulate the
+   extracted block. That is a property of the amplifier's tail and input pair, not of the
+   layout. To check a new amplifier, replace the bench's tran with op, add
+   ``optran 1 1 1 0 10u 0`` (a zero step turns the transient search off), and run the
+   coefficient circuit on the extracted block at each corner.
+
+Loop margins of the extracted first integrator
+   With INT1 extracted, ota1_loop converges at every corner but reads 35.3 deg of
+   differential margin at tt and 34.0 deg at ff_cold, against 64.9 and 57.6 deg on the
+   schematic (runs build/xtr/x_loop1 and build/xtr/s_loop1, nominal devices). Every
+   crossover of the network falls to 10 to 53 MHz, where the schematic's lie at 84 to
+   455 MHz, while the operating point, the output common mode (40.2 mV above vcm) and
+   the power agree. The wiring adds at most 350 fF to a net, and 35 to 69 aF across the
+   probe's break, which explains neither the factor of nine in the hold loop nor the
+   margin. The cause is not yet found. A run of the same bench on the extracted netlist
+   without its wiring capacitors separates the wiring from the device split.
 
 Extracted row judged on the schematic
    In signoff/int1.toml the int1_gain row first read "met on the schematic", because the
@@ -342,10 +392,10 @@ signoff/int1.toml, with its extraction, DRC, LVS and both faults, about 9 CPU-mi
      - 38 to 48 s
    * - int1_gain
      - 13 (5 in clear)
-     - 18 to 24 s on the schematic, about 40 s extracted
+     - 18 to 24 s on the schematic, 65 to 76 s extracted (build/xtr/g0, g1)
    * - ota1_loop, ota2_loop
      - AC, one operating point and two probe runs
-     - 57 to 65 s
+     - 57 to 65 s on the schematic, 84 to 142 s extracted (build/xtr/x_loop1)
    * - modulator
      - 50 (2 in reset)
      - 257 to 309 s
