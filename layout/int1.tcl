@@ -281,8 +281,8 @@ array set ota_size {
     cmfb_p        {8 0.35 4}
     keep          {6 0.8 1}
     ctrl_cap      {14}
-    clear_n       {0.5 1.2 1}
-    clear_p       {0.5 1.2 1}
+    clear_n       {0.5 0.5 1}
+    clear_p       {0.5 0.5 1}
     sense_cap     {7.07}
     out_n         {4 0.15 1}
     out_p         {6 0.35 1}

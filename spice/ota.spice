@@ -136,17 +136,17 @@ xc_ctrl ctrl vss sky130_fd_pr__cap_mim_m3_1 w={control_size} l={control_size}
 * Common-mode sense in clear
 * Clear adds a resistive sense from both outputs to ctrl, so the common-mode loop is
 * closed at dc in the operating point and during clear, and ctrl never floats.
-* Keep these switches near 40 kohm, so that with ctrl's capacitor they act below about
-* 10 MHz. At 3 kohm they bypassed the sense division, and the second amplifier's
-* common mode cycled rail to rail every phase of clear. At 300 kohm the sense was too
-* weak to hold the common mode in clear against the tail path.
-xs_clear_p senp clear ctrl vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.2
+* Keep these switches near 20 kohm, so that with ctrl's capacitor they act below about
+* 15 MHz. At 3 kohm they bypassed the sense division, and the second amplifier's common
+* mode cycled rail to rail every phase of clear at ss_cold. At 40 kohm it cycled through
+* clear at ff_cold.
+xs_clear_p senp clear ctrl vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs_clear_p_b senp clear_b ctrl vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.2
+xs_clear_p_b senp clear_b ctrl vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs_clear_n senn clear ctrl vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1.2
+xs_clear_n senn clear ctrl vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs_clear_n_b senn clear_b ctrl vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.2
+xs_clear_n_b senn clear_b ctrl vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Sense capacitor pairs
