@@ -10,7 +10,7 @@ xintegrate out_p_integrate out_n_integrate fb_p_integrate fb_n_integrate
 
 * Amplifier alone
 * As in int1, and about 0.9 pF a side, the flash and sampling load
-.param fingers=48 zero_length=4.87 control_size=14 load_side=21.06
+.param fingers=48 zero_length=4.87 control_size=12 load_side=21.06
 
 .include benches/ota_loop.spice
 

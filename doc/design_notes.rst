@@ -108,6 +108,75 @@ Common-mode latch after clear at ss_cold
    (4 dB lost at tt). The summing nodes need a higher level at release that does not bias
    the capacitors apart, or a tail that keeps its current at vcm at ss_cold.
 
+Tail out of saturation at vcm
+   At ss_cold the first amplifier's tail of 14 full units kept 0.12 V with the summing
+   nodes 0.05 V below vcm and 0.19 V at 0.05 V above (amplifier alone, schematic), under
+   its saturation voltage of about 0.2 V, and the common-mode loop ratio there was 1.1.
+   A tail of 56 quarter units on a gate of its own keeps about 0.2 V at vcm and raised
+   the ratio from vcm + 0.05 V up to 5.0 at ss_cold (run build/amp/w1, ota1_loop,
+   schematic). The wider drain cost about 7 deg of common-mode margin, which a ctrl
+   capacitor of 14 um in place of 12 um gave back. An input pair of twice the width
+   raised the ratio further but took the differential margin to 49 deg at ss_cold, so
+   the pair kept its size.
+
+Second amplifier latched through clear
+   With the wide tail in both amplifiers, 2 of 20 seeds at ss_cold read about 0.4
+   (coefficient bench, run build/amp/coef7_sc, schematic, before the new chopper drive),
+   and both printed -0.5 to -0.7 V of common mode across the second integrating
+   capacitor at release. The waveform of seed 10 showed an operating point in which the
+   second amplifier was already latched, outputs at 0.59 V and tail at 9 mV, and a
+   common mode that then swung between 0.1 and 1.4 V every phase through clear.
+
+Clear sense of 40 kohm
+   The 3 kohm clear sense joins the outputs to ctrl without the sense division. Switches
+   of about 40 kohm (w = 0.5, l = 1.2), which act only below about 10 MHz, kept both
+   amplifiers near vcm through clear for all 20 seeds at ss_cold (run build/amp/coef7c,
+   schematic), but 9 of 20 seeds at ss_hot read 0.40 to 1.61. In seed 7 the second
+   amplifier's outputs sat at 0.01 to 0.1 V from 104 ns to the end of clear, with ctrl
+   near 0 V and the tail at 6 mV. cmfb had been pulled to 0.77 V by an upward swing of
+   ctrl and rose back only by the mirror diode's own subthreshold current, about 0.4 V
+   in 120 ns, which left the loads on.
+
+Current kept in the mirror diode
+   A 10 uA current from the bias line into cmfb returns it within a phase. With it the
+   failing seeds at ss_hot read normally (scratch runs, schematic), but over all 80 runs
+   15 still missed (run build/amp/coef7d, schematic): 11 of 20 at ff_cold, where the
+   second amplifier's common mode moved between 0.0 and 1.87 V about every 50 ns
+   through clear with ctrl lagging it (seed 1), and the first integrator was still
+   recovering when the fit began. The kept current also moved the output common mode
+   from 42 to 66 mV above vcm (ota1_loop, run build/amp/loop7d), and the startup bench
+   then read x1's common mode 67 mV above vcm at every strobe and never became ready.
+   One more unit in the common-mode pair's tail brought the offset back to about 44 mV.
+   A 20 kohm clear sense made the cycle worse (10 of 20 seeds at tt and 12 at ff_cold
+   outside the limit, in a sign-off run that was stopped before its end), and the
+   3 kohm sense with the kept current left 25 of 80 runs outside and the startup bench
+   not ready at ss_hot, where x1's common mode read 51.5 mV above vcm (run build/amp/b1).
+   A start-up device of 20 uA in place of 5 uA let the first stages leave the lower
+   rail four times faster and recovered the failing seeds at tt in scratch runs, but
+   with the pair's tail rebalanced for it the first amplifier's common-mode margin fell
+   to 43.7 deg and its gain at ss_hot to 74.3 dB (run build/amp/a1). None of these
+   changes is kept.
+
+Common-mode offset of the mirror
+   The output common mode sits about 42 mV above vcm at every corner (ota1_loop,
+   amplifier alone). The 0.35 um loads work at about 0.26 V while their diode works at
+   about 0.9 V, so channel-length modulation leaves the loads well short of twice the
+   diode current, and the sense pair runs unbalanced. A sense device of six fingers
+   against a reference of three brought the offset within 9 mV at every corner, with
+   every margin met (amplifier alone and loop benches, scratch runs, schematic). It is
+   not built, because it lowers the summing nodes by the same 40 mV and its effect on
+   the common-mode cycle through clear was not run.
+
+Common mode through clear
+   All these runs point at clear. While clear is high each summing node is joined to an
+   output, so the tail path follows the output common mode one to one, and for some
+   seeds the common mode relaxes between the rails through clear and leaves the
+   integrating capacitors with up to 0.9 V of common-mode charge at release. The
+   resonator then takes several clocks to recover, and the 12-clock fit, which starts
+   at release, reads low. The next amplifier pass must make the unity-gain buffer that
+   clear forms stable in common mode at every corner, with a loop bench of that network
+   in the manner of ota1_loop, before the coefficient row is run again.
+
 Settling taken by the reference
    int1_step at ss_cold settles in 24.3 ns with the ladder and in 22.2 ns with ideal
    references (schematic), so the ladder's recovery takes about 2 ns of the window.
@@ -393,6 +462,12 @@ corners on the loop benches and on the step bench, from schematic netlists.
      - 57.6 / 49.0 deg (ff_cold)
      - 22.5 ns (ss_cold), 24.1 ns (ss_hot)
      - 76.4 dB (ss_hot)
+   * - 7
+     - tail of 56 quarter units on its own gate, ctrl capacitor of 14 um (first amplifier),
+       10 uA kept in the mirror diode, clear sense near 20 kohm
+     - 58.0 / 51.7 deg (ff_cold / ss_hot)
+     - see the sign-off run below
+     - 75.6 dB (ss_hot)
 
 Pass 6 was run at all four corners on both loop benches and at both slow corners on the
 step bench, from schematic netlists with nominal devices. The figures of passes 4 and 5
@@ -409,7 +484,7 @@ that the common-mode error shrinks every phase instead of overshooting, and must
 it with a transient of the integrator at ss over mismatch seeds, not only with the loop
 probe.
 
-Pass 6 is the design now. It meets every locked margin at every corner: the first
+Pass 6 met every locked margin at every corner: the first
 amplifier's differential margin is 57.6 deg at its worst corner, ff_cold, and its
 common-mode margin 49.0 deg; the second amplifier's are 56.1 and 55.7 deg, both at
 ff_cold. The first integrator settles in 22.5 ns at ss_cold and 24.1 ns at ss_hot,
@@ -423,7 +498,9 @@ into the common-mode cycle for 4 of 20 seeds at ss_cold and 2 of 20 at ss_hot (a
 coefficient carries the offset of "Coefficient moved by the top-plate level": over 20
 seeds the other runs read 1.6293 to 1.6316 at ss_cold, 1.6366 to 1.6413 at tt, 1.6316 to
 1.6373 at ss_hot and 1.6430 to 1.6492 at ff_cold (coefficient bench, schematic, clean
-CI run). resonator_coefficient stays open.
+CI run).
+
+PASS7_PARAGRAPH
 
 Bench CPU time
 --------------

@@ -264,9 +264,7 @@ array set ota_size {
     casn_n        {0.7 1 1}
     casp_n        {2 0.5 1}
     casp_p        {3 1 1}
-    tbias_p       {12 0.8 1}
-    tbias_n       {2 0.5 4}
-    tail          {2 0.5 56}
+    tail          {2 0.5 14}
     input         {4 0.5 8}
     start         {0.5 0.5 1}
     cascode_n     {4 0.5 4}
@@ -279,10 +277,9 @@ array set ota_size {
     cm_tail       {2 0.5 7}
     cm_pair       {4 0.5 4}
     cmfb_p        {8 0.35 4}
-    keep          {6 0.8 1}
-    ctrl_cap      {14}
-    clear_n       {0.5 0.5 1}
-    clear_p       {0.5 0.5 1}
+    ctrl_cap      {12}
+    clear_n       {1 0.15 1}
+    clear_p       {3 0.35 1}
     sense_cap     {7.07}
     out_n         {4 0.15 1}
     out_p         {6 0.35 1}
@@ -311,9 +308,7 @@ proc ota_devices {} {
     lappend list [ota_fet xota_mn_casn nfet_01v8_lvt casn_n ${o}casn ${o}casn ${o}tail vss]
     lappend list [ota_fet xota_mn_casp nfet_01v8 casp_n ${o}casp ${o}nbias vss vss]
     lappend list [ota_fet xota_mp_casp pfet_01v8_lvt casp_p ${o}casp ${o}casp vdd vdd]
-    lappend list [ota_fet xota_mp_tbias pfet_01v8 tbias_p ${o}tbias bias vdd vdd]
-    lappend list [ota_fet xota_mn_tbias nfet_01v8 tbias_n ${o}tbias ${o}tbias vss vss]
-    lappend list [ota_fet xota_mn_tail nfet_01v8 tail ${o}tail ${o}tbias vss vss]
+    lappend list [ota_fet xota_mn_tail nfet_01v8 tail ${o}tail ${o}nbias vss vss]
     foreach side {p n} input {sumb suma} out {outp outn} {
         lappend list [ota_fet xota_m_input_$side nfet_01v8_lvt input ${o}drain_$side $input ${o}tail vss]
         lappend list [ota_fet xota_m_start_$side nfet_01v8 start ${o}drain_$side ${o}nbias vss vss]
@@ -329,7 +324,6 @@ proc ota_devices {} {
     lappend list [ota_fet xota_mn_cm_sense nfet_01v8_lvt cm_pair ${o}cmfb ${o}ctrl ${o}cm_tail vss]
     lappend list [ota_fet xota_mn_cm_reference nfet_01v8_lvt cm_pair vdd vcm ${o}cm_tail vss]
     lappend list [ota_fet xota_mp_cmfb pfet_01v8 cmfb_p ${o}cmfb ${o}cmfb vdd vdd]
-    lappend list [ota_fet xota_mp_keep pfet_01v8 keep ${o}cmfb bias vdd vdd]
     lappend list [cap xota_c_ctrl [lindex $ota_size(ctrl_cap) 0] ${o}ctrl vss]
     foreach side {p n} output {fbp fbn} {
         lappend list [ota_fet xota_s_clear_$side nfet_01v8_lvt clear_n $output clear ${o}ctrl vss]

@@ -34,22 +34,13 @@ xmn_casp casp nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5
 xmp_casp casp casp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Tail gate
-* One unit of 20 uA into four unit devices, so each tail device carries a quarter unit
-* and the tail keeps saturation with about half the drain voltage of a full unit.
-xmp_tbias tbias bias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.8
-+ ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmn_tbias tbias tbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=4
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * Tail
-* 56 quarter units, 280 uA. At vcm and ss_cold the tail has about 0.2 V, where a
-* full-unit tail left saturation and the common-mode loop turned positive.
-xmn_tail tail tbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=56
+* 14 units, 280 uA
+xmn_tail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=14
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * First stage, inp side
-* lvt for headroom above the tail at vcm, moderate inversion for gm near 1.5 mS
+* lvt for headroom above the tail at VCM, moderate inversion for gm near 1.5 mS
 xm_input_p drain_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * About 5 uA, so a first stage whose input pair is cut off still pulls its output down
@@ -66,7 +57,7 @@ xm_load_p load_p cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=8
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * First stage, inn side
-* lvt for headroom above the tail at vcm, moderate inversion for gm near 1.5 mS
+* lvt for headroom above the tail at VCM, moderate inversion for gm near 1.5 mS
 xm_input_n drain_n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=8
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * About 5 uA, so a first stage whose input pair is cut off still pulls its output down
@@ -124,11 +115,6 @@ xmn_cm_reference vdd vcm cm_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4
 * Half of each load, so the loads carry twice the sense current
 xmp_cmfb cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 m=4
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Keep 10 uA in the mirror diode, so cmfb returns within a phase once the sense pair lets
-* go. Without it a high common-mode swing left cmfb low and the loads on for more than
-* 100 ns at ss_hot, and the outputs stayed at the lower rail through clear.
-xmp_keep cmfb bias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.8
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
 * Divide the sensed common mode, so the common-mode crossover sits near 60 MHz at tt.
 * Each integrator sets the size for its own second stage.
 xc_ctrl ctrl vss sky130_fd_pr__cap_mim_m3_1 w={control_size} l={control_size}
@@ -136,18 +122,14 @@ xc_ctrl ctrl vss sky130_fd_pr__cap_mim_m3_1 w={control_size} l={control_size}
 * Common-mode sense in clear
 * Clear adds a resistive sense from both outputs to ctrl, so the common-mode loop is
 * closed at dc in the operating point and during clear, and ctrl never floats.
-* Keep these switches near 20 kohm, so that with ctrl's capacitor they act below about
-* 15 MHz. At 3 kohm they bypassed the sense division, and the second amplifier's common
-* mode cycled rail to rail every phase of clear at ss_cold. At 40 kohm it cycled through
-* clear at ff_cold.
-xs_clear_p senp clear ctrl vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs_clear_p_b senp clear_b ctrl vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs_clear_n senn clear ctrl vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs_clear_n_b senn clear_b ctrl vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs_clear_p senp clear ctrl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_clear_p_b senp clear_b ctrl vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+xs_clear_n senn clear ctrl vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs_clear_n_b senn clear_b ctrl vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Sense capacitor pairs
 * One pair senses while the other is emptied to vcm on both plates, so each phase starts
