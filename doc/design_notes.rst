@@ -117,7 +117,9 @@ Tail out of saturation at vcm
    schematic). The wider drain cost about 7 deg of common-mode margin, which a ctrl
    capacitor of 14 um in place of 12 um gave back. An input pair of twice the width
    raised the ratio further but took the differential margin to 49 deg at ss_cold, so
-   the pair kept its size.
+   the pair kept its size. This change and those in the notes below, to "Common mode
+   through clear", were tried in pass 7 and are not kept (see "Amplifier attempts on the
+   open limits").
 
 Second amplifier latched through clear
    With the wide tail in both amplifiers, 2 of 20 seeds at ss_cold read about 0.4
@@ -462,12 +464,13 @@ corners on the loop benches and on the step bench, from schematic netlists.
      - 57.6 / 49.0 deg (ff_cold)
      - 22.5 ns (ss_cold), 24.1 ns (ss_hot)
      - 76.4 dB (ss_hot)
-   * - 7
-     - tail of 56 quarter units on its own gate, ctrl capacitor of 14 um (first amplifier),
-       10 uA kept in the mirror diode, clear sense near 20 kohm
-     - 58.0 / 51.7 deg (ff_cold / ss_hot)
-     - see the sign-off run below
-     - 75.6 dB (ss_hot)
+   * - 7 (not kept)
+     - tail of 56 quarter units on its own gate and a ctrl capacitor of 14 um, in both
+       amplifiers and then in the first only, with and without 10 uA kept in the mirror
+       diode, clear senses of 3, 20 and 40 kohm
+     - 57.6 / 49.4 deg (ff_cold / ss_hot), run build/amp/w1
+     - not run
+     - 76.1 dB (ss_hot), run build/amp/w1
 
 Pass 6 was run at all four corners on both loop benches and at both slow corners on the
 step bench, from schematic netlists with nominal devices. The figures of passes 4 and 5
@@ -500,7 +503,16 @@ seeds the other runs read 1.6293 to 1.6316 at ss_cold, 1.6366 to 1.6413 at tt, 1
 1.6373 at ss_hot and 1.6430 to 1.6492 at ff_cold (coefficient bench, schematic, clean
 CI run).
 
-PASS7_PARAGRAPH
+Pass 7 tried the changes in the notes from "Tail out of saturation at vcm" to "Common
+mode through clear". Each was run on the coefficient bench over 20 seeds at the four
+corners, and none brought the row inside its limit. The version with the wide tail and
+the 3 kohm sense in both amplifiers (run build/amp/w1, schematic) met every margin and
+the startup row (8 to 12 cycles), and its running common-mode loop ratio rose to 5.0 and
+3.7 at ss_cold. But 17 of its 80 coefficient runs missed, 12 of them where the common
+mode cycled through clear, against about 17 for pass 6 with the new chopper drive. With
+the wide tail in the first amplifier only, 9 of the 20 runs at tt missed (run
+build/amp/h1, stopped after tt). The design therefore stays at pass 6, and its figures
+below come from the sign-off run of that design with the new chopper drive.
 
 Bench CPU time
 --------------
