@@ -508,11 +508,20 @@ mode through clear". Each was run on the coefficient bench over 20 seeds at the 
 corners, and none brought the row inside its limit. The version with the wide tail and
 the 3 kohm sense in both amplifiers (run build/amp/w1, schematic) met every margin and
 the startup row (8 to 12 cycles), and its running common-mode loop ratio rose to 5.0 and
-3.7 at ss_cold. But 17 of its 80 coefficient runs missed, 12 of them where the common
-mode cycled through clear, against about 17 for pass 6 with the new chopper drive. With
-the wide tail in the first amplifier only, 9 of the 20 runs at tt missed (run
-build/amp/h1, stopped after tt). The design therefore stays at pass 6, and its figures
-below come from the sign-off run of that design with the new chopper drive.
+3.7 at ss_cold. But 17 of its 80 coefficient runs missed, 12 of them below 1.62 after the
+common mode had cycled through clear, against 21 for pass 6 with the new chopper drive,
+of which 6 read below 1.62 and 15 just above the limit. With the wide tail in the first
+amplifier only, 9 of the 20 runs at tt missed (run build/amp/h1, stopped after tt). A
+functional miss weighs more than a miss of 0.05%, so the design stays at pass 6.
+
+With the new chopper drive the sign-off run of pass 6 (build/signoff/lasso_notch in the
+amp worktree, schematic, the same netlists as the clean CI run) reads the coefficient at
+1.6281 to 1.6310 at tt and 1.6277 to 1.6317 at ff_cold, with 6 and 5 seeds above
+1.629875. At ss_cold 4 seeds read 0.18 to 0.51 and one 1.6117, and the others 1.6249 to
+1.6271. At ss_hot one seed reads 0.97 and the others 1.6268 to 1.6332, four of them
+above the limit. The notch reads 6.394, 6.394, 6.419 and 6.410 MHz, the startup bench is
+ready after 10, 9, 9 and 8 cycles, and INT1 settles in 22.61 ns at ss_cold and 24.14 ns
+at ss_hot. resonator_coefficient stays open.
 
 Bench CPU time
 --------------
@@ -558,6 +567,16 @@ signoff/int1.toml, with its extraction, DRC, LVS and both faults, about 9 CPU-mi
    * - logic_reset
      - Icarus
      - under 1 s
+
+The sign-off run of pass 6 with the new chopper drive, eight runs at a time, took 31
+minutes and 179 CPU-minutes for the models configuration, and 16 CPU-minutes for
+signoff/int1.toml. Every bench took about 1.5 times its time in build/full, the
+unchanged block benches too. The same ota1_loop run at ss_cold took 67 s alone, against
+56 s earlier on the same day and about 87 s inside the eight-way run, so both the
+machine's speed and the sharing of its memory inflate the CPU time. modulator_tt
+printed 1,106 s of CPU (6.8 s a clock), also because the phase generator grew from 354
+to 468 MOSFET instances with the chopper lines. CI therefore runs four benches at a
+time.
 
 The first cut's whole circuit cost about 7 s of CPU a clock at tt with KLU, 1.3 times
 less than with ngspice's default solver and with identical results to 0.1 mV.

@@ -149,8 +149,12 @@ CI-time amendment to the plan added the rows A1 to A5.
    * - L4
      - The coefficient centred at +0.10% at tt and read up to +0.41% at ff_cold.
      - serious
-     - The cause is found once L1 is fixed and the systematic part brought under 0.1%.
-     - ``resonator_coefficient`` row; the note on the systematic error in
+     - The main cause was found: the second integrator's top-plate chopper conducted on
+       both halves while chop moved. Its halves now have non-overlapping lines from the
+       phase generator. About +0.2% remains at tt from a second-integrator self-gain of
+       -1.005 whose cause is not found.
+     - ``resonator_coefficient`` row; ``chopper_nonoverlap`` and the other chopper rows
+       of the ``phases`` bench; the note on the systematic error in
        ``doc/design_notes.rst``.
    * - L5
      - The loop benches replace the switched-capacitor CMFB with a 10 Mohm path and

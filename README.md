@@ -55,22 +55,23 @@ ngspice run through `signoff run signoff/lasso_notch.toml` (schematic netlists) 
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| tone_typical (modulator_tt) | -6.5 to -5.5 dBFS | -5.93 | | | | met |
-| power (modulator_tt) | at most 10 mW | 7.56 | | | | met |
-| resonator_coefficient (coefficient, 20 seeds) | 1.620125 to 1.629875 | 1.6366 to 1.6413 | 4 seeds latch, the others 1.6293 to 1.6316 | 2 seeds latch, the others 1.6316 to 1.6373 | 1.6430 to 1.6492 | open |
-| notch_all_corners (modulator) | 6.380 to 6.450 MHz | 6.383 | 6.404 | 6.419 | 6.425 | met |
+| tone_typical (modulator_tt) | -6.5 to -5.5 dBFS | -6.01 | | | | met |
+| power (modulator_tt) | at most 10 mW | 7.58 | | | | met |
+| resonator_coefficient (coefficient, 20 seeds) | 1.620125 to 1.629875 | 1.6281 to 1.6310, 6 seeds above | 4 seeds at 0.18 to 0.51 and one at 1.6117, the others 1.6249 to 1.6271 | one seed at 0.97, the others 1.6268 to 1.6332, 4 above | 1.6277 to 1.6317, 5 seeds above | open |
+| notch_all_corners (modulator) | 6.380 to 6.450 MHz | 6.394 | 6.394 | 6.419 | 6.410 | met |
 | ota1_phase_margin (ota1_loop) | at least 55 deg | 64.9 | 62.0 | 71.8 | 57.6 | met |
 | ota1_cm_phase_margin (ota1_loop) | at least 45 deg | 50.2 | 51.6 | 50.4 | 49.0 | met |
 | ota2_phase_margin (ota2_loop) | at least 55 deg | 61.1 | 81.2 | 67.2 | 56.1 | met |
-| ota2_cm_phase_margin (ota2_loop) | at least 45 deg | 56.7 | 57.1 | 56.7 | 55.6 | met |
-| int1_settling (int1_step) | at most 25 ns | | 22.5 | 24.1 | | met |
-| startup (startup) | at most 32 cycles | 10 | 8 | 9 | 9 | met |
+| ota2_cm_phase_margin (ota2_loop) | at least 45 deg | 56.7 | 57.1 | 56.7 | 55.7 | met |
+| int1_settling (int1_step) | at most 25 ns | | 22.6 | 24.1 | | met |
+| startup (startup) | at most 32 cycles | 10 | 9 | 9 | 8 | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | | met |
 | int1_own_gain (int1_gain), extracted INT1 | -0.629875 to -0.620125 | -0.6235 | -0.6257 | -0.6229 | -0.6290 | met |
 | int1_own_gain (int1_gain), schematic | -0.629875 to -0.620125 | -0.6234 | -0.6240 | -0.6233 | -0.6237 | met |
 | ota1_open_loop_gain, ota2_open_loop_gain (loop benches) | at least 80 dB | 78.3 | 82.9 | 76.4 | 80.6 | open |
 | ota1_cm_loop_ratio (ota1_loop) | at least 3 | 0.89 | 0.59 | 0.71 | 1.61 | open |
 | ota2_cm_loop_ratio (ota2_loop) | at least 3 | 0.56 | 0.37 | 0.44 | 1.02 | open |
+| chopper_nonoverlap (phases) | at least 0.4 ns | 0.85 | 0.69 | 0.75 | 0.57 | met |
 | peak_sndr, sfdr, model_agreement, logic rows | | | | | | open, not built |
 
 The int1_own_gain row is the project's own. It fits INT1's own-output gain 1 - a after
@@ -81,8 +82,10 @@ behaviour of the switched-capacitor loop is judged by the coefficient and startu
 transients. The project's other rows hold at every corner: the transmission gate's
 largest on-resistance is 131, 286, 192 and 87 ohm (limit 300), the comparator decides in
 1.21, 1.33, 1.48 and 0.98 ns (limit 5), the reference settles to within 0.0015% of V_R
-(limit 0.03%), and the phases keep 1.76, 1.79, 1.92 and 1.21 ns of non-overlap (limit
-1) with 1.11, 1.24, 1.35 and 0.78 ns of early lead (limit 0.5).
+(limit 0.03%), and the phases keep 1.77, 1.76, 1.87 and 1.23 ns of non-overlap (limit
+1) with 1.11, 1.24, 1.35 and 0.78 ns of early lead (limit 0.5). The top-plate chopper's
+two halves move at least 0.12 ns inside the gap before phase 1, and chop moves at least
+0.12 ns inside the time when both halves are off.
 
 The first integrator in `signoff/int1.toml` has zero DRC errors in the kit's KLayout
 deck and in Magic's full rules, matches its schematic in LVS, and covers 85,711 um².
