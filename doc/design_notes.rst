@@ -514,8 +514,8 @@ of which 6 read below 1.62 and 15 just above the limit. With the wide tail in th
 amplifier only, 9 of the 20 runs at tt missed (run build/amp/h1, stopped after tt). A
 functional miss weighs more than a miss of 0.05%, so the design stays at pass 6.
 
-With the new chopper drive the sign-off run of pass 6 (build/signoff/lasso_notch in the
-amp worktree, schematic, the same netlists as the clean CI run) reads the coefficient at
+With the new chopper drive the sign-off run of pass 6 (run build/amp/signoff_pass6,
+schematic, the same netlists as the clean CI run) reads the coefficient at
 1.6281 to 1.6310 at tt and 1.6277 to 1.6317 at ff_cold, with 6 and 5 seeds above
 1.629875. At ss_cold 4 seeds read 0.18 to 0.51 and one 1.6117, and the others 1.6249 to
 1.6271. At ss_hot one seed reads 0.97 and the others 1.6268 to 1.6332, four of them
