@@ -495,10 +495,10 @@ inside 25 ns but short of the 22 ns aim at ss_hot, where the ladder takes about 
 The gain over +-0.4 V a side is 76.4 dB at ss_hot and 78.3 dB at tt, short of 80 dB. The
 common-mode loop ratio from vcm + 0.05 V up, where the summing nodes stay after release,
 is 2.9 to 9.1 for the first amplifier and 1.8 to 5.7 for the second, and it falls to 0.4
-to 1.6 at the levels that the first clocks of clear reach. The resonator still falls
-into the common-mode cycle for 4 of 20 seeds at ss_cold and 2 of 20 at ss_hot (against
-14 and 11 in the first cut), and none at tt or ff_cold. With the top plates at tp2 its
-coefficient carries the offset of "Coefficient moved by the top-plate level": over 20
+to 1.6 at the levels that the first clocks of clear reach. Before the new chopper
+drive the resonator fell into the common-mode cycle for 4 of 20 seeds at ss_cold and 2
+of 20 at ss_hot (against 14 and 11 in the first cut), and none at tt or ff_cold. With
+the top plates at tp2 its coefficient carried the offset of "Coefficient moved by the top-plate level": over 20
 seeds the other runs read 1.6293 to 1.6316 at ss_cold, 1.6366 to 1.6413 at tt, 1.6316 to
 1.6373 at ss_hot and 1.6430 to 1.6492 at ff_cold (coefficient bench, schematic, clean
 CI run).
