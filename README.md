@@ -47,7 +47,7 @@ closed, and the resonator starts empty.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run`, a transistor-level
+Every figure below comes from the clean-clone run of `.ci/run` described under Getting started, a transistor-level
 ngspice run through `signoff run signoff/lasso_notch.toml` (schematic netlists) or
 `signoff run signoff/int1.toml` (extracted INT1, capacitance only). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
 -40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). A row marked open stands on
@@ -132,10 +132,13 @@ make test
 Both install the Python packages first. CI (`.ci/run`) builds the phase generator's
 netlist and the drawn first integrator, runs the tests, then runs `signoff run` on each
 configuration in `signoff/` and prints its CPU time against a budget of 200 CPU-minutes.
-On a clean clone with eight cores and an empty HOME the whole of `.ci/run` took 21 min
-37 s and 120.8 CPU-minutes, of which the two sign-off runs took 1,274 s and the
-162-clock typical run about 12 CPU-minutes. On a two-core machine the same CPU time
-should take about 60 minutes. That has not been run.
+On a clean clone with eight cores and an empty HOME, signing off four benches at a
+time, the whole of `.ci/run` took 54 min 13 s and 201.6 CPU-minutes, and it failed on
+the budget alone: both sign-off runs ended as expected (`SIGNOFF PASS` for
+signoff/int1.toml, `SIGNOFF OPEN` for signoff/lasso_notch.toml). The coefficient runs
+at ss_cold, where the common mode cycles through clear, and the larger phase generator
+take most of the increase over the 120.8 CPU-minutes of the run before the chopper
+drive. A 2-core run has not been made.
 
 `make signoff` runs the whole sign-off, and `make sim BENCH=coefficient CORNER=ss_cold`
 runs one bench at one corner. `make layout` draws the first integrator, `make crossings`
