@@ -136,8 +136,8 @@ ctb6 tb6 0 5f
 * Settle the floating nodes
 xaid_sum1 x1_p x1_n xint1.suma xint1.sumb tp2 sum_aid
 xaid_sum2 w_p w_n xint2.suma xint2.sumb tp2 sum_aid
-xaid1 x1_p x1_n xint1.xota.ctrl ctrl_aid
-xaid2 w_p w_n xint2.xota.ctrl ctrl_aid
+xaid1 x1_p x1_n xint1.xota_ctrl ctrl_aid
+xaid2 w_p w_n xint2.xota_ctrl ctrl_aid
 
 .ends network
 
@@ -159,10 +159,10 @@ rclock_on vdd clock_on 100
 rclock_off 0 clock_off 100
 vlevel sum vcm dc {level} ac {level_ac}
 xota in_p in_n out_p out_n out_p out_n vcm
-+ clock_on clock_off clock_off clock_on clock_off clock_on vdd 0 bias ota fingers={fingers} zero_length={zero_length} control_size={control_size}
++ clock_on clock_off clock_off clock_on clock_off clock_on vdd 0 bias ctrl ota fingers={fingers} zero_length={zero_length} control_size={control_size}
 xc_load_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w={load_side} l={load_side}
 xc_load_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w={load_side} l={load_side}
-xaid out_p out_n xota.ctrl ctrl_aid
+xaid out_p out_n ctrl ctrl_aid
 icommon_p 0 out_p dc 0 ac {common_ac}
 icommon_n 0 out_n dc 0 ac {common_ac}
 vswing swing_target 0 {swing}
@@ -320,7 +320,7 @@ echo "a0_db = $&a0_db"
 * Within a phase the output common mode reaches ctrl through the sense capacitor
 * against ctrl's own capacitance, so an output step moves ctrl by this fraction.
 let common = (ac1.v(xgain_middle.out_p)[first] + ac1.v(xgain_middle.out_n)[first]) / 2
-let division = abs(ac1.v(xgain_middle.xota.ctrl)[first] / common)
+let division = abs(ac1.v(xgain_middle.ctrl)[first] / common)
 echo "sense division: $&division"
 
 * Read the common-mode loop ratio at 10 Hz
@@ -333,12 +333,12 @@ echo "sense division: $&division"
 * from vcm + 0.05 V up, the range the summing nodes keep once clear is released. The
 * two lower levels occur only in the first clocks of clear, where the clear sense
 * closes the loop with a division of 1.
-let slope_1 = abs(ac1.v(xratio_1.xota.ctrl)[0])
-let slope_2 = abs(ac1.v(xratio_2.xota.ctrl)[0])
-let slope_3 = abs(ac1.v(xratio_3.xota.ctrl)[0])
-let slope_4 = abs(ac1.v(xratio_4.xota.ctrl)[0])
-let slope_5 = abs(ac1.v(xratio_5.xota.ctrl)[0])
-let slope_6 = abs(ac1.v(xratio_6.xota.ctrl)[0])
+let slope_1 = abs(ac1.v(xratio_1.ctrl)[0])
+let slope_2 = abs(ac1.v(xratio_2.ctrl)[0])
+let slope_3 = abs(ac1.v(xratio_3.ctrl)[0])
+let slope_4 = abs(ac1.v(xratio_4.ctrl)[0])
+let slope_5 = abs(ac1.v(xratio_5.ctrl)[0])
+let slope_6 = abs(ac1.v(xratio_6.ctrl)[0])
 let ratios = vector(6)
 let ratios[0] = division / slope_1
 let ratios[1] = division / slope_2

@@ -179,6 +179,23 @@ Common mode through clear
    clear forms stable in common mode at every corner, with a loop bench of that network
    in the manner of ota1_loop, before the coefficient row is run again.
 
+Second amplifier's common-mode cycle from its operating point
+   With the bench phases started inside phase 1 (see "Operating point in the gap between
+   the phases"), seed 2 at ss_cold still read 0.0066 in the local sign-off run
+   build/op8/signoff_lasso. Its waveform (build/op8/s2w, schematic) shows the second
+   amplifier already out of place in the operating point, with clear asserted: output
+   common mode 0.60 V, tail 24 mV, and the common-mode pair's own tail at 0.12 V, where
+   both devices of the pair still conduct. Through clear the common mode rose in each
+   phase 2, when the top plates at vsum dump into the summing nodes, to 0.95 to 1.19 V,
+   and fell in each phase 1 to 0.21 to 0.60 V. After release it swung between 0.00 V in
+   phase 1, with the first-stage outputs at 1.70 V and the tail at 7 mV, and 1.55 V in
+   phase 2, while ctrl stayed between 0.69 and 0.90 V. In phase 1 the summing nodes
+   follow the outputs through C_I, so the positive path through the tail wins whenever
+   the tail leaves saturation. That is the common-mode loop ratio of 0.37 that
+   ota2_loop prints at ss_cold. The cure needs a tail that stays in saturation over the
+   whole common-mode swing of phase 1, or a path that holds the summing nodes' common
+   mode in phase 1, and it waits for the next amplifier pass.
+
 Settling taken by the reference
    int1_step at ss_cold settles in 24.3 ns with the ladder and in 22.2 ns with ideal
    references (schematic), so the ladder's recovery takes about 2 ns of the window.
@@ -312,6 +329,28 @@ Kit cells without junction areas
 
 Simulation
 ----------
+
+Operating point in the gap between the phases
+   The benches that take their phases from bench sources started with every phase line
+   low, in the gap before phase 1, where every switched-capacitor node floats at dc. At
+   ss_cold the operating point of 11 of the 20 coefficient runs then fell back on
+   ngspice's transient search from zero (the clean CI run of the chopper drive). Each
+   of those runs cost 229 to 308 s against about 40 s, and four of them left the second
+   amplifier in its common-mode cycle and read 0.18 to 0.51. The bench phases now hold
+   phase 1 from t = 0 until its first edge (benches/bench_phases.spice), so the
+   operating point falls inside a phase 1 with clear asserted, as it does in the
+   circuit, whose gap lasts about 1.5 ns. In the local sign-off run
+   build/op8/signoff_lasso the 20 coefficient runs at ss_cold took 780 s in all against
+   3,213 s. Nine still needed the transient search, none of them for more than 173 s,
+   and 2 seeds missed (0.0066 and 1.5976) against 5.
+
+Scratch runs without sign-off's start-up file
+   signoff writes its own .spiceinit (build/signoff/lasso_notch/spice), which sets
+   ngbehavior=hsa among other options. A copy of a run folder simulated without it
+   gives other figures from the same netlist: the coefficient run of seed 2 at ss_cold
+   read 1.6264 by hand and 0.0066 in the sign-off run. Scratch runs therefore set
+   SPICE_USERINIT_DIR to that folder. Whether the earlier scratch runs named in these
+   notes had it was not checked.
 
 Whole-circuit runs too slow
    At reltol = 1e-4 the whole circuit cost about 40 s of CPU a clock. At the default

@@ -8,7 +8,9 @@
 * Amplifier
 * The common-mode loop senses fbp and fbn, so a probe between the outputs and the
 * feedback side opens the differential and the common-mode loops together.
-xota sumb suma outp outn fbp fbn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias ota fingers=48 control_size=12
+* The control node carries the name that the layout labels, so a bench reaches
+* xint1.xota_ctrl in the schematic and in the extracted block alike.
+xota sumb suma outp outn fbp fbn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias xota_ctrl ota fingers=48 control_size=12
 
 * Integrating capacitors
 * Every unit is its own instance, because copies made with m share one mismatch draw.

@@ -7,7 +7,7 @@
 + p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b clear clear_b vdd vss bias
 
 * Amplifier
-xota sumb suma wp wn fbp fbn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias ota fingers=18 control_size=18
+xota sumb suma wp wn fbp fbn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias xota_ctrl ota fingers=18 control_size=18
 
 * Integrating capacitors
 xcip0 suma fbp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85

@@ -1,6 +1,6 @@
 * Integrator OTA
 
-.subckt ota inp inn outp outn senp senn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias fingers=18 zero_length=4.87 control_size=14
+.subckt ota inp inn outp outn senp senn vcm p1 p1_b p2 p2_b clear clear_b vdd vss bias ctrl fingers=18 zero_length=4.87 control_size=14
 
 * Reference diode
 * The bias pin sinks 20 uA, and every current below is a multiple of it.
