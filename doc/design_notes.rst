@@ -432,16 +432,42 @@ Extracted first integrator without an operating point
    ``optran 1 1 1 0 10u 0`` (a zero step turns the transient search off), and run the
    coefficient circuit on the extracted block at each corner.
 
+   With the bench phases started inside phase 1 (see "Operating point in the gap between
+   the phases") the extracted block reaches an operating point in the coefficient
+   circuit: by gmin stepping at tt and through the transient search at ss_cold. The
+   coefficient reads 1.6304 at tt (seed 5) and 1.6281 at ss_cold (seed 10), against
+   1.6294 and 1.6259 on the schematic (scratch runs build/op8/xcoef with sign-off's
+   start-up file).
+
 Loop margins of the extracted first integrator
-   With INT1 extracted, ota1_loop converges at every corner but reads 35.3 deg of
-   differential margin at tt and 34.0 deg at ff_cold, against 64.9 and 57.6 deg on the
-   schematic (runs build/xtr/x_loop1 and build/xtr/s_loop1, nominal devices). Every
-   crossover of the network falls to 10 to 53 MHz, where the schematic's lie at 84 to
-   455 MHz, while the operating point, the output common mode (40.2 mV above vcm) and
-   the power agree. The wiring adds at most 350 fF to a net, and 35 to 69 aF across the
-   probe's break, which explains neither the factor of nine in the hold loop nor the
-   margin. The cause is not yet found. A run of the same bench on the extracted netlist
-   without its wiring capacitors separates the wiring from the device split.
+   With INT1 extracted, ota1_loop read 35.3 deg of differential margin at tt and 34.0
+   deg at ff_cold, against 64.9 and 57.6 deg on the schematic (runs build/xtr/x_loop1
+   and build/xtr/s_loop1, nominal devices), and every crossover of the network fell to
+   10 to 53 MHz, while the operating point, the output common mode and the power agreed.
+   Part of this was the bench. Its 10 Mohm control aid reached xint1.xota.ctrl, a name
+   that exists only in the schematic, because the extracted block calls the net
+   xota_ctrl, so the extracted ctrl had no aid. The amplifier now takes ctrl as a port,
+   and both integrators name the net xota_ctrl, so the aid reaches it in both netlists.
+   The schematic's figures did not change (64.93 deg at tt, run build/op8/sim_loop).
+
+   With the aid on the extracted ctrl the hold loop reads 42.5 MHz and 58.8 deg, and the
+   integrating loop 41.6 MHz and 35.3 deg, at tt (scratch run build/op8/xloop/ext_aid).
+   Without the 1,553 wiring capacitors the extracted block reads 495 MHz and 64.1 deg in
+   the hold loop and 53.5 deg of common-mode margin, as the schematic does
+   (build/op8/xloop/ext_nocw). Removing one group of wiring capacitors at a time, on the
+   amplifier's own nets, the outputs and feedback sides, the summing nodes or the
+   supplies, gave hold-loop readings scattered from 47 to 525 MHz, so no single net
+   explains the reading, and it is not yet understood.
+
+   The step bench answers the same question in the time domain. On the extracted block
+   at ss_hot, int1_step is still outside its 0.1% band when its 27.4 ns window ends,
+   against 24.1 ns on the schematic. With all wiring capacitors removed it settles in
+   23.5 ns, and with only those of the summing nodes removed in 26.7 ns (scratch runs
+   build/op8/xstep). The drawn block's wiring therefore costs more than the 0.9 ns of
+   margin that the schematic leaves at ss_hot. The summing nodes carry 127 fF of wiring
+   each, the top-plate buses 348 fF, of which 189 fF goes to their vss shields, and the
+   feedback sides 198 fF. The fix is a faster first amplifier or a lighter top-plate
+   and summing-node wiring, and it waits for the next amplifier pass.
 
 Extracted row judged on the schematic
    In signoff/int1.toml the int1_gain row first read "met on the schematic", because the
@@ -562,13 +588,21 @@ above the limit. The notch reads 6.394, 6.394, 6.419 and 6.410 MHz, the startup 
 ready after 10, 9, 9 and 8 cycles, and INT1 settles in 22.61 ns at ss_cold and 24.14 ns
 at ss_hot. resonator_coefficient stays open.
 
+With the bench phases started inside phase 1 (run build/op8/signoff_lasso, the same
+amplifiers) the coefficient reads 1.6280 to 1.6326 at tt and 1.6277 to 1.6313 at
+ff_cold, with 4 and 5 seeds above the limit. At ss_cold seeds 2 and 16 read 0.0066 and
+1.5976 and the others 1.6249 to 1.6278. At ss_hot seed 18 reads 0.3045 and the others
+1.6268 to 1.6300, one of them above the limit. 13 of the 80 runs miss, against 21.
+
 Bench CPU time
 --------------
 
-One ngspice thread a run, measured as the wall time of each run in the full sign-off
-run build/full, where seven runs shared the eight cores, so the figures are upper bounds.
-The whole models configuration took 21 minutes on eight cores and 106 CPU-minutes, and
-signoff/int1.toml, with its extraction, DRC, LVS and both faults, about 9 CPU-minutes.
+One ngspice thread a run, measured as the wall time of each run in the local sign-off
+run build/op8/signoff_lasso, where six runs shared the eight cores, with the bench
+phases started inside phase 1. The whole models configuration took 20 minutes. The
+same netlists took about 1.5 to 2 times as long in the clean CI run of the chopper
+drive, the unchanged block benches too, so the machine's speed varies, and the CPU
+total of a CI run varies with it.
 
 .. list-table::
    :header-rows: 1
@@ -578,44 +612,40 @@ signoff/int1.toml, with its extraction, DRC, LVS and both faults, about 9 CPU-mi
      - Time a run
    * - coefficient
      - 15 (3 in clear)
-     - 17 to 176 s, the longest where the common mode cycles
+     - 17 to 38 s, and up to 173 s where ngspice's transient search finds the
+       operating point (9 runs at ss_cold)
    * - int1_step
      - 11.5 (3 in clear)
-     - 38 to 48 s
+     - 44 to 47 s
    * - int1_gain
      - 13 (5 in clear)
-     - 18 to 24 s on the schematic, 65 to 76 s extracted (build/xtr/g0, g1)
+     - 25 to 33 s on the schematic, 65 to 76 s extracted (build/xtr/g0, g1)
    * - ota1_loop, ota2_loop
      - AC, one operating point and two probe runs
-     - 57 to 65 s on the schematic, 84 to 142 s extracted (build/xtr/x_loop1)
+     - 40 to 83 s on the schematic, 119 to 124 s extracted (build/op8/xloop)
    * - modulator
      - 50 (2 in reset)
-     - 257 to 309 s
+     - 212 to 282 s
    * - modulator_tt
      - 162 (2 in reset)
-     - 711 s of CPU (4.4 s a clock), which the bench prints
+     - 707 s of CPU (4.4 s a clock), which the bench prints
    * - startup
      - 30 (about 6 in reset and clear)
-     - 99 to 134 s
+     - 162 to 184 s
    * - phases
      - 16
-     - 29 to 38 s
+     - 35 to 50 s
    * - strongarm, ladder, tgate
      - short transients and DC
-     - 2 to 20 s
+     - under 10 s
    * - logic_reset
      - Icarus
      - under 1 s
 
-The sign-off run of pass 6 with the new chopper drive, eight runs at a time, took 31
-minutes and 179 CPU-minutes for the models configuration, and 16 CPU-minutes for
-signoff/int1.toml. Every bench took about 1.5 times its time in build/full, the
-unchanged block benches too. The same ota1_loop run at ss_cold took 67 s alone, against
-56 s earlier on the same day and about 87 s inside the eight-way run, so both the
-machine's speed and the sharing of its memory inflate the CPU time. modulator_tt
-printed 1,106 s of CPU (6.8 s a clock), also because the phase generator grew from 354
-to 468 MOSFET instances with the chopper lines. CI therefore runs four benches at a
-time.
+The coefficient bench on the extracted INT1 took 79 s at tt and 104 s at ss_cold
+(scratch runs build/op8/xcoef), about three times the schematic's, because every
+finger of the drawn block is its own device. Its 80 sampled runs would take about
+two hours of CPU, more than half of CI's budget.
 
 The first cut's whole circuit cost about 7 s of CPU a clock at tt with KLU, 1.3 times
 less than with ngspice's default solver and with identical results to 0.1 mV.
@@ -871,11 +901,14 @@ corner where the first amplifier's margin was lowest (1.89 V, -40 C) against the
 largest loads and the slowest reference string.
 
 The table below comes from the run build/crossings (``make crossings``, schematic
-netlists, nominal devices, one run a bench and corner, about 15 CPU-minutes) on the
-reworked amplifiers of pass 6 with clear, and it replaces a first run on the first
-cut's amplifiers. That first run showed the common-mode latch at both slow crossings
-and the amplifiers' gain falling to 46 dB at ff_hot_low, and the blocks that were not
-reworked held every row, as they still do.
+netlists, nominal devices, one run a bench and corner) on the amplifiers of pass 6 with
+the chopper drive and the bench phases started inside phase 1. It replaces a run on
+the same amplifiers before the chopper lines, and a first run on the first cut's
+amplifiers, which showed the common-mode latch at both slow crossings and the
+amplifiers' gain falling to 46 dB at ff_hot_low. sign-off reports no int1_settling
+figure at any crossing, because the step bench's own measurement fails at two of them:
+INT1 settles in 22.61 ns at ss_cold and 16.85 ns at ss_passives_low, and is still
+outside its band when the 27.4 ns window ends at ff_hot_low and ff_passives_high.
 
 .. list-table::
    :header-rows: 1
@@ -896,11 +929,11 @@ reworked held every row, as they still do.
      - met on the schematic
    * - int1_settling (int1_step)
      - at most 25 ns
-     - 22.548
-     - 27.255
-     - 16.849
-     - 27.4
-     - missed on the schematic
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - not measured
    * - ota1_cm_phase_margin (ota1_loop)
      - at least 45 deg
      - 51.575
@@ -911,20 +944,20 @@ reworked held every row, as they still do.
    * - ota2_phase_margin (ota2_loop)
      - at least 55 deg
      - 81.217
-     - 49.071
+     - 49.069
      - 70.007
-     - 65.233
+     - 65.237
      - missed on the schematic
    * - ota2_cm_phase_margin (ota2_loop)
      - at least 45 deg
-     - 57.077
-     - 54.185
-     - 48.83
-     - 64.331
+     - 57.086
+     - 54.202
+     - 48.321
+     - 64.335
      - met on the schematic
    * - int1_own_gain (int1_gain)
      - -0.629875 to -0.620125
-     - -0.62404
+     - -0.62403
      - -0.61527
      - -0.6241
      - -0.62379
@@ -980,10 +1013,10 @@ reworked held every row, as they still do.
      - met on the schematic
    * - phase_nonoverlap (phases)
      - at least 1 ns
-     - 1.7851
-     - 1.563
-     - 1.7851
-     - 1.2133
+     - 1.759
+     - 1.6074
+     - 1.759
+     - 1.232
      - met on the schematic
    * - phase_early_lead (phases)
      - at least 0.5 ns
@@ -994,10 +1027,31 @@ reworked held every row, as they still do.
      - met on the schematic
    * - strobe_after_phase2 (phases)
      - at least 0 ns
-     - 0.5134
-     - 0.3058
-     - 0.5134
-     - 0.2706
+     - 0.4928
+     - 0.3078
+     - 0.4928
+     - 0.2722
+     - met on the schematic
+   * - chopper_nonoverlap (phases)
+     - at least 0.4 ns
+     - 0.6916
+     - 0.8066
+     - 0.6916
+     - 0.5691
+     - met on the schematic
+   * - chopper_in_gap (phases)
+     - at least 0 ns
+     - 0.1286
+     - 0.1764
+     - 0.1286
+     - 0.1342
+     - met on the schematic
+   * - chop_between_halves (phases)
+     - at least 0 ns
+     - 0.1223
+     - 0.244
+     - 0.1223
+     - 0.1836
      - met on the schematic
    * - phase_code_errors (phases)
      - at most 0
@@ -1008,10 +1062,10 @@ reworked held every row, as they still do.
      - met on the schematic
    * - crossing_coefficient (coefficient)
      - 1.620125 to 1.629875
-     - 1.6306
-     - 1.6275
-     - 1.6297
-     - 1.6416
+     - 1.6259
+     - 1.6191
+     - 1.5983
+     - 1.6291
      - missed on the schematic
 
 The switches, the comparator, the ladder and the phase generator hold every row at
@@ -1031,8 +1085,9 @@ Amplifier gain collapses at ff_hot_low
    0.38 V under the supply, because the lvt second-stage drivers need little gate drive
    when fast and hot, which leaves the lvt PMOS cascode in triode. The reworked
    amplifier keeps the same output stage, so the same cause is expected. The low gain
-   also costs the first integrator its settling (27.3 ns), the second amplifier's hold
-   margin (49.1 deg) and int1_own_gain (-0.6153). The cascode gate must follow the
+   also costs the first integrator its settling (outside its band at the end of the
+   27.4 ns window), the second amplifier's hold margin (49.1 deg), int1_own_gain
+   (-0.6153) and the nominal coefficient (1.6191). The cascode gate must follow the
    first-stage output level.
 
 Common-mode margin at ss_passives_low
@@ -1041,13 +1096,16 @@ Common-mode margin at ss_passives_low
    and the nulling resistor are both at their low end there.
 
 Settling at ff_passives_high
-   The first integrator settles in 27.4 ns at ff, 1.89 V, -40 C with high resistors and
-   capacitors, where its hold-loop margin is 59.3 deg. The larger unit capacitors raise
+   At ff, 1.89 V, -40 C with high resistors and capacitors the first integrator is
+   still outside its band when the 27.4 ns window ends, where its hold-loop margin is
+   59.3 deg. The larger unit capacitors raise
    the load and lower the feedback factor in phase 2.
 
 Coefficient at the crossings
-   The nominal coefficient reads 1.6275 to 1.6416, the same offset that the top-plate
-   level gives at the locked corners (see "Coefficient moved by the top-plate level").
+   The nominal coefficient reads 1.6259 at ss_cold and 1.6291 at ff_passives_high, the
+   systematic error of the locked corners. It reads 1.6191 at ff_hot_low, where both
+   amplifiers lose their gain, and 1.5983 at ss_passives_low, where the common-mode
+   loop ratio is lowest (0.35 for the second amplifier).
 
 Overload recovery
 -----------------

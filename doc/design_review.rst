@@ -131,7 +131,10 @@ CI-time amendment to the plan added the rows A1 to A5.
      - blocking
      - The phase generator has a clear output that empties both integrators through
        T-switches across C_I. The amplifiers were reworked so that their common-mode
-       loop stays negative and their control node has a defined operating point.
+       loop stays negative and their control node has a defined operating point. The
+       benches start their phases inside phase 1, so every switched capacitor has a dc
+       path in the operating point. The second amplifier still cycles from its
+       operating point for 3 of 80 seeds.
      - ``resonator_coefficient`` over 20 seeds at every corner (``coefficient`` bench,
        which starts from clear); ``startup`` row.
    * - L2

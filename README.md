@@ -57,7 +57,7 @@ ngspice run through `signoff run signoff/lasso_notch.toml` (schematic netlists) 
 |---|---|---|---|---|---|---|
 | tone_typical (modulator_tt) | -6.5 to -5.5 dBFS | -6.01 | | | | met |
 | power (modulator_tt) | at most 10 mW | 7.58 | | | | met |
-| resonator_coefficient (coefficient, 20 seeds) | 1.620125 to 1.629875 | 1.6281 to 1.6310, 6 seeds above | 4 seeds at 0.18 to 0.51 and one at 1.6117, the others 1.6249 to 1.6271 | one seed at 0.97, the others 1.6268 to 1.6332, 4 above | 1.6277 to 1.6317, 5 seeds above | open |
+| resonator_coefficient (coefficient, 20 seeds) | 1.620125 to 1.629875 | 1.6280 to 1.6326, 4 seeds above | seeds 2 and 16 at 0.0066 and 1.5976, the others 1.6249 to 1.6278 | seed 18 at 0.3045, the others 1.6268 to 1.6300, 1 above | 1.6277 to 1.6313, 5 seeds above | open |
 | notch_all_corners (modulator) | 6.380 to 6.450 MHz | 6.394 | 6.394 | 6.419 | 6.410 | met |
 | ota1_phase_margin (ota1_loop) | at least 55 deg | 64.9 | 62.0 | 71.8 | 57.6 | met |
 | ota1_cm_phase_margin (ota1_loop) | at least 45 deg | 50.2 | 51.6 | 50.4 | 49.0 | met |
@@ -89,8 +89,9 @@ two halves move at least 0.12 ns inside the gap before phase 1, and chop moves a
 
 The first integrator in `signoff/int1.toml` has zero DRC errors in the kit's KLayout
 deck and in Magic's full rules, matches its schematic in LVS, and covers 85,711 um².
-The models configuration still simulates INT1's schematic, because the extracted
-netlist's operating point does not converge (see `signoff/pending`). Each block's
+The models configuration still simulates INT1's schematic. On the extracted block the
+coefficient bench costs about three times as much CPU, and the step bench at ss_hot does
+not settle within its window (see `signoff/pending` and the design notes). Each block's
 shortest bench was also run once at the crossings of the specification's ranges with
 `make crossings`, and the table is in `doc/design_notes.rst`.
 
