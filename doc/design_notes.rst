@@ -460,11 +460,11 @@ Loop margins of the extracted first integrator
    explains the reading, and it is not yet understood.
 
    The step bench answers the same question in the time domain. On the extracted block
-   at ss_hot, int1_step is still outside its 0.1% band when its 27.4 ns window ends,
-   against 24.1 ns on the schematic. With all wiring capacitors removed it settles in
+   int1_step is still outside its 0.1% band when its 27.4 ns window ends, at ss_cold and
+   at ss_hot, against 22.6 and 24.1 ns on the schematic. With all wiring capacitors removed it settles in
    23.5 ns, and with only those of the summing nodes removed in 26.7 ns (scratch runs
-   build/op8/xstep). The drawn block's wiring therefore costs more than the 0.9 ns of
-   margin that the schematic leaves at ss_hot. The summing nodes carry 127 fF of wiring
+   build/op8/xstep, ss_hot). The drawn block's wiring therefore costs more than the
+   0.9 ns of margin that the schematic leaves at ss_hot. The summing nodes carry 127 fF of wiring
    each, the top-plate buses 348 fF, of which 189 fF goes to their vss shields, and the
    feedback sides 198 fF. The fix is a faster first amplifier or a lighter top-plate
    and summing-node wiring, and it waits for the next amplifier pass.
