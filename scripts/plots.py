@@ -53,6 +53,59 @@ def orbit_plot(table_path, output):
     print(f"plots: wrote {output}")
 
 
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+COEFFICIENT_LIMITS = (1.620125, 1.629875)
+
+
+def read_coefficients(folder, corner):
+    """Fitted coefficient of each mismatch seed at one corner, from the runs' post logs."""
+    values = {}
+    for log in sorted(Path(folder).glob(f"{corner}_sample_*/post.log")):
+        seed = int(log.parent.name.rsplit("_", 1)[1])
+        for line in log.read_text().splitlines():
+            if line.startswith("a_eff ="):
+                values[seed] = float(line.split("=")[1])
+        if seed not in values:
+            raise SystemExit(f"plots: no a_eff in {log}")
+    if not values:
+        raise SystemExit(f"plots: no coefficient runs at {corner} in {folder}")
+    return values
+
+
+def coefficient_plot(folder, output):
+    """Resonator coefficient over 20 mismatch seeds at each corner."""
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    low, high = 1.615, 1.635
+
+    # Plot each corner's seeds in its own column
+    for column, corner in enumerate(CORNERS):
+        values = read_coefficients(folder, corner)
+        seeds = sorted(values)
+        x = column + np.linspace(-0.3, 0.3, len(seeds))
+        y = np.array([values[seed] for seed in seeds])
+        inside = (y >= low) & (y <= high)
+        axes.plot(x[inside], y[inside], "o", color="tab:blue", markersize=4)
+
+        # Mark the seeds below the axis at its floor
+        outside = zip(x[~inside], y[~inside], np.array(seeds)[~inside])
+        for index, (position, value, seed) in enumerate(outside):
+            axes.plot(position, low + 0.0005, "v", color="tab:red", markersize=6)
+            axes.annotate(f"seed {seed}: {value:.3f}", (position, low + 0.0005), xytext=(-20, 8 + 10 * index),
+                          textcoords="offset points", fontsize=6, color="tab:red")
+    for limit in COEFFICIENT_LIMITS:
+        axes.axhline(limit, color="tab:gray", linestyle="--", linewidth=1)
+    axes.axhline(13 / 8, color="tab:green", linestyle=":", linewidth=1, label="13/8")
+    axes.set_xticks(range(len(CORNERS)), CORNERS)
+    axes.set_ylim(low, high)
+    axes.set_ylabel("fitted coefficient")
+    axes.set_title("Resonator coefficient, 20 mismatch seeds a corner, schematic, limits dashed", fontsize=9)
+    axes.grid(alpha=0.3, axis="y")
+    axes.legend(fontsize=8, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     run = ROOT / "build" / "signoff" / "lasso_notch" / "spec"
@@ -60,9 +113,12 @@ def main():
                         help="code file of a modulator_tt run")
     parser.add_argument("--orbit", default=str(run / "coefficient" / "tt_sample_1" / "x1.txt"),
                         help="x1 table of a coefficient run")
+    parser.add_argument("--coefficients", default=str(run / "coefficient"),
+                        help="folder of the coefficient runs")
     arguments = parser.parse_args()
     spectrum_plot(arguments.codes, ROOT / "doc" / "modulator_tt_spectrum.png")
     orbit_plot(arguments.orbit, ROOT / "doc" / "coefficient_orbit.png")
+    coefficient_plot(arguments.coefficients, ROOT / "doc" / "coefficient_seeds.png")
 
 
 if __name__ == "__main__":

@@ -97,12 +97,14 @@ shortest bench was also run once at the crossings of the specification's ranges 
 
 The plots below are drawn by `scripts/plots.py` (`make plots`) from the runs that made
 the table: the output spectrum of the 160-clock typical run, read from its last 150
-codes, and the resonator's x1 over the 12 clocks of the coefficient bench at tt after
-clear. The layout pictures are drawn by `make layout-picture`.
+codes, the resonator's x1 over the 12 clocks of the coefficient bench at tt after
+clear, and the fitted coefficient of every seed at every corner. The layout pictures are drawn by `make layout-picture`.
 
 ![Output spectrum of the typical transistor-level run](doc/modulator_tt_spectrum.png)
 
 ![Free-running resonator at tt](doc/coefficient_orbit.png)
+
+![Resonator coefficient over 20 mismatch seeds at each corner](doc/coefficient_seeds.png)
 
 ![The first integrator as drawn](doc/int1_layout.png)
 
