@@ -1,0 +1,271 @@
+lasso-notch datasheet
+=====================
+
+lasso-notch is a second-order band-pass switched-capacitor sigma-delta modulator in
+SKY130. It digitizes an IF at 6.415 MHz directly, sampled at 16 MHz, with a 3-bit flash
+quantizer, over a 160 kHz band (an oversampling ratio of 50). Its noise-transfer zeros
+follow 1 + (13/8)z^-1 + z^-2. The 13/8 is the ratio of 13 to 8 unit capacitors in the
+first integrator, so the notch rests on capacitor matching and not on absolute values.
+
+This datasheet is for the designer who integrates the block. It covers the ports, the
+operating conditions, the results over corners and mismatch, and what changed against
+the published design that the block takes its architecture from.
+
+Architecture
+------------
+
+Two bottom-plate-sampled integrators form a resonator. The first integrator (INT1)
+takes the input, its own output with weight -13/8 and the second integrator's output
+with weight -1, and the feedback DAC. The second integrator (INT2) takes the input and
+the first integrator's output with weight 3/8, and chops its top plates and its output
+every clock, so its offset and flicker noise leave the band. Each integrator is built
+around a fully differential two-stage Miller amplifier with RC compensation and
+switched-capacitor common-mode feedback.
+
+A flash of seven StrongARM comparators on a res_high_po ladder quantizes x1 after phase
+2. Its thermometer code drives the seven DAC elements of each integrator directly, and
+the phase generator registers the code in binary. The phase generator is synthesizable
+SystemVerilog mapped onto the kit's standard cells. It derives the non-overlapping
+phases p1 and p2, the early phases p1e and p2e, the strobe, chop with its two top-plate
+chopper halves, and clear from the clock.
+
+While rst_n is low, and until the start of the second phase 1 after it rises, clear
+shorts each integrating capacitor through a T-switch. Both amplifiers then start as
+unity-gain buffers with their common-mode loops closed, and the resonator starts empty.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.8 V supply and ground
+   * - ibias
+     - input
+     - 10 uA bias current, sunk into the block
+   * - clk
+     - input
+     - 16 MHz clock, 50% duty
+   * - rst_n
+     - input
+     - asynchronous reset of the chop and code registers, active low, asserts clear
+   * - inp, inn
+     - input
+     - differential input, common mode vdd/2
+   * - code2, code1, code0
+     - output
+     - output code, 0 to 7, changes on the falling clock edge
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -40 to 85 C
+   * - Clock
+     - 16 MHz, 50% duty
+   * - Bias current
+     - 10 uA
+   * - Input full scale
+     - 0.7 V differential peak at 1.8 V, in proportion to the supply
+   * - Signal band
+     - 160 kHz around 6.415 MHz
+
+Hold rst_n low until the supply and the bias current have settled. The block is ready
+within 10 clocks of the supply ramp at every corner (startup row below).
+
+Results
+-------
+
+The figures come from the sign-off run build/op8/signoff_lasso (``signoff run
+signoff/lasso_notch.toml``, schematic netlists) and from signoff/int1.toml for the
+extracted first integrator. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C),
+ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Minimum and maximum are over the
+corners a row names, and over 20 mismatch seeds where it is sampled. A row marked open
+stands on signoff/pending with its reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Minimum
+     - Typical (tt)
+     - Maximum
+     - Source
+     - Status
+   * - Resonator coefficient, 20 seeds
+     - 1.620125 to 1.629875
+     - 0.0066 (ss_cold, seed 2)
+     - 1.6280 to 1.6326
+     - 1.6326 (tt)
+     - schematic
+     - open, 13 of 80 runs miss
+   * - First amplifier's differential margin
+     - at least 55 deg
+     - 57.6 (ff_cold)
+     - 64.9
+     - 71.8 (ss_hot)
+     - schematic
+     - met
+   * - First amplifier's common-mode margin
+     - at least 45 deg
+     - 49.0 (ff_cold)
+     - 50.2
+     - 51.6 (ss_cold)
+     - schematic
+     - met
+   * - Second amplifier's differential margin
+     - at least 55 deg
+     - 56.1 (ff_cold)
+     - 61.1
+     - 81.2 (ss_cold)
+     - schematic
+     - met
+   * - Second amplifier's common-mode margin
+     - at least 45 deg
+     - 55.7 (ff_cold)
+     - 56.7
+     - 57.1 (ss_cold)
+     - schematic
+     - met
+   * - INT1 settling to 0.1%
+     - at most 25 ns
+     - 22.6 (ss_cold)
+     -
+     - 24.1 (ss_hot)
+     - schematic
+     - met on the schematic, missed extracted
+   * - Notch fitted from the code
+     - 6.38 to 6.45 MHz
+     - 6.394 (tt)
+     - 6.394
+     - 6.419 (ss_hot)
+     - schematic
+     - met
+   * - Tone recovered from 160 clocks, -6 dBFS input
+     - -6.5 to -5.5 dBFS
+     -
+     - -6.01
+     -
+     - schematic
+     - met
+   * - Power, ladder, bias and logic included
+     - at most 10 mW
+     -
+     - 7.58 mW
+     -
+     - schematic
+     - met
+   * - Start-up from the supply ramp
+     - at most 32 clocks
+     - 8 (ff_cold)
+     - 10
+     - 10 (tt)
+     - schematic
+     - met
+   * - INT1 own-output gain 1 - a, alone after clear
+     - -0.629875 to -0.620125
+     - -0.6290 (ff_cold)
+     - -0.6235
+     - -0.6229 (ss_hot)
+     - extracted INT1
+     - met
+   * - Amplifier DC gain over +-0.4 V a side
+     - at least 80 dB
+     - 76.4 (ss_hot)
+     - 78.3
+     - 82.9 (ss_cold)
+     - schematic
+     - open
+   * - Peak SNDR, SFDR, model against transistors
+     - 56 dB, 60 dBc, 0.3 dB
+     -
+     -
+     -
+     - model
+     - open, the model is not built yet
+
+The first integrator as drawn has no DRC error, matches its schematic in LVS and covers
+85,711 um². Its rows other than the own-output gain still run on its schematic in the
+models configuration. Extracted, INT1 does not settle within 27.4 ns at ss_cold and
+ss_hot, because its wiring capacitance slows the first amplifier (design note "Loop
+margins of the extracted first integrator").
+
+.. image:: coefficient_seeds.png
+
+.. image:: modulator_tt_spectrum.png
+
+.. image:: int1_layout.png
+
+.. image:: int1_array.png
+
+Changes against the published design
+------------------------------------
+
+lasso-notch takes one stage of the MASH band-pass modulator in chapter 2 of "Design of
+Band Pass ΣΔ Modulators with High Performances in 0.18-µm CMOS Technology" (doctoral
+thesis, University of Pavia). That design cascades two fourth-order band-pass stages,
+each built as two parallel paths, for a WCDMA IF near 70 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Published design (section)
+     - lasso-notch
+     - Reason
+   * - Architecture
+     - MASH of two fourth-order stages, four zero pairs with a = 12/8 to 15/8 (2.3)
+     - one second-order stage, one zero pair with a = 13/8
+     - the body-area-network band is 160 kHz wide, so one zero pair at OSR 50 meets
+       56 dB
+   * - Paths
+     - two paths at half the clock rate (2.3.1)
+     - one path
+     - at 16 MHz one path settles in SKY130, and one path has no path mismatch
+   * - Clock and IF
+     - 180 MHz, IF 70 to 73.74 MHz, 10 MHz band (2.1)
+     - 16 MHz, IF 6.415 MHz, 160 kHz band
+     - SKY130 amplifiers settle more slowly for each milliwatt
+   * - Quantizer
+     - 5-bit flash (2.4.3)
+     - 3-bit flash of StrongARM comparators with differential-difference inputs
+     - seven comparators keep the flash's power and load small, and one zero pair
+       needs no more levels for 56 dB
+   * - Amplifiers
+     - two-stage Miller with RC compensation and discrete-time CMFB, 80 and 65 dB
+       (2.4.1)
+     - the same topology, cascoded first stage, clear function
+     - the unity-gain clear gives the common-mode loop a defined start
+   * - Unit capacitor
+     - 50 fF poly-poly, 150 fF at the first integrator (2.4.4)
+     - 50 fF cap_mim_m3_1 throughout
+     - kT/C at 400 fF is about -85 dBFS a path at OSR 50
+   * - DAC
+     - resistive string (2.4.4)
+     - seven capacitor elements a side, switched to the ladder's references
+     - the thermometer code drives the elements directly
+   * - Second integrator
+     - no chopping
+     - top-plate and output choppers
+     - moves the second amplifier's offset and flicker noise out of the band
+
+What this datasheet does not hold yet
+-------------------------------------
+
+The real-number model and its rows (peak SNDR over input level at each corner, SFDR
+over 20 seeds, agreement with the transistors), the noise estimate from .noise, the
+model's spectrum and SNDR plots, and the phase generator's logic bench and stock flow
+are not built yet. They stand on signoff/pending.
