@@ -47,6 +47,8 @@ closed, and the resonator starts empty.
 
 ## Results
 
+The datasheet for integrating the block is `doc/datasheet.rst`.
+
 Every figure below comes from the clean-clone run of `.ci/run` described under Getting started, a transistor-level
 ngspice run through `signoff run signoff/lasso_notch.toml` (schematic netlists) or
 `signoff run signoff/int1.toml` (extracted INT1, capacitance only). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
@@ -161,4 +163,4 @@ two are outside CI, and their results are recorded in `doc/design_notes.rst`.
 | scripts/ | the netlist generator for the phase generator and the picture generators |
 | tests/ | tests of the measurement code, their generated cases and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review, the design notes and the pictures |
+| doc/ | the datasheet, the design review, the design notes and the pictures |
