@@ -1,11 +1,11 @@
-# Phase generator netlist and reset test
+# Phase generator netlist, reset test and logic testbench
 
 PDK_ROOT ?= /opt/pdk
 RTL_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 RTL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: rtl rtl-reset
+.PHONY: rtl rtl-reset rtl-bench
 rtl: build/rtl/phase_gen.spice
 
 # Synthesize onto the kit cells.
@@ -26,3 +26,10 @@ rtl-reset: rtl/phase_gen.sv rtl/phase_gen_reset.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/rtl/phase_gen_reset.vvp \
 		$(RTL_MODELS)/primitives.v $(RTL_MODELS)/sky130_fd_sc_hd.v $^
 	vvp -n build/rtl/phase_gen_reset.vvp
+
+# Run the logic testbench on the same models
+rtl-bench: rtl/phase_gen.sv rtl/phase_gen_bench.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/rtl/phase_gen_bench.vvp \
+		$(RTL_MODELS)/primitives.v $(RTL_MODELS)/sky130_fd_sc_hd.v $^
+	vvp -n build/rtl/phase_gen_bench.vvp
