@@ -327,6 +327,24 @@ Kit cells without junction areas
    single-finger values and merges parallel fingers with m, which also cut the CPU time
    about 1.6 times.
 
+Edges in one time step on the functional models
+   The kit's functional cell models give combinational cells no delay and each register
+   a delay of 1 ns. In the logic testbench (``make rtl-bench``) every edge of one phase
+   change therefore falls in one time step, the blank has no width, and the chop
+   register moves chop 1 ns after the blank, inside phase 1. The testbench checks the
+   order of edges within a time step, in which Icarus wakes its watchers along the path
+   through the cells, and checks the level of every line twice in each half clock. It
+   checks that both halves turn off in each blank and that each chop edge follows one
+   blank. You get the gaps, the early lead in nanoseconds and the chop edge's place
+   inside the blank from the phases bench only.
+
+Code register unknown at the start of the testbench
+   With rst_n held low from time zero by its declaration, the code register stayed
+   unknown until the first falling clock edge, because an always_ff with an
+   asynchronous reset wakes only on an edge of the reset. The register that synthesis
+   maps it to resets on the level, so the circuit is not affected. The logic testbench
+   asserts rst_n as an edge at time zero.
+
 Simulation
 ----------
 
@@ -640,6 +658,9 @@ total of a CI run varies with it.
      - under 10 s
    * - logic_reset
      - Icarus
+     - under 1 s
+   * - logic_bench
+     - Icarus, 160 clocks (5 in reset)
      - under 1 s
 
 The coefficient bench on the extracted INT1 took 79 s at tt and 104 s at ss_cold

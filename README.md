@@ -66,13 +66,14 @@ ngspice run through `signoff run signoff/lasso_notch.toml` (schematic netlists) 
 | int1_settling (int1_step) | at most 25 ns | | 22.6 | 24.1 | | met |
 | startup (startup) | at most 32 cycles | 10 | 9 | 9 | 8 | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | | met |
+| logic_bench (Icarus) | 0 failed checks | 0 | | | | met |
 | int1_own_gain (int1_gain), extracted INT1 | -0.629875 to -0.620125 | -0.6235 | -0.6257 | -0.6229 | -0.6290 | met |
 | int1_own_gain (int1_gain), schematic | -0.629875 to -0.620125 | -0.6234 | -0.6240 | -0.6233 | -0.6237 | met |
 | ota1_open_loop_gain, ota2_open_loop_gain (loop benches) | at least 80 dB | 78.3 | 82.9 | 76.4 | 80.6 | open |
 | ota1_cm_loop_ratio (ota1_loop) | at least 3 | 0.89 | 0.59 | 0.71 | 1.61 | open |
 | ota2_cm_loop_ratio (ota2_loop) | at least 3 | 0.56 | 0.37 | 0.44 | 1.02 | open |
 | chopper_nonoverlap (phases) | at least 0.4 ns | 0.85 | 0.69 | 0.75 | 0.57 | met |
-| peak_sndr, sfdr, model_agreement, logic rows | | | | | | open, not built |
+| peak_sndr, sfdr, model_agreement, logic_routing, logic_setup_slack, logic_hold_slack | | | | | | open, not built |
 
 The int1_own_gain row is the project's own. It fits INT1's own-output gain 1 - a after
 clear, with x2 stepped once, and it is the row that the twelve-unit fault must fail.
@@ -86,6 +87,9 @@ largest on-resistance is 131, 286, 192 and 87 ohm (limit 300), the comparator de
 1) with 1.11, 1.24, 1.35 and 0.78 ns of early lead (limit 0.5). The top-plate chopper's
 two halves move at least 0.12 ns inside the gap before phase 1, and chop moves at least
 0.12 ns inside the time when both halves are off.
+The logic_bench row runs the phase generator's RTL on the kit's functional cell models in
+Icarus and counts failed checks of the phase order, chop, clear and code, and it is the
+row that the ones-count fault must fail.
 
 The first integrator in `signoff/int1.toml` has zero DRC errors in the kit's KLayout
 deck and in Magic's full rules, matches its schematic in LVS, and covers 85,711 um².
@@ -153,7 +157,7 @@ two are outside CI, and their results are recorded in `doc/design_notes.rst`.
 |---|---|
 | spice/ | one subcircuit a block, with the reason for each size beside the device |
 | layout/ | the Magic script that draws the first integrator, and its guide |
-| rtl/ | the clock-phase generator, its synthesis script and its reset test |
+| rtl/ | the clock-phase generator, its synthesis script, its reset test and its logic testbench |
 | benches/ | ngspice testbenches, the whole-circuit command bench and the crossings configuration |
 | lasso_notch/ | measurement code: code files, spectra, fits, settling, start-up and overload |
 | scripts/ | the netlist generator for the phase generator and the picture generators |
