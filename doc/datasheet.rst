@@ -189,6 +189,13 @@ stands on signoff/pending with its reason.
      - 82.9 (ss_cold)
      - schematic
      - open
+   * - Phase generator logic testbench, failed checks
+     - 0
+     -
+     - 0
+     -
+     - RTL on the kit's cell models
+     - met
    * - Peak SNDR, SFDR, model against transistors
      - 56 dB, 60 dBc, 0.3 dB
      -
@@ -267,5 +274,5 @@ What this datasheet does not hold yet
 
 The real-number model and its rows (peak SNDR over input level at each corner, SFDR
 over 20 seeds, agreement with the transistors), the noise estimate from .noise, the
-model's spectrum and SNDR plots, and the phase generator's logic bench and stock flow
-are not built yet. They stand on signoff/pending.
+model's spectrum and SNDR plots, and the phase generator's stock flow with its timing
+rows are not built yet. They stand on signoff/pending.
