@@ -314,6 +314,21 @@ middle of its swing.
      - 0.200
      - 0.184
 
+Single drivers too weak for the complement lines
+   The stock flow's timer rejects a net with two drivers, so each complement line was
+   given one clkinv_16, the strongest pull-up that the hd library has (24 um of pfet, half
+   of the pair's). In the phases bench (runs build/flow_phases, schematic) its rising edge
+   into 1.1 to 1.5 pF took 1.4 ns at ss_cold, and p2_b reached 90% 0.43 ns after p2 had
+   fallen at ff_cold. The gap chain and the chopper blank start from the true line, so the
+   chopper halves moved before the phase-2 lines were off at every corner (chopper_in_gap
+   -0.07 to -0.20 ns) and the non-overlap fell to 0.79 ns at ff_cold. Slower true late
+   drivers, which start the gap chain later, were tried at ff_cold and ss_cold. A clkbuf_8
+   gave 0.91 ns and -0.06 ns, and a clkbuf_4 gave 0.97 ns and -0.05 ns, because the
+   weaker driver delays the true line's own off edge as much as the gap. The generator
+   therefore keeps its paired drivers. One driving cell on each line needs the gap chain
+   and the blank to start from the complement line, which is the last to turn off, or
+   lighter complement loads.
+
 Logic too large for the whole-circuit runs
    The first generator registered the comparator code into DAC select flip-flops and
    built separate chopped selects for the second DAC. It had 760 MOSFETs and cost

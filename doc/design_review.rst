@@ -177,7 +177,9 @@ CI-time amendment to the plan added the rows A1 to A5.
      - p1_b, p2_b, p1e_b and p2e_b each had two drivers, which the stock flow's timer
        rejects.
      - serious for the flow
-     - One driving cell on every net.
+     - One driving cell on every net. One clkinv_16 a line missed the phases rows at
+       every corner (design note "Single drivers too weak for the complement lines"),
+       so the gap chain and the blank must start from the complement line first.
      - Not built yet. The logic flow is on the pending list.
    * - L8
      - CI took about 45 minutes and grew, because the twelve-unit fault reran 80
