@@ -1,0 +1,110 @@
+// lasso-notch model testbench
+
+module model_bench;
+
+    localparam real PI = 3.141592653589793;
+    localparam real FULL_SCALE_STEPS = 3.5;
+
+    logic clock;
+    logic reset = 1'b1;
+    real u = 0.0;
+    longint seed;
+
+    real int1_dc_gain, int1_residual, int1_clip, int1_noise_sigma;
+    real int1_input_weight, int1_x2_weight, int1_own_weight, int1_load_ratio;
+    real int2_dc_gain, int2_residual, int2_clip, int2_noise_sigma;
+    real int2_input_weight, int2_x1_weight, int2_load_ratio;
+    real int1_dac_weight [7];
+    real int2_dac_weight [7];
+    real comparator_offset [7];
+
+    real x1, x2;
+    logic [2:0] code;
+
+    real level_dbfs, amplitude, x1_peak, x2_peak;
+    int tone_bin, count, warmup, file;
+    string codes_path;
+
+    lasso_notch_model dut (.*);
+
+    // Run the 16 MHz clock
+    initial begin
+        clock = 1'b0;
+        forever #31.25 clock = ~clock;
+    end
+
+    // Read one real plusarg, or stop
+    function automatic real required(string name);
+        real value;
+        if (!$value$plusargs({name, "=%f"}, value))
+            $fatal(1, "model_bench: plusarg +%s= is missing", name);
+        return value;
+    endfunction
+
+    // Read the parameters
+    initial begin
+        int1_dc_gain = required("int1_dc_gain");
+        int1_residual = required("int1_residual");
+        int1_clip = required("int1_clip");
+        int1_noise_sigma = required("int1_noise_sigma");
+        int1_input_weight = required("int1_input_weight");
+        int1_x2_weight = required("int1_x2_weight");
+        int1_own_weight = required("int1_own_weight");
+        int1_load_ratio = required("int1_load_ratio");
+        int2_dc_gain = required("int2_dc_gain");
+        int2_residual = required("int2_residual");
+        int2_clip = required("int2_clip");
+        int2_noise_sigma = required("int2_noise_sigma");
+        int2_input_weight = required("int2_input_weight");
+        int2_x1_weight = required("int2_x1_weight");
+        int2_load_ratio = required("int2_load_ratio");
+        for (int k = 0; k < 7; k++) begin
+            int1_dac_weight[k] = required($sformatf("int1_dac_weight%0d", k));
+            int2_dac_weight[k] = required($sformatf("int2_dac_weight%0d", k));
+            comparator_offset[k] = required($sformatf("comparator_offset%0d", k));
+        end
+        level_dbfs = required("level_dbfs");
+        seed = longint'(required("seed"));
+        tone_bin = int'(required("tone_bin"));
+        count = int'(required("count"));
+        warmup = int'(required("warmup"));
+        if (!$value$plusargs("codes=%s", codes_path))
+            $fatal(1, "model_bench: plusarg +codes= is missing");
+    end
+
+    // Run the tone and write the codes
+    initial begin
+        #1;
+        amplitude = FULL_SCALE_STEPS * 10.0 ** (level_dbfs / 20.0);
+        file = $fopen(codes_path, "w");
+        if (file == 0)
+            $fatal(1, "model_bench: cannot write %s", codes_path);
+        $fwrite(file, "# lasso-notch codes %0d\n", count);
+        x1_peak = 0.0;
+        x2_peak = 0.0;
+
+        // Release reset
+        repeat (2) @(negedge clock);
+        reset = 1'b0;
+
+        // Step the loop
+        for (int n = 0; n < warmup + count; n++) begin
+            u = amplitude * $sin(2.0 * PI * real'(tone_bin) * real'(n) / real'(count));
+            @(posedge clock);
+            @(negedge clock);
+            if (n >= warmup) begin
+                $fwrite(file, "%0d\n", code);
+                if (x1 > x1_peak) x1_peak = x1;
+                if (-x1 > x1_peak) x1_peak = -x1;
+                if (x2 > x2_peak) x2_peak = x2;
+                if (-x2 > x2_peak) x2_peak = -x2;
+            end
+        end
+
+        $fclose(file);
+        $display("model_bench: %0d codes at %.2f dBFS, x1 peak %.3f steps, x2 peak %.3f steps",
+                 count, level_dbfs, x1_peak, x2_peak);
+        $finish;
+    end
+
+endmodule
