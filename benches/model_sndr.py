@@ -1,0 +1,254 @@
+"""model_sndr: block simulations at the corner, then the loop model over an input sweep"""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lasso_notch import BAND_HZ, NOTCH_HZ, SAMPLE_RATE_HZ  # noqa: E402
+from lasso_notch.files import code_levels, read_codes  # noqa: E402
+from lasso_notch.spectrum import band_figures  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+CLOCKS = 16384
+WARMUP_CLOCKS = 512
+# Bin 6569 puts the tone at 6.41504 MHz, inside the band and coherent with the record.
+TONE_BIN = 6569
+LEVELS_DBFS = [-20, -12, -9, -6, -4, -3, -2.5, -2, -1.5, -1, -0.5, 0]
+
+# Nominal values from the architecture's Levels and Budgets
+STEP_AT_1V8 = 0.2
+INT1_REFERENCE_STEPS = 3.25
+INT2_REFERENCE_STEPS = 2.5
+INT1_PHASE2_FEEDBACK = 0.15
+INT2_PHASE2_FEEDBACK = 0.28
+LINEAR_SETTLING_S = 17e-9
+CLIP_VOLTS = 1.2
+
+PATTERNS = {"u": "xcu{side}\\d+", "x": "xcx{side}\\d+", "r": "xcr{side}\\d+", "d": "xcd\\d{side}\\d*"}
+SOURCES = ["integrator.sv", "quantizer.sv", "dac.sv", "noise_source.sv", "lasso_notch_model.sv", "model_bench.sv"]
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+class BenchError(RuntimeError):
+    """A block simulation or model run that did not give its figures."""
+
+
+def run(command, directory, log_name):
+    """Run a command in the run folder, log its output and fail on a non-zero exit."""
+    log_path = directory / log_name
+    with open(log_path, "w") as log:
+        result = subprocess.run(command, cwd=directory, stdout=log, stderr=subprocess.STDOUT)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0:
+        tail = " | ".join(text.strip().splitlines()[-3:])
+        raise BenchError(f"{command[0]} failed ({result.returncode}) in {log_name}: {tail}")
+    return text
+
+
+def simulate(name, body, directory):
+    """Run one ngspice deck with the corner's header and cells and return its printed figures."""
+    deck = directory / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* {name} at {os.environ['SIGNOFF_CORNER']}",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        body,
+        ".end",
+    ]) + "\n")
+    print(f"model_sndr: simulating {name}", flush=True)
+    text = run(["ngspice", "-b", deck.name], directory, f"{name}.log")
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise BenchError(f"{name}: {errors[0]}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def subcircuit_capacitors(path, name):
+    """Return {instance: (w, l)} of every MIM capacitor in one subcircuit of a netlist."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside = False
+    capacitors = {}
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1] == name
+        elif fields[0].lower() == ".ends":
+            inside = False
+        elif inside and len(fields) >= 4 and fields[3] == "sky130_fd_pr__cap_mim_m3_1":
+            sizes = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
+            capacitors[fields[0]] = (sizes["w"], sizes["l"])
+    if not capacitors:
+        raise BenchError(f"no MIM capacitors in subcircuit {name} of {path}")
+    return capacitors
+
+
+def capacitor_deck(blocks):
+    """Return a deck that measures every capacitor instance of the given blocks at 1 MHz."""
+    lines = ["* Measure each unit on its own source, so each draws its own mismatch"]
+    measures = []
+    for block, capacitors in blocks.items():
+        for instance, (width, length) in capacitors.items():
+            node = f"{block}_{instance}"
+            lines.append(f"x{node} n_{node} 0 sky130_fd_pr__cap_mim_m3_1 w={width} l={length}")
+            lines.append(f"v{node} n_{node} 0 dc 0 ac 1")
+            measures.append(f"let c = abs(imag(i(v{node}))) / (2 * pi * 1e6)")
+            measures.append(f'echo "{node} = $&c"')
+    return "\n".join(lines + [".control", "set num_threads=1", "ac lin 1 1meg 1meg"] + measures + ["quit 0", ".endc"])
+
+
+def group(figures, block, pattern):
+    """Sum the capacitance of one side's instances whose names match pattern."""
+    values = [value for name, value in figures.items() if re.fullmatch(f"{block}_{pattern}", name)]
+    if not values:
+        raise BenchError(f"no capacitor of {block} matches {pattern}")
+    return sum(values)
+
+
+def side_ratio(figures, block, pattern):
+    """Return the ratio of a capacitor group to C_I, averaged over the two sides."""
+    ratios = [group(figures, block, pattern.format(side=side)) / group(figures, block, f"xci{side}\\d+")
+              for side in "pn"]
+    return sum(ratios) / 2
+
+
+def capacitor_parameters(figures, temperature_k, step_volts):
+    """Return the model's capacitor ratios, DAC weights and kT/C noise."""
+    parameters = {}
+    for block, inputs, reference in (("int1", ["u", "x", "r", "d"], INT1_REFERENCE_STEPS),
+                                     ("int2", ["u", "x", "d"], INT2_REFERENCE_STEPS)):
+        parameters[f"{block}_input_weight"] = side_ratio(figures, block, "xcu{side}\\d+")
+        other = "x2" if block == "int1" else "x1"
+        parameters[f"{block}_{other}_weight"] = side_ratio(figures, block, "xcx{side}\\d+")
+        if block == "int1":
+            parameters["int1_own_weight"] = side_ratio(figures, block, "xcr{side}\\d+")
+        for k in range(7):
+            parameters[f"{block}_dac_weight{k}"] = reference * side_ratio(figures, block, f"xcd{k}{{side}}\\d*")
+        parameters[f"{block}_load_ratio"] = sum(side_ratio(figures, block, PATTERNS[kind]) for kind in inputs)
+
+        # Estimate kT/C noise
+        # Each side samples kT C of charge on every input capacitor in each phase, so the
+        # differential output variance is 4 k T (sum of C) / C_I^2 a clock.
+        variance = 0.0
+        for side in "pn":
+            total = sum(group(figures, block, PATTERNS[kind].format(side=side)) for kind in inputs)
+            integrating = group(figures, block, f"xci{side}\\d+")
+            variance += 2 * BOLTZMANN * temperature_k * total / integrating**2
+        parameters[f"{block}_noise_sigma"] = math.sqrt(variance) / step_volts
+    return parameters
+
+
+def settling_residual(unity_hz, feedback):
+    """Estimate the phase 2 settling residual of a single-pole loop."""
+    time_constant = 1 / (2 * math.pi * feedback * unity_hz)
+    return math.exp(-LINEAR_SETTLING_S / time_constant)
+
+
+def build_model(directory):
+    """Verilate the model and its testbench."""
+    print("model_sndr: verilating the model", flush=True)
+    # Build without optimization, because the compile dominates the bench's CPU time
+    # and the model runs in milliseconds either way.
+    command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-Wall", "-Wno-DECLFILENAME",
+               "--top-module", "model_bench", "-Mdir", "model_build", "-o", "model_bench", "-j", "1",
+               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]
+    run(command + [str(ROOT / "model" / source) for source in SOURCES], directory, "verilator.log")
+    return directory / "model_build" / "model_bench"
+
+
+def run_model(binary, parameters, level_dbfs, seed, directory):
+    """Run the model at one input level and return its SNDR in dB."""
+    codes_path = directory / f"codes_{level_dbfs:+.1f}dBFS.txt"
+    arguments = [f"+{name}={value:.12g}" for name, value in parameters.items()]
+    arguments += [f"+level_dbfs={level_dbfs}", f"+seed={seed}", f"+tone_bin={TONE_BIN}",
+                  f"+count={CLOCKS}", f"+warmup={WARMUP_CLOCKS}", f"+codes={codes_path.name}"]
+    text = run([str(binary)] + arguments, directory, f"model_{level_dbfs:+.1f}dBFS.log")
+    summary = [line for line in text.splitlines() if line.startswith("model_bench:")]
+    levels = code_levels(read_codes(codes_path))
+    sndr, _ = band_figures(levels, TONE_BIN * SAMPLE_RATE_HZ / CLOCKS, SAMPLE_RATE_HZ, NOTCH_HZ, BAND_HZ)
+    print(f"model_sndr: {level_dbfs:+.1f} dBFS, SNDR {sndr:.2f} dB ({summary[0][13:] if summary else ''})", flush=True)
+    return sndr
+
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    # A run without mismatch has an empty seed, and its noise takes seed 1.
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    step_volts = STEP_AT_1V8 * vdd / 1.8
+    print(f"model_sndr: corner {corner}, {vdd} V, {temperature_k - 273.15:g} C, seed {seed}", flush=True)
+
+    # Simulate the amplifiers
+    amplifier = simulate("model_amplifier", f".include {ROOT / 'benches' / 'model_amplifier.spice'}", directory)
+
+    # Simulate the capacitors
+    blocks = {"int1": subcircuit_capacitors(os.environ["SIGNOFF_NETLIST"], "int1"),
+              "int2": subcircuit_capacitors(ROOT / "spice" / "int2.spice", "int2")}
+    capacitors = simulate("model_capacitors", capacitor_deck(blocks), directory)
+
+    # Collect the parameters
+    simulated = capacitor_parameters(capacitors, temperature_k, step_volts)
+    try:
+        simulated["int1_dc_gain"] = amplifier["first_dc_gain"]
+        simulated["int2_dc_gain"] = amplifier["second_dc_gain"]
+        simulated["int1_residual"] = settling_residual(amplifier["first_unity_hz"], INT1_PHASE2_FEEDBACK)
+        simulated["int2_residual"] = settling_residual(amplifier["second_unity_hz"], INT2_PHASE2_FEEDBACK)
+    except KeyError as error:
+        raise BenchError(f"model_amplifier printed no {error}") from None
+    nominal = {"int1_clip": CLIP_VOLTS / step_volts * vdd / 1.8, "int2_clip": CLIP_VOLTS / step_volts * vdd / 1.8}
+    nominal.update({f"comparator_offset{k}": 0.0 for k in range(7)})
+    parameters = {**simulated, **nominal}
+
+    # Record the parameters
+    rows = [f"{name} {value:.9g} simulated" for name, value in sorted(simulated.items())]
+    rows += [f"{name} {value:.9g} nominal" for name, value in sorted(nominal.items())]
+    (directory / "parameters.txt").write_text("\n".join(rows) + "\n")
+    for name, value in sorted(simulated.items()):
+        print(f"model_sndr: parameter {name} {value:.6g} (block simulation)")
+    for name, value in sorted(nominal.items()):
+        print(f"model_sndr: parameter {name} {value:.6g} (nominal, not simulated)")
+    print("model_sndr: int1_residual and int2_residual are single-pole estimates from the unity-gain "
+          "frequency, and the noise sigmas are kT/C estimates without the amplifiers' noise")
+
+    # Sweep the input level
+    binary = build_model(directory)
+    sndr = {level: run_model(binary, parameters, level, seed, directory) for level in LEVELS_DBFS}
+    peak_level = max(sndr, key=sndr.get)
+
+    cpu = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
+           + resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_stime)
+    print(f"model_sndr: peak at {peak_level:+.1f} dBFS")
+    print(f"peak_sndr_db = {sndr[peak_level]:.3f}")
+    print(f"sndr_6dbfs_db = {sndr[-6]:.3f}")
+    print(f"int1_dc_gain_db = {20 * math.log10(simulated['int1_dc_gain']):.3f}")
+    print(f"int2_dc_gain_db = {20 * math.log10(simulated['int2_dc_gain']):.3f}")
+    print(f"cpu_s = {cpu:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, OSError, KeyError) as error:
+        print(f"model_sndr: {error}", file=sys.stderr)
+        sys.exit(1)
