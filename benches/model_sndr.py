@@ -11,6 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
 from lasso_notch import BAND_HZ, NOTCH_HZ, SAMPLE_RATE_HZ  # noqa: E402
 from lasso_notch.files import code_levels, read_codes  # noqa: E402
 from lasso_notch.spectrum import band_figures  # noqa: E402
@@ -31,8 +33,15 @@ INT2_PHASE2_FEEDBACK = 0.28
 LINEAR_SETTLING_S = 17e-9
 CLIP_VOLTS = 1.2
 
+# Comparator staircase, 4 mV a strobe over +-32 mV of each threshold
+COMPARATOR_STROBES = 16
+COMPARATOR_PERIOD_S = 15e-9
+COMPARATOR_RESOLUTION_V = 4e-3
+
 PATTERNS = {"u": "xcu{side}\\d+", "x": "xcx{side}\\d+", "r": "xcr{side}\\d+", "d": "xcd\\d{side}\\d*"}
 SOURCES = ["integrator.sv", "quantizer.sv", "dac.sv", "noise_source.sv", "lasso_notch_model.sv", "model_bench.sv"]
+ESTIMATES = {"int1_residual", "int2_residual", "int1_noise_sigma", "int2_noise_sigma"}
+CPU_SECONDS = {}
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
@@ -40,11 +49,19 @@ class BenchError(RuntimeError):
     """A block simulation or model run that did not give its figures."""
 
 
+def children_cpu():
+    """Return the CPU seconds of every finished child process."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run(command, directory, log_name):
     """Run a command in the run folder, log its output and fail on a non-zero exit."""
     log_path = directory / log_name
+    before = children_cpu()
     with open(log_path, "w") as log:
         result = subprocess.run(command, cwd=directory, stdout=log, stderr=subprocess.STDOUT)
+    CPU_SECONDS[log_name] = children_cpu() - before
     text = log_path.read_text(errors="replace")
     if result.returncode != 0:
         tail = " | ".join(text.strip().splitlines()[-3:])
@@ -113,6 +130,65 @@ def capacitor_deck(blocks):
             measures.append(f"let c = abs(imag(i(v{node}))) / (2 * pi * 1e6)")
             measures.append(f'echo "{node} = $&c"')
     return "\n".join(lines + [".control", "set num_threads=1", "ac lin 1 1meg 1meg"] + measures + ["quit 0", ".endc"])
+
+
+def comparator_deck(step_volts):
+    """Return a deck that steps each flash comparator's input across its own threshold."""
+    lines = ["* Ladder and supply",
+             "vsupply vdd 0 {vdd}",
+             "xladder vdd 0 vrp vrp2 vrn2 vrn vcm tp3 tp2 tp1 tn1 tn2 tn3 ladder",
+             "* Strobe with real edges",
+             f"vstrobe strobe_source 0 pulse(0 {{vdd}} {COMPARATOR_PERIOD_S * 0.5:.4g} 0.2n 0.2n "
+             f"{COMPARATOR_PERIOD_S * 0.4:.4g} {COMPARATOR_PERIOD_S:.4g})",
+             "rstrobe strobe_source strobe 200"]
+    references = ["tn3 tp3", "tn2 tp2", "tn1 tp1", "vcm vcm", "tp1 tn1", "tp2 tn2", "tp3 tn3"]
+    for k, pair in enumerate(references):
+        threshold = (k - 3) * step_volts
+        points = []
+        for n in range(COMPARATOR_STROBES):
+            # Keep every level half a step off the threshold, so no strobe sees a tie
+            level = threshold + (n - COMPARATOR_STROBES / 2 + 0.5) * COMPARATOR_RESOLUTION_V
+            start = n * COMPARATOR_PERIOD_S
+            points.append((start + 1e-9, level))
+            points.append((start + COMPARATOR_PERIOD_S, level))
+        for side, sign in (("p", 1), ("n", -1)):
+            wave = " ".join(f"{time:.5g} {{vdd/2{sign * level / 2:+.6f}}}" for time, level in points)
+            lines.append(f"vinput{k}{side} source{k}{side} 0 pwl(0 {{vdd/2{sign * points[0][1] / 2:+.6f}}} {wave})")
+            # Feed the input as the first integrator's output does, 300 ohm and its 0.6 pF phase 2 load
+            lines.append(f"rinput{k}{side} source{k}{side} input{k}{side} 300")
+            lines.append(f"cinput{k}{side} input{k}{side} 0 0.6p")
+        lines.append(f"xcomparator{k} input{k}p input{k}n {pair} strobe q{k} qb{k} vdd 0 strongarm")
+        lines.append(f"cq{k} q{k} 0 5f")
+        lines.append(f"cqb{k} qb{k} 0 5f")
+    stop = COMPARATOR_STROBES * COMPARATOR_PERIOD_S
+    lines += [".control", "set num_threads=1", f"tran 0.05n {stop:.4g}",
+              "wrdata comparators.txt " + " ".join(f"v(q{k})" for k in range(7)) + " v(vdd)",
+              "quit 0", ".endc"]
+    return "\n".join(lines)
+
+
+def comparator_offsets(path, step_volts):
+    """Return each comparator's offset in steps from the first strobe that decided high."""
+    data = np.loadtxt(path)
+    time = data[:, 0]
+    vdd = data[:, -1]
+    offsets = {}
+    for k in range(7):
+        decisions = []
+        for n in range(COMPARATOR_STROBES):
+            # Read the latch late in the strobe, after the 5 ns decision
+            sample = n * COMPARATOR_PERIOD_S + COMPARATOR_PERIOD_S * 0.85
+            decisions.append(np.interp(sample, time, data[:, 2 * k + 1]) > np.interp(sample, time, vdd) / 2)
+        decisions = np.array(decisions)
+        if decisions[0] or not decisions[-1]:
+            raise BenchError(f"comparator {k} did not cross within its +-{COMPARATOR_STROBES / 2 * COMPARATOR_RESOLUTION_V * 1e3:.0f} mV range")
+        first = int(np.argmax(decisions))
+        if not np.all(decisions[first:]):
+            raise BenchError(f"comparator {k} decided high and then low on a rising input")
+        # Place the threshold between the last low and the first high input
+        offset = (first - COMPARATOR_STROBES / 2) * COMPARATOR_RESOLUTION_V
+        offsets[f"comparator_offset{k}"] = offset / step_volts
+    return offsets
 
 
 def group(figures, block, pattern):
@@ -206,8 +282,13 @@ def main():
               "int2": subcircuit_capacitors(ROOT / "spice" / "int2.spice", "int2")}
     capacitors = simulate("model_capacitors", capacitor_deck(blocks), directory)
 
+    # Simulate the comparators
+    simulate("model_comparators", comparator_deck(step_volts), directory)
+    offsets = comparator_offsets(directory / "comparators.txt", step_volts)
+
     # Collect the parameters
     simulated = capacitor_parameters(capacitors, temperature_k, step_volts)
+    simulated.update(offsets)
     try:
         simulated["int1_dc_gain"] = amplifier["first_dc_gain"]
         simulated["int2_dc_gain"] = amplifier["second_dc_gain"]
@@ -216,15 +297,15 @@ def main():
     except KeyError as error:
         raise BenchError(f"model_amplifier printed no {error}") from None
     nominal = {"int1_clip": CLIP_VOLTS / step_volts * vdd / 1.8, "int2_clip": CLIP_VOLTS / step_volts * vdd / 1.8}
-    nominal.update({f"comparator_offset{k}": 0.0 for k in range(7)})
     parameters = {**simulated, **nominal}
 
     # Record the parameters
-    rows = [f"{name} {value:.9g} simulated" for name, value in sorted(simulated.items())]
+    rows = [f"{name} {value:.9g} {'estimate' if name in ESTIMATES else 'simulated'}" for name, value in sorted(simulated.items())]
     rows += [f"{name} {value:.9g} nominal" for name, value in sorted(nominal.items())]
     (directory / "parameters.txt").write_text("\n".join(rows) + "\n")
     for name, value in sorted(simulated.items()):
-        print(f"model_sndr: parameter {name} {value:.6g} (block simulation)")
+        source = "estimate from block simulation" if name in ESTIMATES else "block simulation"
+        print(f"model_sndr: parameter {name} {value:.6g} ({source})")
     for name, value in sorted(nominal.items()):
         print(f"model_sndr: parameter {name} {value:.6g} (nominal, not simulated)")
     print("model_sndr: int1_residual and int2_residual are single-pole estimates from the unity-gain "
@@ -235,8 +316,14 @@ def main():
     sndr = {level: run_model(binary, parameters, level, seed, directory) for level in LEVELS_DBFS}
     peak_level = max(sndr, key=sndr.get)
 
-    cpu = (resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
-           + resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_stime)
+    # Report the CPU time of each step
+    for name in ("model_amplifier.log", "model_capacitors.log", "model_comparators.log", "verilator.log"):
+        print(f"model_sndr: {name[:-4]} took {CPU_SECONDS[name]:.1f} s of CPU")
+    model_runs = sum(value for name, value in CPU_SECONDS.items() if name.startswith("model_") and "dBFS" in name)
+    clocks = len(LEVELS_DBFS) * (CLOCKS + WARMUP_CLOCKS)
+    print(f"model_sndr: {len(LEVELS_DBFS)} model runs took {model_runs:.2f} s of CPU, {model_runs / clocks * 1e6:.2f} us a clock")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = children_cpu() + own.ru_utime + own.ru_stime
     print(f"model_sndr: peak at {peak_level:+.1f} dBFS")
     print(f"peak_sndr_db = {sndr[peak_level]:.3f}")
     print(f"sndr_6dbfs_db = {sndr[-6]:.3f}")
