@@ -1177,3 +1177,129 @@ With the second integrator's chopper moved (see Systematic error of the resonato
 coefficient) an earlier run in the same folder, since replaced, was normal from 6
 clocks after the burst, but its code carried the tone 4.48 dB below the input in a
 pattern that repeated every five clocks, so the measurement printed ``recovered = 0``.
+
+Real-number model
+-----------------
+
+The model in model/ is the loop of the architecture written as SystemVerilog with real
+signals, one module a block. It runs one update a clock, from the state equations
+x1[n+1] = (1 - a)x1[n] - x2[n] + a v[n] + u[n] and
+x2[n+1] = -x2[n] + (3/8)x1[n] + (5/8)v[n] + u[n], with every signal in quantizer steps.
+``benches/model_sndr.py`` simulates the blocks at the corner, passes their figures to the
+model as plusargs, verilates the model, runs it over twelve input levels from -20 to
+0 dBFS with a tone at 6.41504 MHz, and measures each code stream with
+``lasso_notch.spectrum.band_figures``. It prints ``peak_sndr_db``, the highest of the
+sweep, and writes every parameter with its source to parameters.txt in its run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Carries
+   * - integrator
+     - finite-gain leak and charge transfer from A0 and the input capacitors over C_I,
+       settling residual, output clip, and a noise input
+   * - quantizer
+     - seven thresholds at -3 to +3 steps, each with its own offset
+   * - dac
+     - seven element weights, each added with the sign of its thermometer bit
+   * - noise_source
+     - a seeded xorshift generator with a Box-Muller normal sample a clock
+   * - lasso_notch_model
+     - the loop top, with the chopped second integrator's self-gain of -1
+   * - model_bench
+     - plusargs, the input tone, the code file and the peak integrator outputs
+
+Each run takes 512 clocks to settle and then writes 16,384 codes, so the tone in bin
+6569 is coherent with the record.
+
+Where the parameters come from
+   The bench writes three short decks, each with the corner's header and cells.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Parameter
+        - Source
+      * - int1_dc_gain, int2_dc_gain
+        - model_amplifier: each amplifier of the loop benches' amplifier-alone copy,
+          .op and .ac, worst gain at 10 Hz over 0 and ±0.4 V a side
+      * - int1_residual, int2_residual
+        - estimate from the same run's unity-gain frequency, a single pole with the
+          phase 2 feedback factors 0.15 and 0.28 over 17 ns of linear settling
+      * - capacitor weights, load ratios, DAC element weights
+        - model_capacitors: every MIM unit of int1 (from the netlist) and int2 (from
+          spice/int2.spice) on its own source at 1 MHz, with the nominal reference
+          ratios 3.25 and 2.5 steps
+      * - int1_noise_sigma, int2_noise_sigma
+        - kT/C estimate from the same capacitances, 4kT times the sum of the input
+          capacitors over C_I squared, at the corner's temperature
+      * - comparator_offset0 to 6
+        - model_comparators: seven comparators on the ladder, each input stepped by
+          4 mV a strobe across its threshold through 300 ohm and 0.6 pF
+      * - int1_clip, int2_clip
+        - nominal, 1.2 V differential
+
+   The noise is an estimate. It leaves out the amplifiers' sampled noise, because ngspice
+   has no periodic noise analysis. The offsets are read to 4 mV, so a systematic offset
+   below 2 mV reads 0. The comparators do not share one input here, so the kick of the
+   other six comparators on x1 is not in the offsets.
+
+Results
+   The schematic gives these figures, one run of the command below at each corner. The
+   ss_hot and ff_cold runs shared the machine with each other, which adds to their CPU
+   time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - A0 of both amplifiers
+        - SNDR at -6 dBFS
+        - Peak SNDR
+        - CPU time of the run
+      * - tt
+        - 78.3 dB
+        - 63.0 dB
+        - 67.7 dB
+        - 20.4 s
+      * - ss_cold
+        - 82.9 dB
+        - 62.3 dB
+        - 68.1 dB
+        - 20.6 s
+      * - ss_hot
+        - 76.4 dB
+        - 62.3 dB
+        - 67.5 dB
+        - 22.4 s
+      * - ff_cold
+        - 80.6 dB
+        - 63.2 dB
+        - 67.9 dB
+        - 22.7 s
+
+   You can repeat a run with
+   ``signoff sim signoff/lasso_notch.toml model_sndr --corner tt --out build/model_sim``.
+   Of the 20.4 s at tt, Verilator's compile takes 7.6 s, the comparator deck 7.8 s, the
+   amplifier deck 2.5 s and the capacitor deck 0.2 s. The twelve model runs take 1.9 s
+   together, 9 us a clock.
+
+Seed missing at the nominal corner
+   The first run stopped on an empty SIGNOFF_SEED, which a run without mismatch leaves
+   unset. The noise now takes seed 1 there and the sample's seed otherwise.
+
+Comparator deck over its share of the CPU time
+   With 32 strobes of 2 mV and a 0.05 ns step limit the comparator deck took 15 s and
+   the whole run 31 s, over the 30 s that each model run may take. Sixteen strobes of
+   4 mV with no step limit take 7.8 s.
+
+Verilator compile time
+   Verilator's default build took 11.5 s of CPU, nearly all of it the C++ compile of its
+   runtime. The bench builds with -O0, which takes 7.5 s, and the model still runs in
+   milliseconds.
+
+Ties on the comparator staircase
+   The first staircase placed one level exactly on each threshold, so the middle
+   comparator decided on zero overdrive. The levels now sit half a step off each
+   threshold, and the offset is read between the last low and the first high level.
