@@ -119,7 +119,7 @@ clear, and the fitted coefficient of every seed at every corner. The layout pict
 ## What you need
 
 The project needs `signoff`, the sign-off command installed on this machine, together
-with ngspice, Yosys, Icarus Verilog, Magic, Netgen and the sky130A PDK under
+with ngspice, Yosys, Icarus Verilog, Verilator, Magic, Netgen and the sky130A PDK under
 `$PDK_ROOT`. The layout pictures also need KLayout's Python module. Only a run whose
 last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has
 items on `signoff/pending`, each with its reason.
