@@ -329,6 +329,19 @@ Single drivers too weak for the complement lines
    and the blank to start from the complement line, which is the last to turn off, or
    lighter complement loads.
 
+   Three versions that sense each late phase on its complement line through a clkinv_1
+   were then run at the four corners (phases bench, schematic, scratch runs). Started
+   from that sense, the three-delay gap chain and the blank left 0.98 ns of non-overlap
+   at ff_cold, and the leaving half moved before p2_b had risen (chopper_in_gap -0.08 ns
+   at ss_cold). With a fourth gap delay and the blank started one delay later, the
+   non-overlap held (1.31 ns at ff_cold), but at ss_cold the entering half crossed its
+   middle only 0.0 to 0.09 ns before phase 1 began (-0.03 ns). Ending the blank one
+   delay earlier through a clkdlybuf4s50 gave -0.09 ns at ss_cold and 0.35 ns of both
+   halves off at ff_cold. The delay cells are about twice as slow at ss_cold as at
+   ff_cold, so no blank made of them fits between the slow complement edge and phase 1
+   at both corners. The generator keeps its paired drivers, and the flow waits for
+   lighter complement loads or a second driver on a line of its own.
+
 Logic too large for the whole-circuit runs
    The first generator registered the comparator code into DAC select flip-flops and
    built separate chopped selects for the second DAC. It had 760 MOSFETs and cost
