@@ -196,13 +196,20 @@ stands on signoff/pending with its reason.
      -
      - RTL on the kit's cell models
      - met
-   * - Peak SNDR, SFDR, model against transistors
-     - 56 dB, 60 dBc, 0.3 dB
+   * - Peak SNDR in 160 kHz
+     - at least 56 dB
+     - 67.5 (ss_hot)
+     - 67.7
+     - 68.1 (ss_cold)
+     - model, parameters from schematic block runs
+     - met
+   * - SFDR, model against transistors
+     - 60 dBc, 0.3 dB
      -
      -
      -
      - model
-     - open, the model is not built yet
+     - open, not built yet
 
 The first integrator as drawn has no DRC error, matches its schematic in LVS and covers
 85,711 um². Its rows other than the own-output gain still run on its schematic in the
@@ -272,7 +279,8 @@ each built as two parallel paths, for a WCDMA IF near 70 MHz.
 What this datasheet does not hold yet
 -------------------------------------
 
-The real-number model and its rows (peak SNDR over input level at each corner, SFDR
-over 20 seeds, agreement with the transistors), the noise estimate from .noise, the
-model's spectrum and SNDR plots, and the phase generator's stock flow with its timing
-rows are not built yet. They stand on signoff/pending.
+The model's SFDR bench over 20 seeds and its agreement with the transistors, the noise
+estimate from .noise, the model's spectrum and SNDR plots, and the phase generator's
+stock flow with its timing rows are not built yet. The model's peak SNDR leaves out the
+amplifiers' noise and takes a nominal output clip, so it reads high near full scale
+(design note "Real-number model"). These items stand on signoff/pending.

@@ -172,7 +172,9 @@ CI-time amendment to the plan added the rows A1 to A5.
      - minor
      - The model takes its comparator offsets from a bench with INT1's real output
        impedance.
-     - Not built yet. The model is on the pending list.
+     - model_sndr takes the offsets from a staircase deck of the flash on the real
+       ladder, with each comparator driven on its own. INT1's output impedance and the
+       other comparators' kick are not in it yet, so the item stays on the pending list.
    * - L7
      - p1_b, p2_b, p1e_b and p2e_b each had two drivers, which the stock flow's timer
        rejects.
