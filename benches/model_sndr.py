@@ -264,15 +264,9 @@ def run_model(binary, parameters, level_dbfs, seed, directory):
     return sndr
 
 
-def main():
-    directory = Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ["SIGNOFF_CORNER"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    temperature_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    # A run without mismatch has an empty seed, and its noise takes seed 1.
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+def model_parameters(directory, vdd, temperature_k, bench="model_sndr"):
+    """Simulate the blocks at the corner and return the model's parameters."""
     step_volts = STEP_AT_1V8 * vdd / 1.8
-    print(f"model_sndr: corner {corner}, {vdd} V, {temperature_k - 273.15:g} C, seed {seed}", flush=True)
 
     # Simulate the amplifiers
     amplifier = simulate("model_amplifier", f".include {ROOT / 'benches' / 'model_amplifier.spice'}", directory)
@@ -297,7 +291,6 @@ def main():
     except KeyError as error:
         raise BenchError(f"model_amplifier printed no {error}") from None
     nominal = {"int1_clip": CLIP_VOLTS / step_volts * vdd / 1.8, "int2_clip": CLIP_VOLTS / step_volts * vdd / 1.8}
-    parameters = {**simulated, **nominal}
 
     # Record the parameters
     rows = [f"{name} {value:.9g} {'estimate' if name in ESTIMATES else 'simulated'}" for name, value in sorted(simulated.items())]
@@ -305,11 +298,23 @@ def main():
     (directory / "parameters.txt").write_text("\n".join(rows) + "\n")
     for name, value in sorted(simulated.items()):
         source = "estimate from block simulation" if name in ESTIMATES else "block simulation"
-        print(f"model_sndr: parameter {name} {value:.6g} ({source})")
+        print(f"{bench}: parameter {name} {value:.6g} ({source})")
     for name, value in sorted(nominal.items()):
-        print(f"model_sndr: parameter {name} {value:.6g} (nominal, not simulated)")
-    print("model_sndr: int1_residual and int2_residual are single-pole estimates from the unity-gain "
+        print(f"{bench}: parameter {name} {value:.6g} (nominal, not simulated)")
+    print(f"{bench}: int1_residual and int2_residual are single-pole estimates from the unity-gain "
           "frequency, and the noise sigmas are kT/C estimates without the amplifiers' noise")
+    return simulated, {**simulated, **nominal}
+
+
+def main():
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temperature_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    # A run without mismatch has an empty seed, and its noise takes seed 1.
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    print(f"model_sndr: corner {corner}, {vdd} V, {temperature_k - 273.15:g} C, seed {seed}", flush=True)
+    simulated, parameters = model_parameters(directory, vdd, temperature_k)
 
     # Sweep the input level
     binary = build_model(directory)

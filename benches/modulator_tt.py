@@ -1,4 +1,4 @@
-"""modulator_tt: the whole circuit for 160 clocks, tone level, power and strobe timing"""
+"""modulator_tt: the whole circuit for 160 clocks, tone level, power, strobe timing and the model's agreement"""
 
 import os
 import re
@@ -11,10 +11,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from lasso_notch.files import code_levels, write_codes  # noqa: E402
+from lasso_notch.files import code_levels, read_codes, write_codes  # noqa: E402
 from lasso_notch.spectrum import tone_dbfs  # noqa: E402
 from lasso_notch.waves import WaveformError, at, column, crossings, output_codes, read_wave  # noqa: E402
+import model_sndr  # noqa: E402
 
 CLOCK_PERIOD = 62.5e-9
 RESET_CLOCKS = 2
@@ -23,6 +25,10 @@ TONE_HZ = 6.4e6
 # Drop the first ten codes, which hold the reset and the loop's start; the 150 left hold
 # exactly 60 periods of the tone, so its level is read from one DFT bin.
 SKIPPED_CODES = 10
+TONE_DBFS = -6.0
+# 150 codes hold 60 periods of 6.4 MHz, so the model's tone sits in bin 60 of its record.
+MODEL_CODES = 150
+MODEL_TONE_BIN = 60
 
 
 def write_deck(directory):
@@ -75,6 +81,20 @@ def strobe_shift(wave, vdd):
     return max(shifts)
 
 
+def model_tone(directory, vdd):
+    """Run the model on the same input with this corner's parameters and return its tone in dBFS."""
+    temperature_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    _, parameters = model_sndr.model_parameters(directory, vdd, temperature_k, bench="modulator_tt")
+    binary = model_sndr.build_model(directory)
+
+    # Run the model over the transistor run's clocks, skipping as many codes
+    arguments = [f"+{name}={value:.12g}" for name, value in parameters.items()]
+    arguments += [f"+level_dbfs={TONE_DBFS}", "+seed=1", f"+tone_bin={MODEL_TONE_BIN}",
+                  f"+count={MODEL_CODES}", f"+warmup={CLOCKS - MODEL_CODES}", "+codes=model_codes.txt"]
+    model_sndr.run([str(binary)] + arguments, directory, "model.log")
+    return tone_dbfs(code_levels(read_codes(directory / "model_codes.txt")), TONE_HZ)
+
+
 def main():
     directory = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -99,16 +119,26 @@ def main():
     spans = np.diff(time[after_reset])
     power = vdd * np.sum(0.5 * (current[1:] + current[:-1]) * spans) / np.sum(spans)
 
+    # Recover the same tone from the model
+    print("modulator_tt: running the model on the same input", flush=True)
+    model_level = model_tone(directory, vdd)
+
     print(f"tone_dbfs = {level:.4f}")
+    print(f"model_tone_dbfs = {model_level:.4f}")
+    print(f"agreement_db = {abs(model_level - level):.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
     print(f"strobe_shift_mv = {strobe_shift(wave, vdd) * 1e3:.3f}")
     print(f"cpu_s = {cpu:.1f}")
+    model_cpu = model_sndr.CPU_SECONDS["model.log"]
+    print(f"model_cpu_s = {model_cpu:.3f}")
+    print(f"modulator_tt: {cpu / CLOCKS:.2f} s of CPU a clock for the transistors, "
+          f"{model_cpu / CLOCKS * 1e6:.0f} us for the model run")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RuntimeError, ValueError, OSError, KeyError) as error:
+    except (RuntimeError, ValueError, OSError, KeyError, model_sndr.BenchError) as error:
         print(f"modulator_tt: {error}", file=sys.stderr)
         sys.exit(1)

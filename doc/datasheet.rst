@@ -203,8 +203,15 @@ stands on signoff/pending with its reason.
      - 68.1 (ss_cold)
      - model, parameters from schematic block runs
      - met
-   * - SFDR, model against transistors
-     - 60 dBc, 0.3 dB
+   * - Model against transistors, 6.4 MHz tone from the same 160 clocks
+     - at most 0.3 dB
+     -
+     - 0.018
+     -
+     - model and schematic
+     - met
+   * - SFDR at -6 dBFS, 20 seeds
+     - at least 60 dBc
      -
      -
      -
@@ -279,8 +286,7 @@ each built as two parallel paths, for a WCDMA IF near 70 MHz.
 What this datasheet does not hold yet
 -------------------------------------
 
-The model's SFDR bench over 20 seeds and its agreement with the transistors, the noise
-estimate from .noise, the model's spectrum and SNDR plots, and the phase generator's
+The model's SFDR bench over 20 seeds, the noise estimate from .noise, the model's spectrum and SNDR plots, and the phase generator's
 stock flow with its timing rows are not built yet. The model's peak SNDR leaves out the
 amplifiers' noise and takes a nominal output clip, so it reads high near full scale
 (design note "Real-number model"). These items stand on signoff/pending.

@@ -1313,6 +1313,15 @@ Results
    amplifier deck 2.5 s and the capacitor deck 0.2 s. The twelve model runs take 1.9 s
    together, 9 us a clock.
 
+Agreement with the transistors
+   modulator_tt runs the model after its transistor run, with parameters from the same
+   block decks at tt, on the same -6 dBFS tone at 6.4 MHz for the same 160 clocks, and
+   reads the tone from the last 150 codes of each. In a trial on the netlists of the
+   local sign-off run build/op8/signoff_lasso2 the model read -5.992 dBFS against the
+   transistors' -6.009 dBFS, an agreement of 0.018 dB (limit 0.3 dB). The model's part
+   cost 26 s of CPU, and its run of 160 clocks a few milliseconds, against about 4.4 s a
+   clock for the transistors. The bench prints both as cpu_s and model_cpu_s.
+
 Seed missing at the nominal corner
    The first run stopped on an empty SIGNOFF_SEED, which a run without mismatch leaves
    unset. The noise now takes seed 1 there and the sample's seed otherwise.

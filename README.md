@@ -76,7 +76,8 @@ ngspice run through `signoff run signoff/lasso_notch.toml` (schematic netlists) 
 | ota2_cm_loop_ratio (ota2_loop) | at least 3 | 0.56 | 0.37 | 0.44 | 1.02 | open |
 | chopper_nonoverlap (phases) | at least 0.4 ns | 0.85 | 0.69 | 0.75 | 0.57 | met |
 | peak_sndr (model_sndr), model with parameters from schematic block runs | at least 56 dB | 67.7 | 68.1 | 67.5 | 67.9 | met |
-| sfdr, model_agreement, logic_routing, logic_setup_slack, logic_hold_slack | | | | | | open, not built |
+| model_agreement (modulator_tt), model against transistors on the same 160 clocks | at most 0.3 dB | 0.018 | | | | met |
+| sfdr, logic_routing, logic_setup_slack, logic_hold_slack | | | | | | open, not built |
 
 The int1_own_gain row is the project's own. It fits INT1's own-output gain 1 - a after
 clear, with x2 stepped once, and it is the row that the twelve-unit fault must fail.
