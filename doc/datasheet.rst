@@ -88,8 +88,9 @@ within 10 clocks of the supply ramp at every corner (startup row below).
 Results
 -------
 
-The figures come from the sign-off run build/op8/signoff_lasso (``signoff run
-signoff/lasso_notch.toml``, schematic netlists) and from signoff/int1.toml for the
+The figures come from the clean-clone CI run that the README describes, through
+``signoff run signoff/lasso_notch.toml`` (schematic netlists, and the model with
+parameters from schematic block runs) and ``signoff run signoff/int1.toml`` for the
 extracted first integrator. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C),
 ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Minimum and maximum are over the
 corners a row names, and over 20 mismatch seeds where it is sampled. A row marked open
@@ -197,12 +198,12 @@ stands on signoff/pending with its reason.
      - RTL on the kit's cell models
      - met
    * - Peak SNDR in 160 kHz
-     - at least 56 dB
+     - at least 56 dB, stretch 60 dB
      - 67.5 (ss_hot)
      - 67.7
      - 68.1 (ss_cold)
      - model, parameters from schematic block runs
-     - met
+     - met, stretch met
    * - Model against transistors, 6.4 MHz tone from the same 160 clocks
      - at most 0.3 dB
      -

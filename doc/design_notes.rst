@@ -691,6 +691,9 @@ total of a CI run varies with it.
      - Icarus, 160 clocks (5 in reset)
      - under 1 s
 
+The clean CI run, four runs at a time on a shared machine, took 43 min 15 s and 154.6
+CPU-minutes for both configurations, builds, tests and the planted faults included.
+
 The coefficient bench on the extracted INT1 took 79 s at tt and 104 s at ss_cold
 (scratch runs build/op8/xcoef), about three times the schematic's, because every
 finger of the drawn block is its own device. Its 80 sampled runs would take about
@@ -1316,11 +1319,12 @@ Results
 Agreement with the transistors
    modulator_tt runs the model after its transistor run, with parameters from the same
    block decks at tt, on the same -6 dBFS tone at 6.4 MHz for the same 160 clocks, and
-   reads the tone from the last 150 codes of each. In a trial on the netlists of the
-   local sign-off run build/op8/signoff_lasso2 the model read -5.992 dBFS against the
-   transistors' -6.009 dBFS, an agreement of 0.018 dB (limit 0.3 dB). The model's part
-   cost 26 s of CPU, and its run of 160 clocks a few milliseconds, against about 4.4 s a
-   clock for the transistors. The bench prints both as cpu_s and model_cpu_s.
+   reads the tone from the last 150 codes of each. In the clean CI run the model read
+   -5.9917 dBFS against the transistors' -6.0094 dBFS, an agreement of 0.018 dB (limit
+   0.3 dB). In the same run the model's 160 clocks took 4 ms of CPU, 26 us a clock,
+   against 1,209 s for the transistors, 7.55 s a clock while the machine was shared.
+   The model's block decks and its build took about 26 s more. The bench prints both
+   times as cpu_s and model_cpu_s.
 
 Seed missing at the nominal corner
    The first run stopped on an empty SIGNOFF_SEED, which a run without mismatch leaves

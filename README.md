@@ -75,7 +75,7 @@ ngspice run through `signoff run signoff/lasso_notch.toml` (schematic netlists) 
 | ota1_cm_loop_ratio (ota1_loop) | at least 3 | 0.89 | 0.59 | 0.71 | 1.61 | open |
 | ota2_cm_loop_ratio (ota2_loop) | at least 3 | 0.56 | 0.37 | 0.44 | 1.02 | open |
 | chopper_nonoverlap (phases) | at least 0.4 ns | 0.85 | 0.69 | 0.75 | 0.57 | met |
-| peak_sndr (model_sndr), model with parameters from schematic block runs | at least 56 dB | 67.7 | 68.1 | 67.5 | 67.9 | met |
+| peak_sndr (model_sndr), model with parameters from schematic block runs | at least 56 dB, stretch 60 dB | 67.7 | 68.1 | 67.5 | 67.9 | met, stretch met |
 | model_agreement (modulator_tt), model against transistors on the same 160 clocks | at most 0.3 dB | 0.018 | | | | met |
 | sfdr, logic_routing, logic_setup_slack, logic_hold_slack | | | | | | open, not built |
 
@@ -144,12 +144,11 @@ Both install the Python packages first. CI (`.ci/run`) builds the phase generato
 netlist and the drawn first integrator, runs the tests, then runs `signoff run` on each
 configuration in `signoff/` and prints its CPU time against a budget of 200 CPU-minutes.
 On a clean clone with eight cores and an empty HOME, signing off four benches at a
-time, the whole of `.ci/run` took 54 min 13 s and 201.6 CPU-minutes, and it failed on
-the budget alone: both sign-off runs ended as expected (`SIGNOFF PASS` for
-signoff/int1.toml, `SIGNOFF OPEN` for signoff/lasso_notch.toml). The coefficient runs
-at ss_cold, where the common mode cycles through clear, and the larger phase generator
-take most of the increase over the 120.8 CPU-minutes of the run before the chopper
-drive. A 2-core run has not been made.
+time, the whole of `.ci/run` took 43 min 15 s and 154.6 CPU-minutes, and it passed:
+signoff/int1.toml ended `SIGNOFF PASS` and signoff/lasso_notch.toml `SIGNOFF OPEN`, with
+every failure on `signoff/pending` and its planted logic fault caught. Other jobs shared
+the machine during part of that run, so its CPU total is an upper bound. A 2-core run
+has not been made.
 
 `make signoff` runs the whole sign-off, and `make sim BENCH=coefficient CORNER=ss_cold`
 runs one bench at one corner. `make layout` draws the first integrator, `make crossings`
