@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 
 from lasso_notch import BAND_HZ, NOTCH_HZ, SAMPLE_RATE_HZ  # noqa: E402
 from lasso_notch.files import code_levels, read_codes  # noqa: E402
+from lasso_notch.netlist import spice_lines  # noqa: E402
 from lasso_notch.spectrum import band_figures  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -94,12 +95,7 @@ def simulate(name, body, directory):
 
 def subcircuit_capacitors(path, name):
     """Return {instance: (w, l)} of every MIM capacitor in one subcircuit of a netlist."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = spice_lines(path)
     inside = False
     capacitors = {}
     for line in lines:
@@ -269,7 +265,8 @@ def model_parameters(directory, vdd, temperature_k, bench="model_sndr"):
     step_volts = STEP_AT_1V8 * vdd / 1.8
 
     # Simulate the amplifiers
-    amplifier = simulate("model_amplifier", f".include {ROOT / 'benches' / 'model_amplifier.spice'}", directory)
+    amplifier = simulate("model_amplifier", f".include {ROOT / 'benches' / 'ota_alone.spice'}\n"
+                         f".include {ROOT / 'benches' / 'model_amplifier.spice'}", directory)
 
     # Simulate the capacitors
     blocks = {"int1": subcircuit_capacitors(os.environ["SIGNOFF_NETLIST"], "int1"),

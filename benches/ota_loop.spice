@@ -23,16 +23,6 @@ iprobe_p 0 load_p dc 0 ac 0
 iprobe_n 0 load_n dc 0 ac 0
 .ends loop_probe
 
-* Common-mode control dc aid
-* The sense capacitors leave ctrl with no dc path once clear is low. Their refresh
-* makes ctrl follow the output common mode, and a 10 Mohm path from each sensed
-* output gives the operating point the same loop. It lies a decade below the lowest
-* frequency that matters.
-.subckt ctrl_aid sense_p sense_n ctrl
-raid_p sense_p ctrl 10Meg
-raid_n sense_n ctrl 10Meg
-.ends ctrl_aid
-
 * Summing node dc aid
 * Bench-only 100 Mohm paths close each differential loop at dc and hold the summing
 * nodes' common mode at the top-plate level, as after clear. A plain resistor across
@@ -148,32 +138,8 @@ vsupply vdd 0 {vdd}
 xprobe_hold out_p_hold out_n_hold fb_p_hold fb_n_hold loop_probe
 xprobe_integrate out_p_integrate out_n_integrate fb_p_integrate fb_n_integrate loop_probe
 
-* Amplifier alone
-* The same amplifier in phase 1 with its hold-phase load. The summing-node level is
-* set from vcm. A slow bench servo sets the differential output to swing, and is a
-* unity-gain loop at dc with no gain left at 10 Hz. The 10 Mohm control aid closes
-* the common-mode loop at dc. The ac sources are switched on by the instance.
-.subckt alone vdd vcm level=0 swing=0 gain_ac=0 level_ac=0 common_ac=0
-ibias bias 0 dc 20u
-rclock_on vdd clock_on 100
-rclock_off 0 clock_off 100
-vlevel sum vcm dc {level} ac {level_ac}
-xota in_p in_n out_p out_n out_p out_n vcm
-+ clock_on clock_off clock_off clock_on clock_off clock_on vdd 0 bias ctrl ota fingers={fingers} zero_length={zero_length} control_size={control_size}
-xc_load_p out_p 0 sky130_fd_pr__cap_mim_m3_1 w={load_side} l={load_side}
-xc_load_n out_n 0 sky130_fd_pr__cap_mim_m3_1 w={load_side} l={load_side}
-xaid out_p out_n ctrl ctrl_aid
-icommon_p 0 out_p dc 0 ac {common_ac}
-icommon_n 0 out_n dc 0 ac {common_ac}
-vswing swing_target 0 {swing}
-eservo servo_error 0 swing_target 0 1
-eservo_feedback servo_error servo_sense out_p out_n 1
-rservo servo_sense servo 1e9
-cservo servo 0 1
-vgain_ac gain_input servo dc 0 ac {gain_ac}
-ein_p in_p sum gain_input 0 0.5
-ein_n in_n sum gain_input 0 -0.5
-.ends alone
+* Amplifier alone and the control aid
+.include benches/ota_alone.spice
 
 * Open-loop gain
 * Three copies with the summing nodes at the top-plate level, 0.1 V above vcm at 1.8 V,
@@ -183,19 +149,28 @@ ein_n in_n sum gain_input 0 -0.5
 vsupply_alone vdd_alone 0 {vdd}
 vcm_alone vcm_alone 0 {vdd/2}
 xgain_negative vdd_alone vcm_alone alone level={0.1*vdd/1.8} swing=-0.8 gain_ac=1
++ fingers={fingers} zero_length={zero_length} control_size={control_size} load_side={load_side}
 xgain_middle vdd_alone vcm_alone alone level={0.1*vdd/1.8} swing=0 gain_ac=1 common_ac=1
++ fingers={fingers} zero_length={zero_length} control_size={control_size} load_side={load_side}
 xgain_positive vdd_alone vcm_alone alone level={0.1*vdd/1.8} swing=0.8 gain_ac=1
++ fingers={fingers} zero_length={zero_length} control_size={control_size} load_side={load_side}
 
 * Common-mode loop ratio
 * Copies with the summing-node level stepped over the range that the coefficient and
 * step transients show at every corner, vcm - 0.15 V to vcm + 0.35 V at 1.8 V, each
 * with an ac input on that level.
 xratio_1 vdd_alone vcm_alone alone level={-0.15*vdd/1.8} level_ac=1
++ fingers={fingers} zero_length={zero_length} control_size={control_size} load_side={load_side}
 xratio_2 vdd_alone vcm_alone alone level={-0.05*vdd/1.8} level_ac=1
++ fingers={fingers} zero_length={zero_length} control_size={control_size} load_side={load_side}
 xratio_3 vdd_alone vcm_alone alone level={0.05*vdd/1.8} level_ac=1
++ fingers={fingers} zero_length={zero_length} control_size={control_size} load_side={load_side}
 xratio_4 vdd_alone vcm_alone alone level={0.15*vdd/1.8} level_ac=1
++ fingers={fingers} zero_length={zero_length} control_size={control_size} load_side={load_side}
 xratio_5 vdd_alone vcm_alone alone level={0.25*vdd/1.8} level_ac=1
++ fingers={fingers} zero_length={zero_length} control_size={control_size} load_side={load_side}
 xratio_6 vdd_alone vcm_alone alone level={0.35*vdd/1.8} level_ac=1
++ fingers={fingers} zero_length={zero_length} control_size={control_size} load_side={load_side}
 
 .control
 set num_threads=1

@@ -1279,7 +1279,7 @@ Where the parameters come from
 Results
    The schematic gives these figures, one run of the command below at each corner. The
    ss_hot and ff_cold runs shared the machine with each other, which adds to their CPU
-   time.
+   time. The clean CI run read the same peak SNDR at every corner.
 
    .. list-table::
       :header-rows: 1

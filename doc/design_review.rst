@@ -173,15 +173,16 @@ CI-time amendment to the plan added the rows A1 to A5.
      - The model takes its comparator offsets from a bench with INT1's real output
        impedance.
      - model_sndr takes the offsets from a staircase deck of the flash on the real
-       ladder, with each comparator driven on its own. INT1's output impedance and the
-       other comparators' kick are not in it yet, so the item stays on the pending list.
+       ladder, each comparator driven on its own input through 300 ohm and 0.6 pF in place
+       of INT1's output. The other comparators' kick on a shared x1 is not in it yet, so
+       the item stays on the pending list.
    * - L7
      - p1_b, p2_b, p1e_b and p2e_b each had two drivers, which the stock flow's timer
        rejects.
      - serious for the flow
-     - One driving cell on every net. One clkinv_16 a line missed the phases rows at
-       every corner (design note "Single drivers too weak for the complement lines"),
-       so the gap chain and the blank must start from the complement line first.
+     - One driving cell on every net. Six single-driver versions each missed a phases
+       row (design note "Single drivers too weak for the complement lines"), so the fix
+       needs lighter complement loads or a second driver on a line of its own.
      - Not built yet. The logic flow is on the pending list.
    * - L8
      - CI took about 45 minutes and grew, because the twelve-unit fault reran 80

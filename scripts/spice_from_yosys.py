@@ -8,6 +8,10 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from lasso_notch.netlist import spice_lines  # noqa: E402
+
 PORT_ORDER = (
     "clk rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6 "
     "p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b "
@@ -33,13 +37,7 @@ def read_kit_cells(path):
     """Return each kit cell's pin list and body lines."""
     cells = {}
     name = None
-    joined = []
-    for line in Path(path).read_text().splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    for line in joined:
+    for line in spice_lines(path):
         words = line.split()
         if not words:
             continue
