@@ -691,8 +691,9 @@ total of a CI run varies with it.
      - Icarus, 160 clocks (5 in reset)
      - under 1 s
 
-The clean CI run, four runs at a time on a shared machine, took 43 min 15 s and 154.6
-CPU-minutes for both configurations, builds, tests and the planted faults included.
+The clean CI run, four runs at a time, took 36 min 3 s and 130.5 CPU-minutes for both
+configurations, builds, tests and the planted faults included. An earlier clean run of
+the same netlists on a shared machine took 43 min 15 s and 154.6 CPU-minutes.
 
 The coefficient bench on the extracted INT1 took 79 s at tt and 104 s at ss_cold
 (scratch runs build/op8/xcoef), about three times the schematic's, because every
@@ -1321,8 +1322,8 @@ Agreement with the transistors
    block decks at tt, on the same -6 dBFS tone at 6.4 MHz for the same 160 clocks, and
    reads the tone from the last 150 codes of each. In the clean CI run the model read
    -5.9917 dBFS against the transistors' -6.0094 dBFS, an agreement of 0.018 dB (limit
-   0.3 dB). In the same run the model's 160 clocks took 4 ms of CPU, 26 us a clock,
-   against 1,209 s for the transistors, 7.55 s a clock while the machine was shared.
+   0.3 dB). In the same run the model's 160 clocks took 5 ms of CPU, about 30 us a
+   clock, against 940 s for the transistors, 5.9 s a clock.
    The model's block decks and its build took about 26 s more. The bench prints both
    times as cpu_s and model_cpu_s.
 

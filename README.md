@@ -145,11 +145,10 @@ Both install the Python packages first. CI (`.ci/run`) builds the phase generato
 netlist and the drawn first integrator, runs the tests, then runs `signoff run` on each
 configuration in `signoff/` and prints its CPU time against a budget of 200 CPU-minutes.
 On a clean clone with eight cores and an empty HOME, signing off four benches at a
-time, the whole of `.ci/run` took 43 min 15 s and 154.6 CPU-minutes, and it passed:
+time, the whole of `.ci/run` took 36 min 3 s and 130.5 CPU-minutes, and it passed:
 signoff/int1.toml ended `SIGNOFF PASS` and signoff/lasso_notch.toml `SIGNOFF OPEN`, with
-every failure on `signoff/pending` and its planted logic fault caught. Other jobs shared
-the machine during part of that run, so its CPU total is an upper bound. A 2-core run
-has not been made.
+every failure on `signoff/pending` and its planted logic fault caught. A 2-core run has
+not been made.
 
 `make signoff` runs the whole sign-off, and `make sim BENCH=coefficient CORNER=ss_cold`
 runs one bench at one corner. `make layout` draws the first integrator, `make crossings`
