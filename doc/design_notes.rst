@@ -329,6 +329,19 @@ Single drivers too weak for the complement lines
    and the blank to start from the complement line, which is the last to turn off, or
    lighter complement loads.
 
+   Three versions that sense each late phase on its complement line through a clkinv_1
+   were then run at the four corners (phases bench, schematic, scratch runs). Started
+   from that sense, the three-delay gap chain and the blank left 0.98 ns of non-overlap
+   at ff_cold, and the leaving half moved before p2_b had risen (chopper_in_gap -0.08 ns
+   at ss_cold). With a fourth gap delay and the blank started one delay later, the
+   non-overlap held (1.31 ns at ff_cold), but at ss_cold the entering half crossed its
+   middle only 0.0 to 0.09 ns before phase 1 began (-0.03 ns). Ending the blank one
+   delay earlier through a clkdlybuf4s50 gave -0.09 ns at ss_cold and 0.35 ns of both
+   halves off at ff_cold. The delay cells are about twice as slow at ss_cold as at
+   ff_cold, so no blank made of them fits between the slow complement edge and phase 1
+   at both corners. The generator keeps its paired drivers, and the flow waits for
+   lighter complement loads or a second driver on a line of its own.
+
 Logic too large for the whole-circuit runs
    The first generator registered the comparator code into DAC select flip-flops and
    built separate chopped selects for the second DAC. It had 760 MOSFETs and cost
@@ -341,6 +354,24 @@ Kit cells without junction areas
    The kit's standard-cell SPICE carries no ad, as, pd or ps. The netlist generator adds
    single-finger values and merges parallel fingers with m, which also cut the CPU time
    about 1.6 times.
+
+Edges in one time step on the functional models
+   The kit's functional cell models give combinational cells no delay and each register
+   a delay of 1 ns. In the logic testbench (``make rtl-bench``) every edge of one phase
+   change therefore falls in one time step, the blank has no width, and the chop
+   register moves chop 1 ns after the blank, inside phase 1. The testbench checks the
+   order of edges within a time step, in which Icarus wakes its watchers along the path
+   through the cells, and checks the level of every line twice in each half clock. It
+   checks that both halves turn off in each blank and that each chop edge follows one
+   blank. You get the gaps, the early lead in nanoseconds and the chop edge's place
+   inside the blank from the phases bench only.
+
+Code register unknown at the start of the testbench
+   With rst_n held low from time zero by its declaration, the code register stayed
+   unknown until the first falling clock edge, because an always_ff with an
+   asynchronous reset wakes only on an edge of the reset. The register that synthesis
+   maps it to resets on the level, so the circuit is not affected. The logic testbench
+   asserts rst_n as an edge at time zero.
 
 Simulation
 ----------
@@ -475,11 +506,11 @@ Loop margins of the extracted first integrator
    explains the reading, and it is not yet understood.
 
    The step bench answers the same question in the time domain. On the extracted block
-   at ss_hot, int1_step is still outside its 0.1% band when its 27.4 ns window ends,
-   against 24.1 ns on the schematic. With all wiring capacitors removed it settles in
+   int1_step is still outside its 0.1% band when its 27.4 ns window ends, at ss_cold and
+   at ss_hot, against 22.6 and 24.1 ns on the schematic. With all wiring capacitors removed it settles in
    23.5 ns, and with only those of the summing nodes removed in 26.7 ns (scratch runs
-   build/op8/xstep). The drawn block's wiring therefore costs more than the 0.9 ns of
-   margin that the schematic leaves at ss_hot. The summing nodes carry 127 fF of wiring
+   build/op8/xstep, ss_hot). The drawn block's wiring therefore costs more than the
+   0.9 ns of margin that the schematic leaves at ss_hot. The summing nodes carry 127 fF of wiring
    each, the top-plate buses 348 fF, of which 189 fF goes to their vss shields, and the
    feedback sides 198 fF. The fix is a faster first amplifier or a lighter top-plate
    and summing-node wiring, and it waits for the next amplifier pass.
@@ -656,6 +687,13 @@ total of a CI run varies with it.
    * - logic_reset
      - Icarus
      - under 1 s
+   * - logic_bench
+     - Icarus, 160 clocks (5 in reset)
+     - under 1 s
+
+The clean CI run, four runs at a time, took 36 min 3 s and 130.5 CPU-minutes for both
+configurations, builds, tests and the planted faults included. An earlier clean run of
+the same netlists on a shared machine took 43 min 15 s and 154.6 CPU-minutes.
 
 The coefficient bench on the extracted INT1 took 79 s at tt and 104 s at ss_cold
 (scratch runs build/op8/xcoef), about three times the schematic's, because every
@@ -1171,3 +1209,139 @@ With the second integrator's chopper moved (see Systematic error of the resonato
 coefficient) an earlier run in the same folder, since replaced, was normal from 6
 clocks after the burst, but its code carried the tone 4.48 dB below the input in a
 pattern that repeated every five clocks, so the measurement printed ``recovered = 0``.
+
+Real-number model
+-----------------
+
+The model in model/ is the loop of the architecture written as SystemVerilog with real
+signals, one module a block. It runs one update a clock, from the state equations
+x1[n+1] = (1 - a)x1[n] - x2[n] + a v[n] + u[n] and
+x2[n+1] = -x2[n] + (3/8)x1[n] + (5/8)v[n] + u[n], with every signal in quantizer steps.
+``benches/model_sndr.py`` simulates the blocks at the corner, passes their figures to the
+model as plusargs, verilates the model, runs it over twelve input levels from -20 to
+0 dBFS with a tone at 6.41504 MHz, and measures each code stream with
+``lasso_notch.spectrum.band_figures``. It prints ``peak_sndr_db``, the highest of the
+sweep, and writes every parameter with its source to parameters.txt in its run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Carries
+   * - integrator
+     - finite-gain leak and charge transfer from A0 and the input capacitors over C_I,
+       settling residual, output clip, and a noise input
+   * - quantizer
+     - seven thresholds at -3 to +3 steps, each with its own offset
+   * - dac
+     - seven element weights, each added with the sign of its thermometer bit
+   * - noise_source
+     - a seeded xorshift generator with a Box-Muller normal sample a clock
+   * - lasso_notch_model
+     - the loop top, with the chopped second integrator's self-gain of -1
+   * - model_bench
+     - plusargs, the input tone, the code file and the peak integrator outputs
+
+Each run takes 512 clocks to settle and then writes 16,384 codes, so the tone in bin
+6569 is coherent with the record.
+
+Where the parameters come from
+   The bench writes three short decks, each with the corner's header and cells.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Parameter
+        - Source
+      * - int1_dc_gain, int2_dc_gain
+        - model_amplifier: each amplifier of the loop benches' amplifier-alone copy,
+          .op and .ac, worst gain at 10 Hz over 0 and ±0.4 V a side
+      * - int1_residual, int2_residual
+        - estimate from the same run's unity-gain frequency, a single pole with the
+          phase 2 feedback factors 0.15 and 0.28 over 17 ns of linear settling
+      * - capacitor weights, load ratios, DAC element weights
+        - model_capacitors: every MIM unit of int1 (from the netlist) and int2 (from
+          spice/int2.spice) on its own source at 1 MHz, with the nominal reference
+          ratios 3.25 and 2.5 steps
+      * - int1_noise_sigma, int2_noise_sigma
+        - kT/C estimate from the same capacitances, 4kT times the sum of the input
+          capacitors over C_I squared, at the corner's temperature
+      * - comparator_offset0 to 6
+        - model_comparators: seven comparators on the ladder, each input stepped by
+          4 mV a strobe across its threshold through 300 ohm and 0.6 pF
+      * - int1_clip, int2_clip
+        - nominal, 1.2 V differential
+
+   The noise is an estimate. It leaves out the amplifiers' sampled noise, because ngspice
+   has no periodic noise analysis. The offsets are read to 4 mV, so a systematic offset
+   below 2 mV reads 0. The comparators do not share one input here, so the kick of the
+   other six comparators on x1 is not in the offsets.
+
+Results
+   The schematic gives these figures, one run of the command below at each corner. The
+   ss_hot and ff_cold runs shared the machine with each other, which adds to their CPU
+   time. The clean CI run read the same peak SNDR at every corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - A0 of both amplifiers
+        - SNDR at -6 dBFS
+        - Peak SNDR
+        - CPU time of the run
+      * - tt
+        - 78.3 dB
+        - 63.0 dB
+        - 67.7 dB
+        - 20.4 s
+      * - ss_cold
+        - 82.9 dB
+        - 62.3 dB
+        - 68.1 dB
+        - 20.6 s
+      * - ss_hot
+        - 76.4 dB
+        - 62.3 dB
+        - 67.5 dB
+        - 22.4 s
+      * - ff_cold
+        - 80.6 dB
+        - 63.2 dB
+        - 67.9 dB
+        - 22.7 s
+
+   You can repeat a run with
+   ``signoff sim signoff/lasso_notch.toml model_sndr --corner tt --out build/model_sim``.
+   Of the 20.4 s at tt, Verilator's compile takes 7.6 s, the comparator deck 7.8 s, the
+   amplifier deck 2.5 s and the capacitor deck 0.2 s. The twelve model runs take 1.9 s
+   together, 9 us a clock.
+
+Agreement with the transistors
+   modulator_tt runs the model after its transistor run, with parameters from the same
+   block decks at tt, on the same -6 dBFS tone at 6.4 MHz for the same 160 clocks, and
+   reads the tone from the last 150 codes of each. In the clean CI run the model read
+   -5.9917 dBFS against the transistors' -6.0094 dBFS, an agreement of 0.018 dB (limit
+   0.3 dB). In the same run the model's 160 clocks took 5 ms of CPU, about 30 us a
+   clock, against 940 s for the transistors, 5.9 s a clock.
+   The model's block decks and its build took about 26 s more. The bench prints both
+   times as cpu_s and model_cpu_s.
+
+Seed missing at the nominal corner
+   The first run stopped on an empty SIGNOFF_SEED, which a run without mismatch leaves
+   unset. The noise now takes seed 1 there and the sample's seed otherwise.
+
+Comparator deck over its share of the CPU time
+   With 32 strobes of 2 mV and a 0.05 ns step limit the comparator deck took 15 s and
+   the whole run 31 s, over the 30 s that each model run may take. Sixteen strobes of
+   4 mV with no step limit take 7.8 s.
+
+Verilator compile time
+   Verilator's default build took 11.5 s of CPU, nearly all of it the C++ compile of its
+   runtime. The bench builds with -O0, which takes 7.5 s, and the model still runs in
+   milliseconds.
+
+Ties on the comparator staircase
+   The first staircase placed one level exactly on each threshold, so the middle
+   comparator decided on zero overdrive. The levels now sit half a step off each
+   threshold, and the offset is read between the last low and the first high level.

@@ -47,6 +47,8 @@ closed, and the resonator starts empty.
 
 ## Results
 
+The datasheet for integrating the block is `doc/datasheet.rst`.
+
 Every figure below comes from the clean-clone run of `.ci/run` described under Getting started, a transistor-level
 ngspice run through `signoff run signoff/lasso_notch.toml` (schematic netlists) or
 `signoff run signoff/int1.toml` (extracted INT1, capacitance only). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
@@ -66,13 +68,16 @@ ngspice run through `signoff run signoff/lasso_notch.toml` (schematic netlists) 
 | int1_settling (int1_step) | at most 25 ns | | 22.6 | 24.1 | | met |
 | startup (startup) | at most 32 cycles | 10 | 9 | 9 | 8 | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | | met |
+| logic_bench (Icarus) | 0 failed checks | 0 | | | | met |
 | int1_own_gain (int1_gain), extracted INT1 | -0.629875 to -0.620125 | -0.6235 | -0.6257 | -0.6229 | -0.6290 | met |
 | int1_own_gain (int1_gain), schematic | -0.629875 to -0.620125 | -0.6234 | -0.6240 | -0.6233 | -0.6237 | met |
 | ota1_open_loop_gain, ota2_open_loop_gain (loop benches) | at least 80 dB | 78.3 | 82.9 | 76.4 | 80.6 | open |
 | ota1_cm_loop_ratio (ota1_loop) | at least 3 | 0.89 | 0.59 | 0.71 | 1.61 | open |
 | ota2_cm_loop_ratio (ota2_loop) | at least 3 | 0.56 | 0.37 | 0.44 | 1.02 | open |
 | chopper_nonoverlap (phases) | at least 0.4 ns | 0.85 | 0.69 | 0.75 | 0.57 | met |
-| peak_sndr, sfdr, model_agreement, logic rows | | | | | | open, not built |
+| peak_sndr (model_sndr), model with parameters from schematic block runs | at least 56 dB, stretch 60 dB | 67.7 | 68.1 | 67.5 | 67.9 | met, stretch met |
+| model_agreement (modulator_tt), model against transistors on the same 160 clocks | at most 0.3 dB | 0.018 | | | | met |
+| sfdr, logic_routing, logic_setup_slack, logic_hold_slack | | | | | | open, not built |
 
 The int1_own_gain row is the project's own. It fits INT1's own-output gain 1 - a after
 clear, with x2 stepped once, and it is the row that the twelve-unit fault must fail.
@@ -86,23 +91,29 @@ largest on-resistance is 131, 286, 192 and 87 ohm (limit 300), the comparator de
 1) with 1.11, 1.24, 1.35 and 0.78 ns of early lead (limit 0.5). The top-plate chopper's
 two halves move at least 0.12 ns inside the gap before phase 1, and chop moves at least
 0.12 ns inside the time when both halves are off.
+The logic_bench row runs the phase generator's RTL on the kit's functional cell models in
+Icarus and counts failed checks of the phase order, chop, clear and code, and it is the
+row that the ones-count fault must fail.
 
 The first integrator in `signoff/int1.toml` has zero DRC errors in the kit's KLayout
 deck and in Magic's full rules, matches its schematic in LVS, and covers 85,711 um².
 The models configuration still simulates INT1's schematic. On the extracted block the
-coefficient bench costs about three times as much CPU, and the step bench at ss_hot does
-not settle within its window (see `signoff/pending` and the design notes). Each block's
+coefficient bench costs about three times as much CPU, and the step bench at both slow
+corners does not settle within its window (scratch runs build/op8/xcoef and
+build/op8/xstep on the extracted netlist, see `signoff/pending` and the design notes). Each block's
 shortest bench was also run once at the crossings of the specification's ranges with
 `make crossings`, and the table is in `doc/design_notes.rst`.
 
 The plots below are drawn by `scripts/plots.py` (`make plots`) from the runs that made
 the table: the output spectrum of the 160-clock typical run, read from its last 150
-codes, and the resonator's x1 over the 12 clocks of the coefficient bench at tt after
-clear. The layout pictures are drawn by `make layout-picture`.
+codes, the resonator's x1 over the 12 clocks of the coefficient bench at tt after
+clear, and the fitted coefficient of every seed at every corner. The layout pictures are drawn by `make layout-picture`.
 
 ![Output spectrum of the typical transistor-level run](doc/modulator_tt_spectrum.png)
 
 ![Free-running resonator at tt](doc/coefficient_orbit.png)
+
+![Resonator coefficient over 20 mismatch seeds at each corner](doc/coefficient_seeds.png)
 
 ![The first integrator as drawn](doc/int1_layout.png)
 
@@ -111,7 +122,7 @@ clear. The layout pictures are drawn by `make layout-picture`.
 ## What you need
 
 The project needs `signoff`, the sign-off command installed on this machine, together
-with ngspice, Yosys, Icarus Verilog, Magic, Netgen and the sky130A PDK under
+with ngspice, Yosys, Icarus Verilog, Verilator, Magic, Netgen and the sky130A PDK under
 `$PDK_ROOT`. The layout pictures also need KLayout's Python module. Only a run whose
 last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has
 items on `signoff/pending`, each with its reason.
@@ -134,12 +145,10 @@ Both install the Python packages first. CI (`.ci/run`) builds the phase generato
 netlist and the drawn first integrator, runs the tests, then runs `signoff run` on each
 configuration in `signoff/` and prints its CPU time against a budget of 200 CPU-minutes.
 On a clean clone with eight cores and an empty HOME, signing off four benches at a
-time, the whole of `.ci/run` took 54 min 13 s and 201.6 CPU-minutes, and it failed on
-the budget alone: both sign-off runs ended as expected (`SIGNOFF PASS` for
-signoff/int1.toml, `SIGNOFF OPEN` for signoff/lasso_notch.toml). The coefficient runs
-at ss_cold, where the common mode cycles through clear, and the larger phase generator
-take most of the increase over the 120.8 CPU-minutes of the run before the chopper
-drive. A 2-core run has not been made.
+time, the whole of `.ci/run` took 36 min 3 s and 130.5 CPU-minutes, and it passed:
+signoff/int1.toml ended `SIGNOFF PASS` and signoff/lasso_notch.toml `SIGNOFF OPEN`, with
+every failure on `signoff/pending` and its planted logic fault caught. A 2-core run has
+not been made.
 
 `make signoff` runs the whole sign-off, and `make sim BENCH=coefficient CORNER=ss_cold`
 runs one bench at one corner. `make layout` draws the first integrator, `make crossings`
@@ -153,10 +162,10 @@ two are outside CI, and their results are recorded in `doc/design_notes.rst`.
 |---|---|
 | spice/ | one subcircuit a block, with the reason for each size beside the device |
 | layout/ | the Magic script that draws the first integrator, and its guide |
-| rtl/ | the clock-phase generator, its synthesis script and its reset test |
+| rtl/ | the clock-phase generator, its synthesis script, its reset test and its logic testbench |
 | benches/ | ngspice testbenches, the whole-circuit command bench and the crossings configuration |
 | lasso_notch/ | measurement code: code files, spectra, fits, settling, start-up and overload |
 | scripts/ | the netlist generator for the phase generator and the picture generators |
 | tests/ | tests of the measurement code, their generated cases and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review, the design notes and the pictures |
+| doc/ | the datasheet, the design review, the design notes and the pictures |
