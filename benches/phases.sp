@@ -33,22 +33,30 @@ Rtherm5 therm_source5 therm5 2k
 Rtherm6 therm_source6 therm6 2k
 
 Xdut clk rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6
-+ p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b chop_straight chop_straight_b chop_cross chop_cross_b
++ p1 int1_p1_b int2_p1_b p1e int1_p1e_b int2_p1e_b p2 int1_p2_b int2_p2_b p2e int1_p2e_b int2_p2e_b
++ chop chop_b chop_straight chop_straight_b chop_cross chop_cross_b
 + clear clear_b strobe
 + code0 code1 code2 vdd vss phase_gen
 
 * Switch-gate loads of the integrators.
 * The complements drive the pfet halves of the transmission gates, which are the wider ones.
+* Each integrator has its own complement lines, and each line carries its integrator's
+* share of the pfet gate width (first integrator 54% of p1_b, 66% of p2_b and 62.5% of
+* the early complements).
 Cgate_clear clear 0 0.1p
 Cgate_clear_b clear_b 0 0.2p
 Cgate_p1 p1 0 0.3p
-Cgate_p1_b p1_b 0 1.0p
+Cgate_int1_p1_b int1_p1_b 0 0.54p
+Cgate_int2_p1_b int2_p1_b 0 0.46p
 Cgate_p1e p1e 0 0.3p
-Cgate_p1e_b p1e_b 0 1.4p
+Cgate_int1_p1e_b int1_p1e_b 0 0.88p
+Cgate_int2_p1e_b int2_p1e_b 0 0.53p
 Cgate_p2 p2 0 0.3p
-Cgate_p2_b p2_b 0 1.0p
+Cgate_int1_p2_b int1_p2_b 0 0.66p
+Cgate_int2_p2_b int2_p2_b 0 0.34p
 Cgate_p2e p2e 0 0.3p
-Cgate_p2e_b p2e_b 0 1.4p
+Cgate_int1_p2e_b int1_p2e_b 0 0.88p
+Cgate_int2_p2e_b int2_p2e_b 0 0.53p
 
 * The chop lines drive only the output chopper. Each half of the top-plate chopper has
 * its own pair of lines, and its complement carries the pfet gates of two w = 24 switches,
@@ -68,13 +76,17 @@ Cgate_code2 code2 0 10f
 
 * Estimated wire loads of lines that run along both integrators
 Cwire_p1 p1 0 0.1p
-Cwire_p1_b p1_b 0 0.1p
+Cwire_int1_p1_b int1_p1_b 0 0.1p
+Cwire_int2_p1_b int2_p1_b 0 0.1p
 Cwire_p1e p1e 0 0.1p
-Cwire_p1e_b p1e_b 0 0.1p
+Cwire_int1_p1e_b int1_p1e_b 0 0.1p
+Cwire_int2_p1e_b int2_p1e_b 0 0.1p
 Cwire_p2 p2 0 0.1p
-Cwire_p2_b p2_b 0 0.1p
+Cwire_int1_p2_b int1_p2_b 0 0.1p
+Cwire_int2_p2_b int2_p2_b 0 0.1p
 Cwire_p2e p2e 0 0.1p
-Cwire_p2e_b p2e_b 0 0.1p
+Cwire_int1_p2e_b int1_p2e_b 0 0.1p
+Cwire_int2_p2e_b int2_p2e_b 0 0.1p
 Cwire_chop chop 0 0.1p
 Cwire_chop_b chop_b 0 0.1p
 Cwire_chop_straight chop_straight 0 0.05p
@@ -92,7 +104,8 @@ Cwire_code2 code2 0 10f
 .options klu
 
 .control
-save vdd vvdd#branch clk p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b strobe
+save vdd vvdd#branch clk p1 p1e p2 p2e chop chop_b strobe
+save int1_p1_b int2_p1_b int1_p1e_b int2_p1e_b int1_p2_b int2_p2_b int1_p2e_b int2_p2e_b
 save chop_straight chop_straight_b chop_cross chop_cross_b
 save therm0 therm1 therm2 therm3 therm4 therm5 therm6 code0 code1 code2
 * Start from zero without an operating point, which takes longer than a clock to find.
@@ -141,20 +154,33 @@ while clock lt 15
   let t8 = -1
 
   * Find phase 2 off and phase 1 on
-  meas tran t1 when v(p2)=$&low fall=1 td=$&before_rising
-  meas tran t2 when v(p2_b)=$&high rise=1 td=$&before_rising
-  meas tran t3 when v(p2e)=$&low fall=1 td=$&before_rising
-  meas tran t4 when v(p2e_b)=$&high rise=1 td=$&before_rising
-  meas tran t5 when v(p1)=$&low rise=1 td=$&before_rising
-  meas tran t6 when v(p1_b)=$&high fall=1 td=$&before_rising
-  meas tran t7 when v(p1e)=$&low rise=1 td=$&before_rising
-  meas tran t8 when v(p1e_b)=$&high fall=1 td=$&before_rising
-  let off = max(max(t1, t2), max(t3, t4))
-  let on = min(min(t5, t6), min(t7, t8))
-  let gap = on - off
-  if min(min(min(t1, t2), min(t3, t4)), min(min(t5, t6), min(t7, t8))) lt 0
-    let failed = failed + 1
+  let off = 0
+  let on = 1
+  foreach line p2 p2e
+    meas tran t1 when v($line)=$&low fall=1 td=$&before_rising
+    let off = max(off, t1)
+    let failed = failed + (t1 lt 0)
+    let t1 = -1
   end
+  foreach line int1_p2_b int2_p2_b int1_p2e_b int2_p2e_b
+    meas tran t1 when v($line)=$&high rise=1 td=$&before_rising
+    let off = max(off, t1)
+    let failed = failed + (t1 lt 0)
+    let t1 = -1
+  end
+  foreach line p1 p1e
+    meas tran t1 when v($line)=$&low rise=1 td=$&before_rising
+    let on = min(on, t1)
+    let failed = failed + (t1 lt 0)
+    let t1 = -1
+  end
+  foreach line int1_p1_b int2_p1_b int1_p1e_b int2_p1e_b
+    meas tran t1 when v($line)=$&high fall=1 td=$&before_rising
+    let on = min(on, t1)
+    let failed = failed + (t1 lt 0)
+    let t1 = -1
+  end
+  let gap = on - off
   if gap lt nonoverlap
     let nonoverlap = gap
   end
@@ -223,53 +249,76 @@ while clock lt 15
   end
 
   * Find phase 1 off and phase 2 on
+  let off = 0
+  let on = 1
   let t1 = -1
-  let t2 = -1
-  let t3 = -1
-  let t4 = -1
-  let t5 = -1
-  let t6 = -1
-  let t7 = -1
-  let t8 = -1
-  meas tran t1 when v(p1)=$&low fall=1 td=$&before_falling
-  meas tran t2 when v(p1_b)=$&high rise=1 td=$&before_falling
-  meas tran t3 when v(p1e)=$&low fall=1 td=$&before_falling
-  meas tran t4 when v(p1e_b)=$&high rise=1 td=$&before_falling
-  meas tran t5 when v(p2)=$&low rise=1 td=$&before_falling
-  meas tran t6 when v(p2_b)=$&high fall=1 td=$&before_falling
-  meas tran t7 when v(p2e)=$&low rise=1 td=$&before_falling
-  meas tran t8 when v(p2e_b)=$&high fall=1 td=$&before_falling
-  let off = max(max(t1, t2), max(t3, t4))
-  let on = min(min(t5, t6), min(t7, t8))
-  let gap = on - off
-  if min(min(min(t1, t2), min(t3, t4)), min(min(t5, t6), min(t7, t8))) lt 0
-    let failed = failed + 1
+  foreach line p1 p1e
+    meas tran t1 when v($line)=$&low fall=1 td=$&before_falling
+    let off = max(off, t1)
+    let failed = failed + (t1 lt 0)
+    let t1 = -1
   end
+  foreach line int1_p1_b int2_p1_b int1_p1e_b int2_p1e_b
+    meas tran t1 when v($line)=$&high rise=1 td=$&before_falling
+    let off = max(off, t1)
+    let failed = failed + (t1 lt 0)
+    let t1 = -1
+  end
+  foreach line p2 p2e
+    meas tran t1 when v($line)=$&low rise=1 td=$&before_falling
+    let on = min(on, t1)
+    let failed = failed + (t1 lt 0)
+    let t1 = -1
+  end
+  foreach line int1_p2_b int2_p2_b int1_p2e_b int2_p2e_b
+    meas tran t1 when v($line)=$&high fall=1 td=$&before_falling
+    let on = min(on, t1)
+    let failed = failed + (t1 lt 0)
+    let t1 = -1
+  end
+  let gap = on - off
   if gap lt nonoverlap
     let nonoverlap = gap
   end
 
-  * Measure the early leads
+  * Measure the early leads.
+  * Each integrator's late complement is compared with its own early complement.
   let t1 = -1
   let t2 = -1
-  let t3 = -1
-  let t4 = -1
   let t5 = -1
   let t6 = -1
-  let t7 = -1
-  let t8 = -1
   meas tran t1 when v(p2)=$&middle fall=1 td=$&before_rising
   meas tran t2 when v(p2e)=$&middle fall=1 td=$&before_rising
-  meas tran t3 when v(p2_b)=$&middle rise=1 td=$&before_rising
-  meas tran t4 when v(p2e_b)=$&middle rise=1 td=$&before_rising
   meas tran t5 when v(p1)=$&middle fall=1 td=$&before_falling
   meas tran t6 when v(p1e)=$&middle fall=1 td=$&before_falling
-  meas tran t7 when v(p1_b)=$&middle rise=1 td=$&before_falling
-  meas tran t8 when v(p1e_b)=$&middle rise=1 td=$&before_falling
-  if min(min(min(t1, t2), min(t3, t4)), min(min(t5, t6), min(t7, t8))) lt 0
+  if min(min(t1, t2), min(t5, t6)) lt 0
     let failed = failed + 1
   end
-  let lead = min(min(t1 - t2, t3 - t4), min(t5 - t6, t7 - t8))
+  let lead = min(t1 - t2, t5 - t6)
+  let t3 = -1
+  let t4 = -1
+  let t7 = -1
+  let t8 = -1
+  meas tran t3 when v(int1_p2_b)=$&middle rise=1 td=$&before_rising
+  meas tran t4 when v(int1_p2e_b)=$&middle rise=1 td=$&before_rising
+  meas tran t7 when v(int1_p1_b)=$&middle rise=1 td=$&before_falling
+  meas tran t8 when v(int1_p1e_b)=$&middle rise=1 td=$&before_falling
+  if min(min(t3, t4), min(t7, t8)) lt 0
+    let failed = failed + 1
+  end
+  let lead = min(lead, min(t3 - t4, t7 - t8))
+  let t3 = -1
+  let t4 = -1
+  let t7 = -1
+  let t8 = -1
+  meas tran t3 when v(int2_p2_b)=$&middle rise=1 td=$&before_rising
+  meas tran t4 when v(int2_p2e_b)=$&middle rise=1 td=$&before_rising
+  meas tran t7 when v(int2_p1_b)=$&middle rise=1 td=$&before_falling
+  meas tran t8 when v(int2_p1e_b)=$&middle rise=1 td=$&before_falling
+  if min(min(t3, t4), min(t7, t8)) lt 0
+    let failed = failed + 1
+  end
+  let lead = min(lead, min(t3 - t4, t7 - t8))
   if lead lt early_lead
     let early_lead = lead
   end
@@ -299,7 +348,7 @@ while clock lt 15
   end
 
   * Measure the slowest phase edge from 10 to 90 percent
-  foreach line p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
+  foreach line p1 int1_p1_b int2_p1_b p1e int1_p1e_b int2_p1e_b p2 int1_p2_b int2_p2_b p2e int1_p2e_b int2_p2e_b
     let t1 = -1
     let t2 = -1
     let t3 = -1

@@ -8,13 +8,11 @@ RTL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 .PHONY: rtl rtl-reset rtl-bench
 rtl: build/rtl/phase_gen.spice
 
-# Synthesize onto the kit cells.
-# The heavy complement lines have two drivers on purpose, so their driver warnings are demoted to log messages.
+# Synthesize onto the kit cells
 build/rtl/phase_gen.json: rtl/phase_gen.sv rtl/synth.tcl
 	@mkdir -p build/rtl
 	@echo "rtl: synthesizing phase_gen"
-	TMPDIR=/tmp LIBERTY=$(RTL_LIBERTY) NETLIST=$@ yosys -q -w 'conflicting drivers for phase_gen\.\\p[12]e?_b' \
-		-l build/rtl/yosys.log -c rtl/synth.tcl
+	TMPDIR=/tmp LIBERTY=$(RTL_LIBERTY) NETLIST=$@ yosys -q -l build/rtl/yosys.log -c rtl/synth.tcl
 
 # Write the transistor netlist
 build/rtl/phase_gen.spice: build/rtl/phase_gen.json scripts/spice_from_yosys.py

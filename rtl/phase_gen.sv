@@ -5,13 +5,17 @@ module phase_gen (
     input  logic       rst_n,
     input  logic [6:0] therm,
     output logic       p1,
-    output wire        p1_b,
+    output logic       int1_p1_b,
+    output logic       int2_p1_b,
     output logic       p1e,
-    output wire        p1e_b,
+    output logic       int1_p1e_b,
+    output logic       int2_p1e_b,
     output logic       p2,
-    output wire        p2_b,
+    output logic       int1_p2_b,
+    output logic       int2_p2_b,
     output logic       p2e,
-    output wire        p2e_b,
+    output logic       int1_p2e_b,
+    output logic       int2_p2e_b,
     output logic       chop,
     output logic       chop_b,
     output logic       chop_straight,
@@ -44,14 +48,14 @@ module phase_gen (
     (* keep *) sky130_fd_sc_hd__nor2_4 phase2_latch (.A(clk), .B(phase1_hold), .Y(phase2_set));
 
     // Drive the early phases.
-    // Each complement line has two inverters in parallel, because its pfet gate load is the
-    // heaviest and one inverter gives 1.4 ns edges at ss_cold.
+    // Each complement is split into one line for each integrator, because its pfet gate
+    // load is the heaviest and one inverter on the whole load gives 1.4 ns edges at ss_cold.
     (* keep *) sky130_fd_sc_hd__clkbuf_16 p1e_driver (.A(phase1_set), .X(p1e));
-    (* keep *) sky130_fd_sc_hd__clkinv_16 p1e_b_driver0 (.A(phase1_set), .Y(p1e_b));
-    (* keep, parallel_driver *) sky130_fd_sc_hd__clkinv_16 p1e_b_driver1 (.A(phase1_set), .Y(p1e_b));
+    (* keep *) sky130_fd_sc_hd__clkinv_16 int1_p1e_b_driver (.A(phase1_set), .Y(int1_p1e_b));
+    (* keep *) sky130_fd_sc_hd__clkinv_16 int2_p1e_b_driver (.A(phase1_set), .Y(int2_p1e_b));
     (* keep *) sky130_fd_sc_hd__clkbuf_16 p2e_driver (.A(phase2_set), .X(p2e));
-    (* keep *) sky130_fd_sc_hd__clkinv_16 p2e_b_driver0 (.A(phase2_set), .Y(p2e_b));
-    (* keep, parallel_driver *) sky130_fd_sc_hd__clkinv_16 p2e_b_driver1 (.A(phase2_set), .Y(p2e_b));
+    (* keep *) sky130_fd_sc_hd__clkinv_16 int1_p2e_b_driver (.A(phase2_set), .Y(int1_p2e_b));
+    (* keep *) sky130_fd_sc_hd__clkinv_16 int2_p2e_b_driver (.A(phase2_set), .Y(int2_p2e_b));
 
     // Delay both edges of the late phases.
     // A late phase rises after its early phase, which is harmless, and this saves the gate
@@ -63,11 +67,11 @@ module phase_gen (
 
     // Drive the late phases
     (* keep *) sky130_fd_sc_hd__clkbuf_16 p1_driver (.A(phase1_late), .X(p1));
-    (* keep *) sky130_fd_sc_hd__clkinv_16 p1_b_driver0 (.A(phase1_late), .Y(p1_b));
-    (* keep, parallel_driver *) sky130_fd_sc_hd__clkinv_16 p1_b_driver1 (.A(phase1_late), .Y(p1_b));
+    (* keep *) sky130_fd_sc_hd__clkinv_16 int1_p1_b_driver (.A(phase1_late), .Y(int1_p1_b));
+    (* keep *) sky130_fd_sc_hd__clkinv_16 int2_p1_b_driver (.A(phase1_late), .Y(int2_p1_b));
     (* keep *) sky130_fd_sc_hd__clkbuf_16 p2_driver (.A(phase2_late), .X(p2));
-    (* keep *) sky130_fd_sc_hd__clkinv_16 p2_b_driver0 (.A(phase2_late), .Y(p2_b));
-    (* keep, parallel_driver *) sky130_fd_sc_hd__clkinv_16 p2_b_driver1 (.A(phase2_late), .Y(p2_b));
+    (* keep *) sky130_fd_sc_hd__clkinv_16 int1_p2_b_driver (.A(phase2_late), .Y(int1_p2_b));
+    (* keep *) sky130_fd_sc_hd__clkinv_16 int2_p2_b_driver (.A(phase2_late), .Y(int2_p2_b));
 
     // Hold off the other phase until this late phase has been off for three delays
     (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 phase1_gap_delay0 (.A(p1), .X(phase1_gap[0]));

@@ -59,7 +59,8 @@ module phase_gen_bench;
     logic clk = 1'b0;
     logic rst_n;
     logic [6:0] therm = '0;
-    wire p1, p1_b, p1e, p1e_b, p2, p2_b, p2e, p2e_b;
+    wire p1, int1_p1_b, int2_p1_b, p1e, int1_p1e_b, int2_p1e_b;
+    wire p2, int1_p2_b, int2_p2_b, p2e, int1_p2e_b, int2_p2e_b;
     wire chop, chop_b, chop_straight, chop_straight_b, chop_cross, chop_cross_b;
     wire clear, clear_b, strobe;
     wire [2:0] code;
@@ -101,15 +102,19 @@ module phase_gen_bench;
 
     // Check the lines settled between edges
     task automatic check_settled();
-        logic [19:0] outputs;
-        outputs = {p1, p1_b, p1e, p1e_b, p2, p2_b, p2e, p2e_b, chop, chop_b,
+        logic [23:0] outputs;
+        outputs = {p1, int1_p1_b, int2_p1_b, p1e, int1_p1e_b, int2_p1e_b,
+                   p2, int1_p2_b, int2_p2_b, p2e, int1_p2e_b, int2_p2e_b, chop, chop_b,
                    chop_straight, chop_straight_b, chop_cross, chop_cross_b, clear, clear_b, strobe, code};
         check(KNOWN_OUTPUTS, (^outputs) !== 1'bx, $sformatf("outputs %b", outputs));
 
         check(PHASES_FOLLOW_THE_CLOCK, p1 === clk && p1e === clk && p2 === ~clk && p2e === ~clk,
               $sformatf("clk %b p1 %b p1e %b p2 %b p2e %b", clk, p1, p1e, p2, p2e));
-        check(PHASE_COMPLEMENTS, p1_b === ~p1 && p1e_b === ~p1e && p2_b === ~p2 && p2e_b === ~p2e,
-              $sformatf("p1 %b%b p1e %b%b p2 %b%b p2e %b%b", p1, p1_b, p1e, p1e_b, p2, p2_b, p2e, p2e_b));
+        check(PHASE_COMPLEMENTS,
+              int1_p1_b === ~p1 && int2_p1_b === ~p1 && int1_p1e_b === ~p1e && int2_p1e_b === ~p1e &&
+              int1_p2_b === ~p2 && int2_p2_b === ~p2 && int1_p2e_b === ~p2e && int2_p2e_b === ~p2e,
+              $sformatf("p1 %b%b%b p1e %b%b%b p2 %b%b%b p2e %b%b%b", p1, int1_p1_b, int2_p1_b,
+                        p1e, int1_p1e_b, int2_p1e_b, p2, int1_p2_b, int2_p2_b, p2e, int1_p2e_b, int2_p2e_b));
         check(STROBE_FOLLOWS_PHASE_2, strobe === ~p2, $sformatf("strobe %b p2 %b", strobe, p2));
 
         check(CHOP_COMPLEMENT, chop_b === ~chop, $sformatf("chop %b chop_b %b", chop, chop_b));

@@ -7,7 +7,8 @@ module phase_gen_reset;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic [6:0] therm = 7'b0110111;
-    wire p1, p1_b, p1e, p1e_b, p2, p2_b, p2e, p2e_b;
+    wire p1, int1_p1_b, int2_p1_b, p1e, int1_p1e_b, int2_p1e_b;
+    wire p2, int1_p2_b, int2_p2_b, p2e, int1_p2e_b, int2_p2e_b;
     wire chop, chop_b, chop_straight, chop_straight_b, chop_cross, chop_cross_b;
     wire clear, clear_b, strobe;
     wire [2:0] code;
@@ -22,8 +23,9 @@ module phase_gen_reset;
 
     // Fail on any unknown output
     task automatic check_known(input string label);
-        logic [19:0] outputs;
-        outputs = {p1, p1_b, p1e, p1e_b, p2, p2_b, p2e, p2e_b, chop, chop_b,
+        logic [23:0] outputs;
+        outputs = {p1, int1_p1_b, int2_p1_b, p1e, int1_p1e_b, int2_p1e_b,
+                   p2, int1_p2_b, int2_p2_b, p2e, int1_p2e_b, int2_p2e_b, chop, chop_b,
                    chop_straight, chop_straight_b, chop_cross, chop_cross_b, clear, clear_b, strobe, code};
         foreach (outputs[i])
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)

@@ -19,12 +19,8 @@ opt_clean -purge
 # Report the cells
 stat -liberty $liberty
 
-# Check a copy without the second driver of each heavy phase line.
-# Those drivers share their output net with the first on purpose, which check reports as a conflict.
-design -save mapped
-delete */a:parallel_driver
+# Check for undriven and multiply driven nets
 check -assert -mapped
-design -load mapped
 
 # Write the netlist
 write_json $netlist

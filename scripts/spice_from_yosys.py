@@ -14,7 +14,8 @@ from lasso_notch.netlist import spice_lines  # noqa: E402
 
 PORT_ORDER = (
     "clk rst_n therm0 therm1 therm2 therm3 therm4 therm5 therm6 "
-    "p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b chop chop_b "
+    "p1 int1_p1_b int2_p1_b p1e int1_p1e_b int2_p1e_b "
+    "p2 int1_p2_b int2_p2_b p2e int1_p2e_b int2_p2e_b chop chop_b "
     "chop_straight chop_straight_b chop_cross chop_cross_b clear clear_b strobe "
     "code0 code1 code2 vdd vss"
 ).split()
