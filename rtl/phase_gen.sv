@@ -65,11 +65,13 @@ module phase_gen (
     (* keep *) sky130_fd_sc_hd__dlygate4sd3_1 phase2_lead_delay (.A(phase2_set), .X(phase2_lead));
     (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_2 phase2_late_delay (.A(phase2_lead), .X(phase2_late));
 
-    // Drive the late phases
-    (* keep *) sky130_fd_sc_hd__clkbuf_16 p1_driver (.A(phase1_late), .X(p1));
+    // Drive the late phases.
+    // The true lines start the gap chains and the blank, and their four-stage buffers
+    // move them behind the heavier complement line of the first integrator.
+    (* keep *) sky130_fd_sc_hd__bufbuf_16 p1_driver (.A(phase1_late), .X(p1));
     (* keep *) sky130_fd_sc_hd__clkinv_16 int1_p1_b_driver (.A(phase1_late), .Y(int1_p1_b));
     (* keep *) sky130_fd_sc_hd__clkinv_16 int2_p1_b_driver (.A(phase1_late), .Y(int2_p1_b));
-    (* keep *) sky130_fd_sc_hd__clkbuf_16 p2_driver (.A(phase2_late), .X(p2));
+    (* keep *) sky130_fd_sc_hd__bufbuf_16 p2_driver (.A(phase2_late), .X(p2));
     (* keep *) sky130_fd_sc_hd__clkinv_16 int1_p2_b_driver (.A(phase2_late), .Y(int1_p2_b));
     (* keep *) sky130_fd_sc_hd__clkinv_16 int2_p2_b_driver (.A(phase2_late), .Y(int2_p2_b));
 
