@@ -32,9 +32,84 @@ puts "logic_flow: antenna violations $antennas"
 source $::env(PLATFORM_DIR)/setRC.tcl
 extract_parasitics -ext_model_file $::env(PLATFORM_DIR)/rcx_patterns.rules
 
-# Check the constraints
+# List the disabled arcs
+puts "logic_flow: disabled arcs"
+set disabled_file $::env(LOGIC_FLOW_WORK)/disabled_arcs.txt
+report_disabled_edges > $disabled_file
+set handle [open $disabled_file]
+set disabled [split [string trim [read $handle]] "\n"]
+close $handle
+foreach line $disabled {
+    puts $line
+}
+
+# Check the constraints.
+# OpenSTA still lists a loop whose cut arc is disabled in the SDC, so the phase latch
+# loop is accepted only while the timer cuts it at that arc. The switch lines have no
+# output delay on purpose. Any other warning counts as unexpected.
 puts "logic_flow: checking the constraints"
-check_setup -verbose
+set setup_file $::env(LOGIC_FLOW_WORK)/check_setup.txt
+check_setup -verbose > $setup_file
+set handle [open $setup_file]
+set lines [split [read $handle] "\n"]
+close $handle
+set switch_lines {p1 p1e p2 p2e int1_p1_b int2_p1_b int1_p1e_b int2_p1e_b
+    int1_p2_b int2_p2_b int1_p2e_b int2_p2e_b chop chop_b chop_straight chop_straight_b
+    chop_cross chop_cross_b clear clear_b strobe}
+set loop_cut_disabled [expr {[lsearch -exact $disabled "phase1_latch B Y constraint, loop"] >= 0}]
+set unexpected 0
+set section ""
+set after_cut 0
+foreach line $lines {
+    puts $line
+    set text [string trim $line]
+    if {$text eq "" || [string match "---*" $text]} {
+        continue
+    }
+    if {[string match "Warning: *" $line]} {
+        if {[string match "*output ports missing set_output_delay*" $line]} {
+            set section outputs
+        } elseif {[string match "*unconstrained endpoints*" $line]} {
+            set section outputs
+        } elseif {$line eq "Warning: There is 1 combinational loop in the design."} {
+            set section loop
+            set after_cut 0
+            if {!$loop_cut_disabled} {
+                puts "logic_flow: unexpected loop, its cut arc is not disabled in the SDC"
+                incr unexpected
+            }
+        } else {
+            set section other
+            puts "logic_flow: unexpected warning"
+            incr unexpected
+        }
+        continue
+    }
+    switch -- $section {
+        outputs {
+            if {[lsearch -exact $switch_lines $text] < 0} {
+                puts "logic_flow: unexpected unconstrained port $text"
+                incr unexpected
+            }
+        }
+        loop {
+            if {$text eq "| loop cut point"} {
+                set after_cut 1
+            } elseif {$after_cut && $text ne "phase1_latch/Y"} {
+                puts "logic_flow: unexpected loop cut at $text"
+                incr unexpected
+            } elseif {![regexp {^(phase[12]_|p[12]_driver/)} $text]} {
+                puts "logic_flow: unexpected pin $text in the loop"
+                incr unexpected
+            }
+        }
+        default {
+            puts "logic_flow: unexpected line $text"
+            incr unexpected
+        }
+    }
+}
+puts "logic_flow: unexpected constraint warnings $unexpected"
 
 # Report each corner
 foreach corner {slow fast} {
