@@ -18,12 +18,21 @@ export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# Keep every cell and net as synthesized
+# Keep every cell and net as synthesized.
+# The repair steps can change nothing on kept cells, so they are skipped, and
+# placement is neither timing nor routability driven.
 export PRE_FLOORPLAN_TCL = $(LOGIC_FLOW_DIR)/keep.tcl
 export DONT_BUFFER_PORTS = 1
 export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
 export PRE_CTS_TCL = $(LOGIC_FLOW_DIR)/pre_cts.tcl
 export POST_CTS_TCL = $(LOGIC_FLOW_DIR)/post_cts.tcl
+
+# Run every tool on one thread.
+# CI budgets CPU time, and on 52 cells the extra threads only wait.
+export NUM_CORES = 1
 
 # Floorplan
 export CORE_UTILIZATION = 30
