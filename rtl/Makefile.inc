@@ -1,11 +1,11 @@
-# Phase generator netlist, reset test and logic testbench
+# Phase generator netlist, reset test, logic testbench and stock flow
 
 PDK_ROOT ?= /opt/pdk
 RTL_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 RTL_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 RTL_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: rtl rtl-reset rtl-bench
+.PHONY: rtl rtl-reset rtl-bench rtl-flow
 rtl: build/rtl/phase_gen.spice
 
 # Synthesize onto the kit cells
@@ -31,3 +31,7 @@ rtl-bench: rtl/phase_gen.sv rtl/phase_gen_bench.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/rtl/phase_gen_bench.vvp \
 		$(RTL_MODELS)/primitives.v $(RTL_MODELS)/sky130_fd_sc_hd.v $^
 	vvp -n build/rtl/phase_gen_bench.vvp
+
+# Run the stock OpenROAD flow and time the routed design
+rtl-flow:
+	bash scripts/logic_flow.sh
