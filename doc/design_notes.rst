@@ -342,6 +342,121 @@ Single drivers too weak for the complement lines
    at both corners. The generator keeps its paired drivers, and the flow waits for
    lighter complement loads or a second driver on a line of its own.
 
+One complement line for each integrator
+   Each complement line is now split into one line for each integrator (int1_p1_b,
+   int2_p1_b and so on), and each line has one clkinv_16, so every net has one driving
+   cell and synthesis fails on a multiply driven net. The split leaves the first
+   integrator's lines heavier, because it carries 54% of the pfet gate width on p1_b,
+   66% on p2_b and 62.5% on the early complements. The phases bench loads each line with
+   its share of the old gate load and keeps 0.1 pF of wire on every line. With clkbuf_16
+   on the true late lines (runs build/flow_l7_ss_cold and build/flow_l7_ff_cold,
+   schematic), ss_cold met every row, but at ff_cold the leaving half of the top-plate
+   chopper moved 0.6 ps before the phase-2 lines were off (chopper_in_gap -0.0006 ns).
+   The inner nets of that run (build/flow_l7_scratch_ff) showed int1_p2_b as the last
+   phase-2 line to reach 90%, 0.33 ns after the middle of p2's fall, and the leaving
+   half's lines crossing their middle 0.00 to 0.03 ns after it. At ss_cold
+   (build/flow_l7_scratch_ss) the leaving half had 0.125 ns, and the entering half's
+   complement crossed only 0.11 ns before phase 1, so a later blank start alone would
+   have moved the chop edge towards the entering half. The true late lines are now
+   driven by bufbuf_16. Its two extra stages move p2, and with it the gap chain and both
+   ends of the blank, behind the first integrator's complement, and its wider output
+   nfet keeps p2's own fall short. The leaving half's margin at ff_cold is 0.027 ns,
+   against 0.134 ns with the paired drivers.
+
+The table gives the phases rows of the generator with one driver on each line (runs
+build/flow_l7b_CORNER, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - non-overlap (nonoverlap_ns)
+     - at least 1 ns
+     - 1.627
+     - 1.554
+     - 1.749
+     - 1.107
+   * - early lead (early_lead_ns)
+     - at least 0.5 ns
+     - 1.040
+     - 1.152
+     - 1.291
+     - 0.723
+   * - strobe after phase 2 (strobe_lag_ns)
+     - at least 0 ns
+     - 0.293
+     - 0.437
+     - 0.393
+     - 0.255
+   * - both halves off (chopper_nonoverlap_ns)
+     - at least 0.4 ns
+     - 0.864
+     - 0.709
+     - 0.753
+     - 0.566
+   * - halves' edges inside the gap (chopper_gap_ns)
+     - at least 0 ns
+     - 0.109
+     - 0.103
+     - 0.148
+     - 0.027
+   * - chop edge inside the time with both halves off (chop_clearance_ns)
+     - at least 0 ns
+     - 0.293
+     - 0.136
+     - 0.210
+     - 0.186
+   * - code errors (code_errors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+
+Phase latch loop in the constraint check
+   check_setup listed one combinational loop, from phase1_latch through the phase-1
+   lead, late and gap delays into phase2_latch's B input, and back through the phase-2
+   chain into phase1_latch's B input. It is the intended cross-coupled non-overlap loop.
+   The first constraints disabled the B-to-Y arcs of both latches. That hid the phase-1
+   gap chain, which times the rise of phase2_set that clocks clear_armed, and OpenSTA
+   lists the loop even with its arcs disabled. The
+   constraints now disable only phase1_latch's B-to-Y arc, which is the arc at which the
+   timer cuts the loop (report_disabled_edges marks it "constraint, loop"). The flow's
+   report accepts that one loop only while its cut is at that arc and its pins lie on
+   the two chains. It accepts missing output delays only on the switch lines, which
+   drive analog switches and are judged by the phases bench, and it fails the flow
+   script on any other warning. rst_n, which had no input delay, now keeps a bound of
+   half a clock to every register without a hold check.
+
+Flow script rerunning every stage
+   The first flow script called the stock flow once for each stage. The flow copies the
+   netlist into its results with the netlist's own time stamp, which is older than the
+   files made before it, so every call reran every stage from synthesis and the routing
+   ran twice. The script now builds the final design in one call and prints each stage
+   as it starts. It had also printed only the children's system time as its CPU time,
+   and then 0 s for each stage, because times ran in a subshell. It now reads times in
+   its own shell.
+
+Flow CPU time
+   The first end-to-end flow run took 10 min 37 s of CPU (build/logic_flow_try.log),
+   mostly in the two global placements (120 and 108 s on four threads) and in global and
+   detailed routing (38 and 37 s). On 52 cells the extra threads only wait. The flow now
+   runs every tool on one thread, places without the timing-driven and routability-driven
+   modes, and skips the repair steps, which can change nothing on kept cells. Run as the
+   logic_flow bench (build/flow_logic_flow, work folder build/logic_flow), the whole
+   flow to the final GDS and the timing report took 171.1 s of CPU. Pin access, which
+   global and detailed routing each run, takes about 60 s of it twice. The routed design
+   has no routing or antenna violation, 17.620 ns of setup slack (slow corner, the
+   comparator word into the code register) and 0.377 ns of hold slack (fast corner, the
+   chop register's own toggle). The timer launches that hold path through
+   phase2_latch's A input and the end of the blank, an edge that cannot clock the
+   register because p2 is still high then, so the figure is pessimistic.
+
 Logic too large for the whole-circuit runs
    The first generator registered the comparator code into DAC select flip-flops and
    built separate chopped selects for the second DAC. It had 760 MOSFETs and cost

@@ -180,10 +180,16 @@ CI-time amendment to the plan added the rows A1 to A5.
      - p1_b, p2_b, p1e_b and p2e_b each had two drivers, which the stock flow's timer
        rejects.
      - serious for the flow
-     - One driving cell on every net. Six single-driver versions each missed a phases
-       row (design note "Single drivers too weak for the complement lines"), so the fix
-       needs lighter complement loads or a second driver on a line of its own.
-     - Not built yet. The logic flow is on the pending list.
+     - One driving cell on every net. Each complement line is split into one line for
+       each integrator with one clkinv_16, and the true late lines are driven by
+       bufbuf_16 so that the gap chains and the blank start after the heavier
+       complement (design note "One complement line for each integrator"). Synthesis
+       now fails on a multiply driven net.
+     - The phases bench met every row at tt, ss_cold, ss_hot and ff_cold (runs
+       build/flow_l7b_CORNER, schematic), with 0.027 ns of chopper_in_gap at ff_cold
+       the smallest margin. The logic_flow bench routed the generator with 0
+       violations, 17.620 ns of setup and 0.377 ns of hold slack (run
+       build/flow_logic_flow).
    * - L8
      - CI took about 45 minutes and grew, because the twelve-unit fault reran 80
        coefficient runs.
