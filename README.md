@@ -77,7 +77,7 @@ ngspice run through `signoff run signoff/lasso_notch.toml` (schematic netlists) 
 | chopper_nonoverlap (phases) | at least 0.4 ns | 0.85 | 0.69 | 0.75 | 0.57 | met |
 | peak_sndr (model_sndr), model with parameters from schematic block runs | at least 56 dB, stretch 60 dB | 67.7 | 68.1 | 67.5 | 67.9 | met, stretch met |
 | model_agreement (modulator_tt), model against transistors on the same 160 clocks | at most 0.3 dB | 0.018 | | | | met |
-| sfdr, logic_routing, logic_setup_slack, logic_hold_slack | | | | | | open, not built |
+| sfdr | | | | | | open, not built |
 
 The int1_own_gain row is the project's own. It fits INT1's own-output gain 1 - a after
 clear, with x2 stepped once, and it is the row that the twelve-unit fault must fail.
@@ -94,6 +94,15 @@ two halves move at least 0.12 ns inside the gap before phase 1, and chop moves a
 The logic_bench row runs the phase generator's RTL on the kit's functional cell models in
 Icarus and counts failed checks of the phase order, chop, clear and code, and it is the
 row that the ones-count fault must fail.
+
+The phase generator now gives each integrator its own complement phase lines, each with
+one driving cell, so it goes through the stock OpenROAD flow. This version has not yet
+been through a clean CI run, so the phases figures above belong to the generator with
+paired drivers. Its own runs through `signoff sim` are in the design notes ("One
+complement line for each integrator" and "Flow CPU time"). The logic_flow bench
+(`make rtl-flow`) routed it with no routing or antenna violation, 17.620 ns of setup
+slack and 0.377 ns of hold slack over the slow and fast library corners with a 5%
+derate (rows logic_routing, logic_setup_slack and logic_hold_slack), in 171 s of CPU.
 
 The first integrator in `signoff/int1.toml` has zero DRC errors in the kit's KLayout
 deck and in Magic's full rules, matches its schematic in LVS, and covers 85,711 um².
@@ -122,9 +131,10 @@ clear, and the fitted coefficient of every seed at every corner. The layout pict
 ## What you need
 
 The project needs `signoff`, the sign-off command installed on this machine, together
-with ngspice, Yosys, Icarus Verilog, Verilator, Magic, Netgen and the sky130A PDK under
-`$PDK_ROOT`. The layout pictures also need KLayout's Python module. Only a run whose
-last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has
+with ngspice, Yosys, Icarus Verilog, Verilator, Magic, Netgen, OpenROAD, KLayout, the
+OpenROAD flow scripts under `$FLOW_HOME` and the sky130A PDK under `$PDK_ROOT`. The
+layout pictures also need KLayout's Python module. Only a run whose last line is
+`SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has
 items on `signoff/pending`, each with its reason.
 
 ## Getting started
@@ -155,6 +165,8 @@ runs one bench at one corner. `make layout` draws the first integrator, `make cr
 runs each block's shortest bench at the crossings of the specification's ranges, and
 `make overload` runs the whole circuit through an input overload at ss_cold. The last
 two are outside CI, and their results are recorded in `doc/design_notes.rst`.
+`make rtl-flow` runs the phase generator through the stock OpenROAD flow, as the
+logic_flow bench does, and keeps its run in `build/logic_flow`.
 
 ## Layout of the repository
 
@@ -163,9 +175,10 @@ two are outside CI, and their results are recorded in `doc/design_notes.rst`.
 | spice/ | one subcircuit a block, with the reason for each size beside the device |
 | layout/ | the Magic script that draws the first integrator, and its guide |
 | rtl/ | the clock-phase generator, its synthesis script, its reset test and its logic testbench |
+| flow/ | the stock OpenROAD flow's configuration, constraints and timing report for the phase generator |
 | benches/ | ngspice testbenches, the whole-circuit command bench and the crossings configuration |
 | lasso_notch/ | measurement code: code files, spectra, fits, settling, start-up and overload |
-| scripts/ | the netlist generator for the phase generator and the picture generators |
+| scripts/ | the netlist generator and the flow script for the phase generator, and the picture generators |
 | tests/ | tests of the measurement code, their generated cases and the planted faults |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | the datasheet, the design review, the design notes and the pictures |
