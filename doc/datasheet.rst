@@ -287,7 +287,10 @@ each built as two parallel paths, for a WCDMA IF near 70 MHz.
 What this datasheet does not hold yet
 -------------------------------------
 
-The model's SFDR bench over 20 seeds, the noise estimate from .noise, the model's spectrum and SNDR plots, and the phase generator's
-stock flow with its timing rows are not built yet. The model's peak SNDR leaves out the
+The model's SFDR bench over 20 seeds, the noise estimate from .noise and the model's
+spectrum and SNDR plots are not built yet. The phase generator's stock flow and its
+timing rows are built, but they and the generator with one driver on each phase line
+have not yet been through a clean CI run, so their figures are in the design notes and
+not here. The model's peak SNDR leaves out the
 amplifiers' noise and takes a nominal output clip, so it reads high near full scale
 (design note "Real-number model"). These items stand on signoff/pending.
