@@ -424,9 +424,9 @@ Phase latch loop in the constraint check
    chain into phase1_latch's B input. It is the intended cross-coupled non-overlap loop.
    The first constraints disabled the B-to-Y arcs of both latches. That hid the phase-1
    gap chain, which times the rise of phase2_set that clocks clear_armed, and OpenSTA
-   lists the loop even with its arcs disabled. The
-   constraints now disable only phase1_latch's B-to-Y arc, which is the arc at which the
-   timer cuts the loop (report_disabled_edges marks it "constraint, loop"). The flow's
+   lists the loop even with its arcs disabled. The constraints now disable only
+   phase1_latch's B-to-Y arc, which is the arc at which the timer cuts the loop
+   (report_disabled_edges marks it "constraint, loop"). The flow's
    report accepts that one loop only while its cut is at that arc and its pins lie on
    the two chains. It accepts missing output delays only on the switch lines, which
    drive analog switches and are judged by the phases bench, and it fails the flow
@@ -454,8 +454,8 @@ Flow CPU time
    has no routing or antenna violation, 17.620 ns of setup slack (slow corner, the
    comparator word into the code register) and 0.377 ns of hold slack (fast corner, the
    chop register's own toggle). The timer launches that hold path through
-   phase2_latch's A input and the end of the blank, an edge that cannot clock the
-   register because p2 is still high then, so the figure is pessimistic.
+   phase2_latch's A input and the rise of blank_end, which cannot raise the blank
+   because p2 is high then, so the figure is pessimistic.
 
 Logic too large for the whole-circuit runs
    The first generator registered the comparator code into DAC select flip-flops and
