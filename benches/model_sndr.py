@@ -69,7 +69,7 @@ def run(command, directory, log_name):
     return text
 
 
-def simulate(name, body, directory):
+def simulate(name, body, directory, bench="model_sndr"):
     """Run one ngspice deck with the corner's header and cells and return its printed figures."""
     deck = directory / f"{name}.sp"
     deck.write_text("\n".join([
@@ -79,7 +79,7 @@ def simulate(name, body, directory):
         body,
         ".end",
     ]) + "\n")
-    print(f"model_sndr: simulating {name}", flush=True)
+    print(f"{bench}: simulating {name}", flush=True)
     text = run(["ngspice", "-b", deck.name], directory, f"{name}.log")
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
     if errors:
@@ -238,9 +238,9 @@ def settling_residual(unity_hz, feedback):
     return math.exp(-LINEAR_SETTLING_S / time_constant)
 
 
-def build_model(directory):
+def build_model(directory, bench="model_sndr"):
     """Verilate the model and its testbench."""
-    print("model_sndr: verilating the model", flush=True)
+    print(f"{bench}: verilating the model", flush=True)
     # Build without optimization, because the compile dominates the bench's CPU time
     # and the model runs in milliseconds either way.
     command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-Wall", "-Wno-DECLFILENAME",
@@ -250,8 +250,8 @@ def build_model(directory):
     return directory / "model_build" / "model_bench"
 
 
-def run_model(binary, parameters, level_dbfs, seed, directory):
-    """Run the model at one input level and return its SNDR in dB."""
+def run_model(binary, parameters, level_dbfs, seed, directory, bench="model_sndr"):
+    """Run the model at one input level and return its SNDR in dB and SFDR in dBc."""
     codes_path = directory / f"codes_{level_dbfs:+.1f}dBFS.txt"
     arguments = [f"+{name}={value:.12g}" for name, value in parameters.items()]
     arguments += [f"+level_dbfs={level_dbfs}", f"+seed={seed}", f"+tone_bin={TONE_BIN}",
@@ -259,9 +259,10 @@ def run_model(binary, parameters, level_dbfs, seed, directory):
     text = run([str(binary)] + arguments, directory, f"model_{level_dbfs:+.1f}dBFS.log")
     summary = [line for line in text.splitlines() if line.startswith("model_bench:")]
     levels = code_levels(read_codes(codes_path))
-    sndr, _ = band_figures(levels, TONE_BIN * SAMPLE_RATE_HZ / CLOCKS, SAMPLE_RATE_HZ, NOTCH_HZ, BAND_HZ)
-    print(f"model_sndr: {level_dbfs:+.1f} dBFS, SNDR {sndr:.2f} dB ({summary[0][13:] if summary else ''})", flush=True)
-    return sndr
+    sndr, sfdr = band_figures(levels, TONE_BIN * SAMPLE_RATE_HZ / CLOCKS, SAMPLE_RATE_HZ, NOTCH_HZ, BAND_HZ)
+    print(f"{bench}: {level_dbfs:+.1f} dBFS, SNDR {sndr:.2f} dB, SFDR {sfdr:.2f} dBc "
+          f"({summary[0][13:] if summary else ''})", flush=True)
+    return sndr, sfdr
 
 
 def model_parameters(directory, vdd, temperature_k, bench="model_sndr"):
@@ -269,15 +270,15 @@ def model_parameters(directory, vdd, temperature_k, bench="model_sndr"):
     step_volts = STEP_AT_1V8 * vdd / 1.8
 
     # Simulate the amplifiers
-    amplifier = simulate("model_amplifier", f".include {ROOT / 'benches' / 'model_amplifier.spice'}", directory)
+    amplifier = simulate("model_amplifier", f".include {ROOT / 'benches' / 'model_amplifier.spice'}", directory, bench)
 
     # Simulate the capacitors
     blocks = {"int1": subcircuit_capacitors(os.environ["SIGNOFF_NETLIST"], "int1"),
               "int2": subcircuit_capacitors(ROOT / "spice" / "int2.spice", "int2")}
-    capacitors = simulate("model_capacitors", capacitor_deck(blocks), directory)
+    capacitors = simulate("model_capacitors", capacitor_deck(blocks), directory, bench)
 
     # Simulate the comparators
-    simulate("model_comparators", comparator_deck(step_volts), directory)
+    simulate("model_comparators", comparator_deck(step_volts), directory, bench)
     offsets = comparator_offsets(directory / "comparators.txt", step_volts)
 
     # Collect the parameters
@@ -318,7 +319,7 @@ def main():
 
     # Sweep the input level
     binary = build_model(directory)
-    sndr = {level: run_model(binary, parameters, level, seed, directory) for level in LEVELS_DBFS}
+    sndr = {level: run_model(binary, parameters, level, seed, directory)[0] for level in LEVELS_DBFS}
     peak_level = max(sndr, key=sndr.get)
 
     # Report the CPU time of each step
