@@ -1322,6 +1322,77 @@ Agreement with the transistors
    cost 26 s of CPU, and its run of 160 clocks a few milliseconds, against about 4.4 s a
    clock for the transistors. The bench prints both as cpu_s and model_cpu_s.
 
+SFDR over mismatch samples
+   ``benches/model_sfdr.py`` takes its parameters through model_sndr's
+   ``model_parameters``, so it runs the same amplifier, capacitor and comparator decks
+   for each corner and mismatch sample. It then runs the model once at -6 dBFS with the
+   tone in bin 6569 and prints ``sfdr_dbc`` from ``band_figures``. It also prints the SNDR
+   of the same run, the largest deviation of each DAC's seven element weights from their
+   mean, the largest comparator offset and ``cpu_s``, and it writes parameters.txt as
+   model_sndr does. It skips the level sweep. The model's noise takes the sample's seed.
+
+   The header of a sampled run sets the PDK's mismatch switch and the seed, so every MIM
+   unit and every comparator draws its own mismatch. From seed to seed the DAC element
+   weights change in the fourth digit and the comparator offsets by up to 16 mV, so each
+   sample runs the model on its own DAC and flash.
+
+   The sfdr row runs 20 samples at each of the four corners. Seeds 1 to 3 were run at
+   every corner with
+   ``signoff sim signoff/lasso_notch.toml model_sfdr --corner tt --samples 3 -j 2 --out build/sfdr_sim``
+   and the corner changed. They give these figures on the schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - SFDR at -6 dBFS
+        - SNDR at -6 dBFS
+        - CPU time of a run
+      * - tt
+        - 74.14 to 74.47 dBc
+        - 61.98 to 63.29 dB
+        - 27.1 to 29.1 s
+      * - ss_cold
+        - 71.54 to 73.75 dBc
+        - 61.67 to 62.83 dB
+        - 27.9 to 28.9 s
+      * - ss_hot
+        - 71.98 to 73.73 dBc
+        - 62.43 to 63.56 dB
+        - 24.6 to 29.8 s
+      * - ff_cold
+        - 72.65 to 74.74 dBc
+        - 61.91 to 63.59 dB
+        - 21.8 to 22.5 s
+
+   Every run meets the 60 dBc limit and the 66 dBc stretch goal, but seeds 4 to 20 were
+   not run, so the row stays on signoff/pending. The comparator deck takes 8.8 to 14.9 s
+   of a run, Verilator's build 8.0 to 12.1 s, the amplifier deck 2.9 to 4.6 s, the
+   capacitor deck 0.4 s and the model run 0.2 s. The twelve runs average 26.7 s, so the
+   80 runs of the row take about 36 CPU-minutes.
+
+   In the six runs at tt and ss_cold the largest band bin beside the tone lies within
+   30 bins of the band's lower end (the band is bins 6488 to 6651), where the shaped
+   noise is highest. The tone's fourth and sixth harmonics alias to bins 6492 and 6646,
+   so a DAC or flash nonlinearity would also show there. The model built for ss_cold
+   seed 3 was run again outside the bench with nominal DAC weights (13/16 and 5/16 of a
+   level an element) and zero offsets. It read 71.9 to 72.0 dBc over noise seeds 3 to 6,
+   against 71.5 to 73.6 dBc with the sample's own parameters, so at these seeds the noise
+   at the band edges sets the SFDR and the mismatch does not.
+
+Planted fault in the second integrator
+   ``tests/faults/int2_x1_two_units.patch`` deletes the third unit of INT2's x1 branch on
+   each side of spice/int2.spice. The capacitor deck reads INT2's units from that file
+   (INT1's come from the netlist that signoff supplies), so the model's int2_x1_weight
+   reads 0.25 and int2_load_ratio 2.125 in place of 0.375 and 2.25. By the loop
+   equations the zeros of the noise transfer function move inside the unit circle, to a
+   radius of about 0.94. Its [[fault]] entry names ``spec:peak_sndr``.
+
+   On a copy of the project made with ``git archive`` and patched, model_sndr read a peak
+   SNDR of 53.51 dB at tt and 52.92 dB at ss_hot, against 67.72 dB for the clean run at
+   tt, so the row misses its 56 dB limit. signoff reruns the row at every corner for the
+   fault, which costs four model_sndr runs, about 2 CPU-minutes.
+
 Seed missing at the nominal corner
    The first run stopped on an empty SIGNOFF_SEED, which a run without mismatch leaves
    unset. The noise now takes seed 1 there and the sample's seed otherwise.
@@ -1340,3 +1411,13 @@ Ties on the comparator staircase
    The first staircase placed one level exactly on each threshold, so the middle
    comparator decided on zero overdrive. The levels now sit half a step off each
    threshold, and the offset is read between the last low and the first high level.
+
+Runs near their CPU budget on a shared machine
+   The model_sfdr runs above were made two at a time while another CI run shared the
+   machine. Their comparator deck and Verilator build took 11.7 to 13.0 s and 10.8 to
+   12.1 s at tt, against 7.8 and 7.6 s in the model_sndr results above, which leaves the
+   slowest model_sfdr run 0.2 s inside its 30 s budget. model_sndr itself took 27.2 s at
+   tt in the same session, and 31.9 s at ss_hot on the patched copy, which is over its
+   budget. Nothing has been changed for this yet. The Verilator build is compiled again
+   in every run, because benches share no results, and the compile of Verilator's own
+   runtime sources takes about 7 s of it.

@@ -77,7 +77,8 @@ ngspice run through `signoff run signoff/lasso_notch.toml` (schematic netlists) 
 | chopper_nonoverlap (phases) | at least 0.4 ns | 0.85 | 0.69 | 0.75 | 0.57 | met |
 | peak_sndr (model_sndr), model with parameters from schematic block runs | at least 56 dB | 67.7 | 68.1 | 67.5 | 67.9 | met |
 | model_agreement (modulator_tt), model against transistors on the same 160 clocks | at most 0.3 dB | 0.018 | | | | met |
-| sfdr, logic_routing, logic_setup_slack, logic_hold_slack | | | | | | open, not built |
+| sfdr (model_sfdr), model with parameters from schematic block runs, seeds 1 to 3 of 20 only, from `signoff sim --samples 3` and not from the CI run | at least 60 dBc | 74.14 to 74.47 | 71.54 to 73.75 | 71.98 to 73.73 | 72.65 to 74.74 | open, 17 seeds not run |
+| logic_routing, logic_setup_slack, logic_hold_slack | | | | | | open, not built |
 
 The int1_own_gain row is the project's own. It fits INT1's own-output gain 1 - a after
 clear, with x2 stepped once, and it is the row that the twelve-unit fault must fail.
