@@ -1,6 +1,8 @@
 """Datasheet plots from the last sign-off run"""
 
 import argparse
+import importlib.util
+import re
 import sys
 from pathlib import Path
 
@@ -13,7 +15,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from lasso_notch import NOTCH_HZ, SAMPLE_RATE_HZ  # noqa: E402
+from lasso_notch import BAND_HZ, FULL_SCALE_STEPS, NOTCH_HZ, SAMPLE_RATE_HZ  # noqa: E402
 from lasso_notch.files import code_levels, read_codes  # noqa: E402
 from lasso_notch.files import read_table  # noqa: E402
 
@@ -106,6 +108,85 @@ def coefficient_plot(folder, output):
     print(f"plots: wrote {output}")
 
 
+MODEL_SOURCE = "model with parameters from schematic block simulations"
+MODEL_LINE = re.compile(r"^model_sndr: ([+-]\d+\.\d) dBFS, SNDR (\S+) dB")
+
+
+def model_levels():
+    """Input levels of the model_sndr sweep, read from its bench."""
+    path = ROOT / "benches" / "model_sndr.py"
+    spec = importlib.util.spec_from_file_location("model_sndr", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return [float(level) for level in module.LEVELS_DBFS]
+
+
+def model_spectrum_plot(codes_path, output):
+    """Output spectrum of the model at -6 dBFS, whole record and around the notch."""
+    levels = code_levels(read_codes(codes_path))
+    count = len(levels)
+    window = np.hanning(count)
+    spectrum = np.abs(np.fft.rfft((levels - levels.mean()) * window)) / (np.sum(window) / 2)
+    frequency = np.arange(len(spectrum)) * SAMPLE_RATE_HZ / count
+    level = 20 * np.log10(np.maximum(spectrum, 1e-12) / FULL_SCALE_STEPS)
+    figure, (whole, zoom) = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=True)
+
+    # Plot the whole record and the notch
+    for axes, span in ((whole, (0, SAMPLE_RATE_HZ / 2)), (zoom, (NOTCH_HZ - 1e6, NOTCH_HZ + 1e6))):
+        inside = (frequency >= span[0]) & (frequency <= span[1])
+        axes.axvspan((NOTCH_HZ - BAND_HZ / 2) / 1e6, (NOTCH_HZ + BAND_HZ / 2) / 1e6, color="tab:green",
+                     alpha=0.3, label="160 kHz band")
+        axes.plot(frequency[inside] / 1e6, level[inside], color="tab:blue", linewidth=0.5)
+        axes.set_xlabel("frequency (MHz)")
+        axes.grid(alpha=0.3)
+    whole.set_ylabel("dBFS (Hann)")
+    whole.set_ylim(-140, 5)
+    whole.legend(fontsize=8, loc="lower left")
+    zoom.set_title("around the notch at 6.415 MHz", fontsize=8)
+    figure.suptitle(f"Output spectrum, tt, {count} clocks, -6 dBFS tone at 6.415 MHz\n({MODEL_SOURCE})",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
+def read_model_sndr(log_path, levels):
+    """SNDR at each level of one corner's model_sndr run, from its command log."""
+    values = {}
+    for line in Path(log_path).read_text().splitlines():
+        match = MODEL_LINE.match(line)
+        if match:
+            values[float(match.group(1))] = float(match.group(2))
+    missing = [level for level in levels if level not in values]
+    if missing:
+        raise SystemExit(f"plots: no SNDR at {', '.join(f'{level:+.1f}' for level in missing)} dBFS in {log_path}")
+    return [values[level] for level in levels]
+
+
+def model_sndr_plot(folder, output):
+    """SNDR against input level at each corner, from the model_sndr runs."""
+    levels = model_levels()
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+
+    # Plot each corner's sweep
+    for corner in CORNERS:
+        log_path = Path(folder) / corner / "command.log"
+        print(f"plots: reading {log_path}")
+        axes.plot(levels, read_model_sndr(log_path, levels), "o-", markersize=3, label=corner)
+    axes.axhline(56, color="tab:gray", linestyle="--", linewidth=1, label="peak limit, 56 dB")
+    axes.set_xlabel("input level (dBFS)")
+    axes.set_ylabel("SNDR in 160 kHz (dB)")
+    axes.set_title(f"SNDR against input level at each corner\n({MODEL_SOURCE})", fontsize=9)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plots: wrote {output}")
+
+
+PLOTS = ("spectrum", "orbit", "coefficients", "model_spectrum", "model_sndr")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     run = ROOT / "build" / "signoff" / "lasso_notch" / "spec"
@@ -115,10 +196,24 @@ def main():
                         help="x1 table of a coefficient run")
     parser.add_argument("--coefficients", default=str(run / "coefficient"),
                         help="folder of the coefficient runs")
+    parser.add_argument("--model", default=str(run / "model_sndr"),
+                        help="folder of the model_sndr runs, one folder a corner")
+    parser.add_argument("--plots", nargs="+", choices=PLOTS, default=list(PLOTS),
+                        help="plots to draw (default: all)")
     arguments = parser.parse_args()
-    spectrum_plot(arguments.codes, ROOT / "doc" / "modulator_tt_spectrum.png")
-    orbit_plot(arguments.orbit, ROOT / "doc" / "coefficient_orbit.png")
-    coefficient_plot(arguments.coefficients, ROOT / "doc" / "coefficient_seeds.png")
+
+    # Draw the chosen plots
+    model = Path(arguments.model)
+    if "spectrum" in arguments.plots:
+        spectrum_plot(arguments.codes, ROOT / "doc" / "modulator_tt_spectrum.png")
+    if "orbit" in arguments.plots:
+        orbit_plot(arguments.orbit, ROOT / "doc" / "coefficient_orbit.png")
+    if "coefficients" in arguments.plots:
+        coefficient_plot(arguments.coefficients, ROOT / "doc" / "coefficient_seeds.png")
+    if "model_spectrum" in arguments.plots:
+        model_spectrum_plot(model / "tt" / "codes_-6.0dBFS.txt", ROOT / "doc" / "model_spectrum.png")
+    if "model_sndr" in arguments.plots:
+        model_sndr_plot(model, ROOT / "doc" / "model_sndr.png")
 
 
 if __name__ == "__main__":
