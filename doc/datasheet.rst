@@ -232,6 +232,65 @@ margins of the extracted first integrator").
 
 .. image:: int1_array.png
 
+The model's output spectrum at -6 dBFS and its SNDR against input level at each corner
+are drawn by scripts/plots.py (``make plots``) from the model_sndr runs of ``signoff sim
+signoff/lasso_notch.toml model_sndr --corner tt,ss_cold,ss_hot,ff_cold``, which take
+their parameters from schematic block simulations at each corner. The spectrum is read
+from the whole record of 16,384 codes.
+
+.. image:: model_spectrum.png
+
+.. image:: model_sndr.png
+
+Noise
+-----
+
+The amplifiers' noise is an estimate, because ngspice has no periodic noise analysis and
+its devices are silent in transient. The testbench ota_noise (benches/ota_noise.sp)
+holds each amplifier in a continuous-time network that stands for its integrating
+phase, with a feedback factor of 0.15 for the first and 0.29 for the second and the
+loads of the loop benches, and runs .noise on the voltage across the integrating
+capacitor. The switched circuit holds that voltage when phase 2 ends. The sample is
+treated as white noise folded over the Nyquist band, so the 160 kHz band holds one
+fiftieth of its variance. The first integrator's error reaches the output with a power
+gain of 3/8 at the notch, and the second integrator's with 1. A sum of the noise
+density over the aliases of the notch gives the same figures within 0.05 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, in-band, input-referred
+     - Budget
+     - tt
+     - ss_hot
+     - Source of the figure
+   * - First amplifier
+     -
+     - -79.6 dBFS
+     - -78.7 dBFS
+     - estimate from .noise, schematic
+   * - Second amplifier
+     -
+     - -78.9 dBFS
+     - -78.2 dBFS
+     - estimate from .noise, schematic
+   * - Both amplifiers
+     - -80 dBFS
+     - -76.2 dBFS
+     - -75.4 dBFS
+     - estimate from .noise, schematic
+   * - kT/C of one path of 8 units
+     - -85 dBFS
+     - -84.7 dBFS
+     - -84.1 dBFS
+     - 4kT/C over the oversampling ratio
+
+Both amplifiers together exceed their budget by about 4 dB at tt and 5 dB at ss_hot.
+The model's peak SNDR leaves this noise out. Added to the in-band noise at the model's
+peak, it would take about 0.6 dB from the peak SNDR at tt and at ss_hot. The estimate
+leaves out the hold phase, in which each amplifier's output noise is sampled onto the
+capacitors that read its output.
+
 Changes against the published design
 ------------------------------------
 
@@ -286,7 +345,7 @@ each built as two parallel paths, for a WCDMA IF near 70 MHz.
 What this datasheet does not hold yet
 -------------------------------------
 
-The model's SFDR bench over 20 seeds, the noise estimate from .noise, the model's spectrum and SNDR plots, and the phase generator's
-stock flow with its timing rows are not built yet. The model's peak SNDR leaves out the
+The model's SFDR bench over 20 seeds and the phase generator's stock flow with its
+timing rows are not built yet. The model's peak SNDR leaves out the
 amplifiers' noise and takes a nominal output clip, so it reads high near full scale
 (design note "Real-number model"). These items stand on signoff/pending.
