@@ -1206,6 +1206,82 @@ coefficient) an earlier run in the same folder, since replaced, was normal from 
 clocks after the burst, but its code carried the tone 4.48 dB below the input in a
 pattern that repeated every five clocks, so the measurement printed ``recovered = 0``.
 
+Amplifier noise
+---------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+amplifiers' noise in the switched circuit is an estimate. benches/ota_noise.sp holds
+each amplifier in a continuous-time network that stands for its integrating phase: C_I
+of 8 units from each output to its summing node, the input branch of 8 units from a
+differential source, the other sampled units to vcm (35 in the first integrator, 10 in
+the second), and the loads and bias of the loop benches' amplifier-alone copy. Its dc
+aids are conductances of controlled sources, so they make no noise.
+
+The bench runs .noise on the output and on the voltage across C_I, which the
+integrator keeps when phase 2 ends. The sample is treated as white noise of variance
+sigma^2 folded over 0 to fs/2, so the 160 kHz band holds sigma^2 / 50. With an error
+added to each state equation, the output is
+``V = z^-1 U + (z^-1 + z^-2) E1 - z^-2 E2 + NTF Q``, so the first integrator's error
+reaches the input with a power gain of ``|1 + z^-1|^2 = 3/8`` at the notch and the
+second's with 1. As a check, the bench also sums the density across C_I over 300 aliases
+f0 + k fs and k fs - f0, which drops the white assumption.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Feedback factor, first and second amplifier
+     - 0.151, 0.287
+     - 0.152, 0.290
+   * - Output noise, 10 kHz to 10 GHz, first and second
+     - 703 and 554 uV rms
+     - 740 and 575 uV rms
+   * - Input-referred density at 10 MHz, first and second
+     - 48.0 and 25.4 nV/rtHz
+     - 56.4 and 29.6 nV/rtHz
+   * - first_noise_dbfs (alias sum)
+     - -79.6 (-79.7)
+     - -78.7 (-78.8)
+   * - second_noise_dbfs (alias sum)
+     - -78.9 (-79.0)
+     - -78.2 (-78.2)
+   * - amplifiers_noise_dbfs, against a budget of -80
+     - -76.2
+     - -75.4
+   * - ktc_path_dbfs, one path of 8 units
+     - -84.7
+     - -84.1
+
+The compensation resistors (res_high_po) make noise in .noise. They carry 2.8% of the
+first amplifier's output noise power and 4.4% of the second's at tt, and the bench stops
+if they carry none. The figures come from
+``signoff sim signoff/lasso_notch.toml ota_noise --corner tt,ss_hot --out build/noise``.
+A corner costs about 3.5 s of CPU, so the bench runs in the sign-off, with figures and no
+rows. The estimate leaves out the hold phase, in which each amplifier's output noise is
+sampled onto the capacitors that read its output, and the switches' noise, which belongs
+to kT/C.
+
+Feedback factor read at 1 MHz
+   The first reading of the first amplifier's feedback factor was 0.26 at 1 MHz against
+   0.15 from its capacitors. The bench reads it from charge balance at the summing
+   nodes, beta = v_sum / (v_out + v_in), whose denominator is small where the loop gain
+   is high. The summing-node aid injects a current in proportion to the output, which is
+   small against the current through C_I but not against that remainder at 1 MHz. The
+   bench now reads at 10 MHz, where the aid carries 0.02% of the current through C_I and
+   the factor reads 0.151, and the voltage across C_I matches (1 - beta) times the
+   output noise within 0.1%.
+
+Control-language results lost or not printed
+   A vector made by ``let`` belongs to the plot that is current, so a figure computed
+   after one .noise sweep was gone after the next one. The bench carries such figures in
+   ``set`` variables and names the operating-point and ac plots (op1, ac1) where it
+   reads them. ``print`` of a list with a complex difference, and of ``sum()``, which the
+   control language does not have, printed nothing and did not stop the run. The bench
+   uses ``let`` for every figure, ``mean()`` times ``length()`` for a sum, and echoes
+   each one.
+
 Real-number model
 -----------------
 
