@@ -1416,40 +1416,29 @@ SFDR over mismatch samples
    weights change in the fourth digit and the comparator offsets by up to 16 mV, so each
    sample runs the model on its own DAC and flash.
 
-   The sfdr row runs 20 samples at each of the four corners. Seeds 1 to 3 were run at
-   every corner with
-   ``signoff sim signoff/lasso_notch.toml model_sfdr --corner tt --samples 3 -j 2 --out build/sfdr_sim``
-   and the corner changed. They give these figures on the schematic.
+   The sfdr row runs 20 samples at each of the four corners. All 80 runs were made with
+   ``signoff sim signoff/lasso_notch.toml model_sfdr --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/sfdr_all``
+   on the schematic, four at a time.
 
    .. list-table::
       :header-rows: 1
 
       * - Corner
-        - SFDR at -6 dBFS
-        - SNDR at -6 dBFS
-        - CPU time of a run
+        - SFDR at -6 dBFS, 20 seeds
       * - tt
-        - 74.14 to 74.47 dBc
-        - 61.98 to 63.29 dB
-        - 27.1 to 29.1 s
+        - 69.78 to 74.58 dBc
       * - ss_cold
-        - 71.54 to 73.75 dBc
-        - 61.67 to 62.83 dB
-        - 27.9 to 28.9 s
+        - 70.72 to 75.45 dBc
       * - ss_hot
-        - 71.98 to 73.73 dBc
-        - 62.43 to 63.56 dB
-        - 24.6 to 29.8 s
+        - 69.92 to 74.64 dBc
       * - ff_cold
-        - 72.65 to 74.74 dBc
-        - 61.91 to 63.59 dB
-        - 21.8 to 22.5 s
+        - 69.85 to 75.71 dBc
 
-   Every run meets the 60 dBc limit and the 66 dBc stretch goal, but seeds 4 to 20 were
-   not run, so the row stays on signoff/pending. The comparator deck takes 8.8 to 14.9 s
-   of a run, Verilator's build 8.0 to 12.1 s, the amplifier deck 2.9 to 4.6 s, the
-   capacitor deck 0.4 s and the model run 0.2 s. The twelve runs average 26.7 s, so the
-   80 runs of the row take about 36 CPU-minutes.
+   Every run meets the 60 dBc limit and the 66 dBc stretch goal. The 80 runs took 36.5
+   CPU-minutes, and the longest took 32.3 s, over the plan's 30 s a run. In the first
+   twelve runs the comparator deck took 8.8 to 14.9 s of a run, Verilator's build 8.0 to
+   12.1 s, the amplifier deck 2.9 to 4.6 s, the capacitor deck 0.4 s and the model run
+   0.2 s, so those two steps are where the time must come from.
 
    In the six runs at tt and ss_cold the largest band bin beside the tone lies within
    30 bins of the band's lower end (the band is bins 6488 to 6651), where the shaped

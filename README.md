@@ -77,7 +77,7 @@ ngspice run through `signoff run signoff/lasso_notch.toml` (schematic netlists) 
 | chopper_nonoverlap (phases) | at least 0.4 ns | 0.85 | 0.69 | 0.75 | 0.57 | met |
 | peak_sndr (model_sndr), model with parameters from schematic block runs | at least 56 dB, stretch 60 dB | 67.7 | 68.1 | 67.5 | 67.9 | met, stretch met |
 | model_agreement (modulator_tt), model against transistors on the same 160 clocks | at most 0.3 dB | 0.018 | | | | met |
-| sfdr (model_sfdr), model with parameters from schematic block runs, seeds 1 to 3 of 20 only, from `signoff sim --samples 3` and not from the CI run | at least 60 dBc | 74.14 to 74.47 | 71.54 to 73.75 | 71.98 to 73.73 | 72.65 to 74.74 | open, 17 seeds not run |
+| sfdr (model_sfdr, 20 seeds), model with parameters from schematic block runs, from `signoff sim` and not yet from a CI run | at least 60 dBc, stretch 66 dBc | 69.78 to 74.58 | 70.72 to 75.45 | 69.92 to 74.64 | 69.85 to 75.71 | met, stretch met |
 | logic_routing, logic_setup_slack, logic_hold_slack | | | | | | open, not built |
 
 The int1_own_gain row is the project's own. It fits INT1's own-output gain 1 - a after
