@@ -212,12 +212,12 @@ stands on signoff/pending with its reason.
      - model and schematic
      - met
    * - SFDR at -6 dBFS, 20 seeds
-     - at least 60 dBc
-     -
-     -
-     -
-     - model
-     - open, not built yet
+     - at least 60 dBc, stretch 66 dBc
+     - 69.78 (tt, seed 19)
+     - 69.78 to 74.58
+     - 75.71 (ff_cold)
+     - model, parameters from schematic block runs of each seed
+     - met, stretch met
 
 The first integrator as drawn has no DRC error, matches its schematic in LVS and covers
 85,711 um². Its rows other than the own-output gain still run on its schematic in the
@@ -346,7 +346,7 @@ each built as two parallel paths, for a WCDMA IF near 70 MHz.
 What this datasheet does not hold yet
 -------------------------------------
 
-The model's SFDR bench over 20 seeds and the phase generator's stock flow with its
-timing rows are not built yet. The model's peak SNDR leaves out the
+The phase generator's stock flow with its timing rows is not built yet. The SFDR
+figures come from a run of the bench outside CI. The model's peak SNDR leaves out the
 amplifiers' noise and takes a nominal output clip, so it reads high near full scale
-(design note "Real-number model"). These items stand on signoff/pending.
+(design note "Real-number model"). The open items stand on signoff/pending.
