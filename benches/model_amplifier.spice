@@ -30,9 +30,8 @@ set num_threads=1
 
 * Stop on an operating point that needs the transient fallback
 optran 1 1 1 0 10u 0
-echo "model_amplifier: operating point"
-op
-echo "model_amplifier: ac from 10 Hz to 3 GHz"
+* Run ac alone, because it solves its own operating point
+echo "model_amplifier: operating point and ac from 10 Hz to 3 GHz"
 ac dec 10 10 3g
 
 * Read the gain at 10 Hz
