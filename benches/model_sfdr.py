@@ -44,7 +44,7 @@ def main():
     sndr, sfdr = run_model(binary, parameters, LEVEL_DBFS, seed, directory, bench=BENCH)
 
     # Report the CPU time of each step
-    for name in ("model_amplifier.log", "model_capacitors.log", "model_comparators.log", "verilator.log"):
+    for name in ("model_amplifier.log", "model_capacitors.log", "model_comparators.log", "verilator.log", "compile.log"):
         print(f"{BENCH}: {name[:-4]} took {CPU_SECONDS[name]:.1f} s of CPU")
     model_run = CPU_SECONDS[f"model_{LEVEL_DBFS:+.1f}dBFS.log"]
     print(f"{BENCH}: the model run took {model_run:.2f} s of CPU for "

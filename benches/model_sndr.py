@@ -234,16 +234,53 @@ def settling_residual(unity_hz, feedback):
     return math.exp(-LINEAR_SETTLING_S / time_constant)
 
 
+def makefile_lists(text):
+    """Return the names of each multi-line NAME += list in a Verilator makefile."""
+    lists = {}
+    name = None
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) \+= \\", line)
+        if match:
+            name = match.group(1)
+            lists.setdefault(name, [])
+        elif name and line.startswith("  ") and line.endswith("\\"):
+            lists[name].append(line.strip(" \\"))
+        else:
+            name = None
+    return lists
+
+
 def build_model(directory, bench="model_sndr"):
-    """Verilate the model and its testbench."""
+    """Verilate the model and compile it with Verilator's runtime as one C++ file."""
     print(f"{bench}: verilating the model", flush=True)
-    # Build without optimization, because the compile dominates the bench's CPU time
-    # and the model runs in milliseconds either way.
-    command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-Wall", "-Wno-DECLFILENAME",
-               "--top-module", "model_bench", "-Mdir", "model_build", "-o", "model_bench", "-j", "1",
-               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]
+    build = directory / "model_build"
+    command = ["verilator", "--cc", "-Wall", "-Wno-DECLFILENAME", "--top-module", "model_bench", "-Mdir", build.name]
     run(command + [str(ROOT / "model" / source) for source in SOURCES], directory, "verilator.log")
-    return directory / "model_build" / "model_bench"
+
+    # Include every class that Verilator lists in one translation unit
+    # The runtime's headers then compile once, which halves the build. Without
+    # optimization the model still runs 16,896 clocks in well under a second.
+    makefile = (build / "Vmodel_bench.mk").read_text() + (build / "Vmodel_bench_classes.mk").read_text()
+    root = re.search(r"^VERILATOR_ROOT = (\S+)", makefile, re.MULTILINE)
+    if not root:
+        raise BenchError("Vmodel_bench.mk names no VERILATOR_ROOT")
+    include = Path(root.group(1)) / "include"
+    switches = re.findall(r"^(VM_\w+) = ([01])\s*$", makefile, re.MULTILINE)
+    lists = makefile_lists(makefile)
+    sources = [str(include / f"{name}.cpp") for name in lists.get("VM_GLOBAL_FAST", []) + lists.get("VM_GLOBAL_SLOW", [])]
+    for listing in ("VM_CLASSES_FAST", "VM_CLASSES_SLOW", "VM_SUPPORT_FAST", "VM_SUPPORT_SLOW"):
+        sources += [f"{name}.cpp" for name in lists.get(listing, [])]
+    if not lists.get("VM_CLASSES_FAST"):
+        raise BenchError("Vmodel_bench_classes.mk lists no generated class")
+    sources.append(str(ROOT / "model" / "model_main.cpp"))
+    (build / "model_all.cpp").write_text("".join(f'#include "{source}"\n' for source in sources))
+
+    # Compile and link
+    compile_command = ["c++", "-O0", f"-I{build.name}", f"-I{include}", f"-I{include / 'vltstd'}", "-DVERILATOR=1"]
+    compile_command += [f"-D{name}={value}" for name, value in switches]
+    compile_command += [f"{build.name}/model_all.cpp", "-o", f"{build.name}/model_bench", "-pthread", "-latomic"]
+    run(compile_command, directory, "compile.log")
+    return build / "model_bench"
 
 
 def run_model(binary, parameters, level_dbfs, seed, directory, bench="model_sndr"):
@@ -320,7 +357,7 @@ def main():
     peak_level = max(sndr, key=sndr.get)
 
     # Report the CPU time of each step
-    for name in ("model_amplifier.log", "model_capacitors.log", "model_comparators.log", "verilator.log"):
+    for name in ("model_amplifier.log", "model_capacitors.log", "model_comparators.log", "verilator.log", "compile.log"):
         print(f"model_sndr: {name[:-4]} took {CPU_SECONDS[name]:.1f} s of CPU")
     model_runs = sum(value for name, value in CPU_SECONDS.items() if name.startswith("model_") and "dBFS" in name)
     clocks = len(LEVELS_DBFS) * (CLOCKS + WARMUP_CLOCKS)

@@ -1,13 +1,14 @@
 // lasso-notch model testbench
 
-module model_bench;
+module model_bench (
+    input logic clock
+);
 
     localparam real PI = 3.141592653589793;
     localparam real FULL_SCALE_STEPS = 3.5;
 
-    logic clock;
-    logic reset = 1'b1;
-    real u = 0.0;
+    logic reset;
+    real u;
     longint seed;
 
     real int1_dc_gain, int1_residual, int1_clip, int1_noise_sigma;
@@ -23,15 +24,10 @@ module model_bench;
 
     real level_dbfs, amplitude, x1_peak, x2_peak;
     int tone_bin, count, warmup, file;
+    int falling_edges;
     string codes_path;
 
     lasso_notch_model dut (.*);
-
-    // Run the 16 MHz clock
-    initial begin
-        clock = 1'b0;
-        forever #31.25 clock = ~clock;
-    end
 
     // Read one real plusarg, or stop
     function automatic real required(string name);
@@ -70,11 +66,8 @@ module model_bench;
         warmup = int'(required("warmup"));
         if (!$value$plusargs("codes=%s", codes_path))
             $fatal(1, "model_bench: plusarg +codes= is missing");
-    end
 
-    // Run the tone and write the codes
-    initial begin
-        #1;
+        // Open the code file
         amplitude = FULL_SCALE_STEPS * 10.0 ** (level_dbfs / 20.0);
         file = $fopen(codes_path, "w");
         if (file == 0)
@@ -82,29 +75,35 @@ module model_bench;
         $fwrite(file, "# lasso-notch codes %0d\n", count);
         x1_peak = 0.0;
         x2_peak = 0.0;
+        falling_edges = 0;
+        reset = 1'b1;
+        u = 0.0;
+    end
 
-        // Release reset
-        repeat (2) @(negedge clock);
-        reset = 1'b0;
-
-        // Step the loop
-        for (int n = 0; n < warmup + count; n++) begin
-            u = amplitude * $sin(2.0 * PI * real'(tone_bin) * real'(n) / real'(count));
-            @(posedge clock);
-            @(negedge clock);
-            if (n >= warmup) begin
-                $fwrite(file, "%0d\n", code);
-                if (x1 > x1_peak) x1_peak = x1;
-                if (-x1 > x1_peak) x1_peak = -x1;
-                if (x2 > x2_peak) x2_peak = x2;
-                if (-x2 > x2_peak) x2_peak = -x2;
-            end
+    // Step the tone and write the codes
+    // model_main.cpp toggles the clock, so the bench needs no timing. The second falling
+    // edge releases reset and sets the first input sample. Each later one writes the
+    // code that the rising edge before it registered and sets the next sample.
+    always @(negedge clock) begin
+        falling_edges <= falling_edges + 1;
+        if (falling_edges == 1)
+            reset <= 1'b0;
+        if (falling_edges >= 1)
+            u <= amplitude * $sin(2.0 * PI * real'(tone_bin) * real'(falling_edges - 1) / real'(count));
+        if (falling_edges >= warmup + 2) begin
+            $fwrite(file, "%0d\n", code);
+            x1_peak <= (x1 > x1_peak) ? x1 : (-x1 > x1_peak) ? -x1 : x1_peak;
+            x2_peak <= (x2 > x2_peak) ? x2 : (-x2 > x2_peak) ? -x2 : x2_peak;
         end
+        if (falling_edges == warmup + count + 1)
+            $finish;
+    end
 
+    // Close the code file
+    final begin
         $fclose(file);
         $display("model_bench: %0d codes at %.2f dBFS, x1 peak %.3f steps, x2 peak %.3f steps",
                  count, level_dbfs, x1_peak, x2_peak);
-        $finish;
     end
 
 endmodule
