@@ -11,8 +11,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-import numpy as np  # noqa: E402
-
 from lasso_notch import BAND_HZ, NOTCH_HZ, SAMPLE_RATE_HZ  # noqa: E402
 from lasso_notch.files import code_levels, read_codes  # noqa: E402
 from lasso_notch.netlist import spice_lines  # noqa: E402
@@ -34,10 +32,16 @@ INT2_PHASE2_FEEDBACK = 0.28
 LINEAR_SETTLING_S = 17e-9
 CLIP_VOLTS = 1.2
 
-# Comparator staircase, 4 mV a strobe over +-32 mV of each threshold
-COMPARATOR_STROBES = 16
-COMPARATOR_PERIOD_S = 15e-9
-COMPARATOR_RESOLUTION_V = 4e-3
+# Comparator search
+# Each search strobe follows a first strobe one clock earlier, with the phase
+# generator's timing, so that it starts from the state that the modulator leaves.
+COMPARATOR_SPAN_V = 40e-3
+COMPARATOR_SEARCH_STROBES = 7
+STROBE_PERIOD_S = 62.5e-9
+STROBE_LOW_S = 28e-9
+STROBE_DELAY_S = 0.5e-9
+DECISION_WAIT_S = 5e-9
+COMPARATOR_MAX_STEP_S = 1e-9
 
 PATTERNS = {"u": "xcu{side}\\d+", "x": "xcx{side}\\d+", "r": "xcr{side}\\d+", "d": "xcd\\d{side}\\d*"}
 SOURCES = ["integrator.sv", "quantizer.sv", "dac.sv", "noise_source.sv", "lasso_notch_model.sv", "model_bench.sv"]
@@ -128,62 +132,70 @@ def capacitor_deck(blocks):
     return "\n".join(lines + [".control", "set num_threads=1", "ac lin 1 1meg 1meg"] + measures + ["quit 0", ".endc"])
 
 
-def comparator_deck(step_volts):
-    """Return a deck that steps each flash comparator's input across its own threshold."""
+def comparator_deck(step_volts, vdd):
+    """Return a deck that searches each flash comparator's threshold by halving."""
     lines = ["* Ladder and supply",
              "vsupply vdd 0 {vdd}",
              "xladder vdd 0 vrp vrp2 vrn2 vrn vcm tp3 tp2 tp1 tn1 tn2 tn3 ladder",
-             "* Strobe with real edges",
-             f"vstrobe strobe_source 0 pulse(0 {{vdd}} {COMPARATOR_PERIOD_S * 0.5:.4g} 0.2n 0.2n "
-             f"{COMPARATOR_PERIOD_S * 0.4:.4g} {COMPARATOR_PERIOD_S:.4g})",
+             "* Strobe as the phase generator drives it, with real edges",
+             f"vstrobe strobe_source 0 pulse(0 {{vdd}} {STROBE_DELAY_S:.4g} 0.2n 0.2n "
+             f"{STROBE_PERIOD_S - STROBE_LOW_S - 0.4e-9:.4g} {STROBE_PERIOD_S:.4g})",
              "rstrobe strobe_source strobe 200"]
     references = ["tn3 tp3", "tn2 tp2", "tn1 tp1", "vcm vcm", "tp1 tn1", "tp2 tn2", "tp3 tn3"]
     for k, pair in enumerate(references):
-        threshold = (k - 3) * step_volts
-        points = []
-        for n in range(COMPARATOR_STROBES):
-            # Keep every level half a step off the threshold, so no strobe sees a tie
-            level = threshold + (n - COMPARATOR_STROBES / 2 + 0.5) * COMPARATOR_RESOLUTION_V
-            start = n * COMPARATOR_PERIOD_S
-            points.append((start + 1e-9, level))
-            points.append((start + COMPARATOR_PERIOD_S, level))
-        for side, sign in (("p", 1), ("n", -1)):
-            wave = " ".join(f"{time:.5g} {{vdd/2{sign * level / 2:+.6f}}}" for time, level in points)
-            lines.append(f"vinput{k}{side} source{k}{side} 0 pwl(0 {{vdd/2{sign * points[0][1] / 2:+.6f}}} {wave})")
+        for side in "pn":
+            lines.append(f"vinput{k}{side} source{k}{side} 0 dc {vdd / 2:.6f}")
             # Feed the input as the first integrator's output does, 300 ohm and its 0.6 pF phase 2 load
             lines.append(f"rinput{k}{side} source{k}{side} input{k}{side} 300")
             lines.append(f"cinput{k}{side} input{k}{side} 0 0.6p")
         lines.append(f"xcomparator{k} input{k}p input{k}n {pair} strobe q{k} qb{k} vdd 0 strongarm")
         lines.append(f"cq{k} q{k} 0 5f")
         lines.append(f"cqb{k} qb{k} 0 5f")
-    stop = COMPARATOR_STROBES * COMPARATOR_PERIOD_S
-    lines += [".control", "set num_threads=1", f"tran 0.05n {stop:.4g}",
-              "wrdata comparators.txt " + " ".join(f"v(q{k})" for k in range(7)) + " v(vdd)",
-              "quit 0", ".endc"]
-    return "\n".join(lines)
+
+    # Halve each comparator's bracket once a transient
+    stop = STROBE_DELAY_S + STROBE_PERIOD_S + DECISION_WAIT_S
+    control = [".control", "set num_threads=1"]
+    for k in range(7):
+        threshold = (k - 3) * step_volts
+        control += [f"let low{k} = {threshold - COMPARATOR_SPAN_V:.6f}",
+                    f"let high{k} = {threshold + COMPARATOR_SPAN_V:.6f}",
+                    f"let middle{k} = 0"]
+    control += ["let strobe = 0", f"while strobe < {COMPARATOR_SEARCH_STROBES}"]
+    for k in range(7):
+        control += [f"  let middle{k} = (low{k} + high{k}) / 2",
+                    f"  alter vinput{k}p dc = {vdd / 2:.6f} + middle{k} / 2",
+                    f"  alter vinput{k}n dc = {vdd / 2:.6f} - middle{k} / 2"]
+    control += [f"  tran 0.05n {stop:.4g} 0 {COMPARATOR_MAX_STEP_S:.4g}",
+                "  let last = length(time) - 1"]
+    for k in range(7):
+        control += [f"  if abs(v(q{k})[last] - v(qb{k})[last]) < v(vdd)[last] / 2",
+                    f'    echo "model_comparators: comparator {k} undecided at strobe $&strobe"',
+                    "    quit 1",
+                    "  end",
+                    f"  if v(q{k})[last] > v(qb{k})[last]",
+                    f"    let high{k} = middle{k}",
+                    "  else",
+                    f"    let low{k} = middle{k}",
+                    "  end"]
+    control += ["  destroy", "  let strobe = strobe + 1", "end"]
+    for k in range(7):
+        control += [f'echo "comparator_low{k} = $&low{k}"', f'echo "comparator_high{k} = $&high{k}"']
+    return "\n".join(lines + control + ["quit 0", ".endc"])
 
 
-def comparator_offsets(path, step_volts):
-    """Return each comparator's offset in steps from the first strobe that decided high."""
-    data = np.loadtxt(path)
-    time = data[:, 0]
-    vdd = data[:, -1]
+def comparator_offsets(figures, step_volts):
+    """Return each comparator's offset in steps, the middle of its final bracket."""
     offsets = {}
     for k in range(7):
-        decisions = []
-        for n in range(COMPARATOR_STROBES):
-            # Read the latch late in the strobe, after the 5 ns decision
-            sample = n * COMPARATOR_PERIOD_S + COMPARATOR_PERIOD_S * 0.85
-            decisions.append(np.interp(sample, time, data[:, 2 * k + 1]) > np.interp(sample, time, vdd) / 2)
-        decisions = np.array(decisions)
-        if decisions[0] or not decisions[-1]:
-            raise BenchError(f"comparator {k} did not cross within its +-{COMPARATOR_STROBES / 2 * COMPARATOR_RESOLUTION_V * 1e3:.0f} mV range")
-        first = int(np.argmax(decisions))
-        if not np.all(decisions[first:]):
-            raise BenchError(f"comparator {k} decided high and then low on a rising input")
-        # Place the threshold between the last low and the first high input
-        offset = (first - COMPARATOR_STROBES / 2) * COMPARATOR_RESOLUTION_V
-        offsets[f"comparator_offset{k}"] = offset / step_volts
+        threshold = (k - 3) * step_volts
+        try:
+            low = figures[f"comparator_low{k}"]
+            high = figures[f"comparator_high{k}"]
+        except KeyError as error:
+            raise BenchError(f"model_comparators printed no {error}") from None
+        if low < threshold - COMPARATOR_SPAN_V + 1e-6 or high > threshold + COMPARATOR_SPAN_V - 1e-6:
+            raise BenchError(f"comparator {k} did not cross within its +-{COMPARATOR_SPAN_V * 1e3:.0f} mV range")
+        offsets[f"comparator_offset{k}"] = ((low + high) / 2 - threshold) / step_volts
     return offsets
 
 
@@ -312,8 +324,8 @@ def model_parameters(directory, vdd, temperature_k, bench="model_sndr"):
     capacitors = simulate("model_capacitors", capacitor_deck(blocks), directory, bench)
 
     # Simulate the comparators
-    simulate("model_comparators", comparator_deck(step_volts), directory, bench)
-    offsets = comparator_offsets(directory / "comparators.txt", step_volts)
+    comparators = simulate("model_comparators", comparator_deck(step_volts, vdd), directory, bench)
+    offsets = comparator_offsets(comparators, step_volts)
 
     # Collect the parameters
     simulated = capacitor_parameters(capacitors, temperature_k, step_volts)
