@@ -34,13 +34,14 @@ CLIP_VOLTS = 1.2
 
 # Comparator search
 # Each search strobe follows a first strobe one clock earlier, with the phase
-# generator's timing, so that it starts from the state that the modulator leaves.
+# generator's timing, so that it starts from the state that the modulator leaves. Its
+# decision is read 30 ns after it rises, before phase 2 takes the code at 34 ns.
 COMPARATOR_SPAN_V = 40e-3
 COMPARATOR_SEARCH_STROBES = 7
 STROBE_PERIOD_S = 62.5e-9
 STROBE_LOW_S = 28e-9
 STROBE_DELAY_S = 0.5e-9
-DECISION_WAIT_S = 5e-9
+DECISION_WAIT_S = 30e-9
 COMPARATOR_MAX_STEP_S = 1e-9
 
 PATTERNS = {"u": "xcu{side}\\d+", "x": "xcx{side}\\d+", "r": "xcr{side}\\d+", "d": "xcd\\d{side}\\d*"}
@@ -132,6 +133,14 @@ def capacitor_deck(blocks):
     return "\n".join(lines + [".control", "set num_threads=1", "ac lin 1 1meg 1meg"] + measures + ["quit 0", ".endc"])
 
 
+def comparator_bracket(k, step_volts):
+    """Return the starting bracket of comparator k's search, in volts."""
+    # Keep every strobe half a final bracket off the nominal threshold, so no strobe sees a tie
+    threshold = (k - 3) * step_volts
+    half_final = COMPARATOR_SPAN_V / 2**COMPARATOR_SEARCH_STROBES
+    return threshold - COMPARATOR_SPAN_V + half_final, threshold + COMPARATOR_SPAN_V + half_final
+
+
 def comparator_deck(step_volts, vdd):
     """Return a deck that searches each flash comparator's threshold by halving."""
     lines = ["* Ladder and supply",
@@ -156,11 +165,9 @@ def comparator_deck(step_volts, vdd):
     stop = STROBE_DELAY_S + STROBE_PERIOD_S + DECISION_WAIT_S
     control = [".control", "set num_threads=1"]
     for k in range(7):
-        threshold = (k - 3) * step_volts
-        control += [f"let low{k} = {threshold - COMPARATOR_SPAN_V:.6f}",
-                    f"let high{k} = {threshold + COMPARATOR_SPAN_V:.6f}",
-                    f"let middle{k} = 0"]
-    control += ["let strobe = 0", f"while strobe < {COMPARATOR_SEARCH_STROBES}"]
+        low, high = comparator_bracket(k, step_volts)
+        control += [f"let low{k} = {low:.7f}", f"let high{k} = {high:.7f}", f"let middle{k} = 0"]
+    control += ["let search = 0", f"while search < {COMPARATOR_SEARCH_STROBES}"]
     for k in range(7):
         control += [f"  let middle{k} = (low{k} + high{k}) / 2",
                     f"  alter vinput{k}p dc = {vdd / 2:.6f} + middle{k} / 2",
@@ -169,7 +176,7 @@ def comparator_deck(step_volts, vdd):
                 "  let last = length(time) - 1"]
     for k in range(7):
         control += [f"  if abs(v(q{k})[last] - v(qb{k})[last]) < v(vdd)[last] / 2",
-                    f'    echo "model_comparators: comparator {k} undecided at strobe $&strobe"',
+                    f'    echo "model_comparators: comparator {k} undecided at search strobe $&search"',
                     "    quit 1",
                     "  end",
                     f"  if v(q{k})[last] > v(qb{k})[last]",
@@ -177,7 +184,7 @@ def comparator_deck(step_volts, vdd):
                     "  else",
                     f"    let low{k} = middle{k}",
                     "  end"]
-    control += ["  destroy", "  let strobe = strobe + 1", "end"]
+    control += ["  destroy", "  let search = search + 1", "end"]
     for k in range(7):
         control += [f'echo "comparator_low{k} = $&low{k}"', f'echo "comparator_high{k} = $&high{k}"']
     return "\n".join(lines + control + ["quit 0", ".endc"])
@@ -188,12 +195,13 @@ def comparator_offsets(figures, step_volts):
     offsets = {}
     for k in range(7):
         threshold = (k - 3) * step_volts
+        start_low, start_high = comparator_bracket(k, step_volts)
         try:
             low = figures[f"comparator_low{k}"]
             high = figures[f"comparator_high{k}"]
         except KeyError as error:
             raise BenchError(f"model_comparators printed no {error}") from None
-        if low < threshold - COMPARATOR_SPAN_V + 1e-6 or high > threshold + COMPARATOR_SPAN_V - 1e-6:
+        if low < start_low + 1e-6 or high > start_high - 1e-6:
             raise BenchError(f"comparator {k} did not cross within its +-{COMPARATOR_SPAN_V * 1e3:.0f} mV range")
         offsets[f"comparator_offset{k}"] = ((low + high) / 2 - threshold) / step_volts
     return offsets
