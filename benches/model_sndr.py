@@ -287,7 +287,8 @@ def build_model(directory, bench="model_sndr"):
     include = Path(root.group(1)) / "include"
     switches = re.findall(r"^(VM_\w+) = ([01])\s*$", makefile, re.MULTILINE)
     lists = makefile_lists(makefile)
-    sources = [str(include / f"{name}.cpp") for name in lists.get("VM_GLOBAL_FAST", []) + lists.get("VM_GLOBAL_SLOW", [])]
+    runtime = lists.get("VM_GLOBAL_FAST", []) + lists.get("VM_GLOBAL_SLOW", [])
+    sources = [str(include / f"{name}.cpp") for name in runtime]
     for listing in ("VM_CLASSES_FAST", "VM_CLASSES_SLOW", "VM_SUPPORT_FAST", "VM_SUPPORT_SLOW"):
         sources += [f"{name}.cpp" for name in lists.get(listing, [])]
     if not lists.get("VM_CLASSES_FAST"):
