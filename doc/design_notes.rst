@@ -690,6 +690,13 @@ total of a CI run varies with it.
    * - logic_bench
      - Icarus, 160 clocks (5 in reset)
      - under 1 s
+   * - model_sndr
+     - block decks, then 12 model runs of 16,896 clocks
+     - 13.5 to 16.0 s of CPU, which the bench prints (build/final_sndr, two at a time)
+   * - model_sfdr
+     - block decks, then one model run of 16,896 clocks
+     - 11.8 to 17.3 s of CPU, 19.1 CPU-minutes for the 80 runs (build/final_sfdr, two
+       at a time)
 
 The clean CI run, four runs at a time, took 36 min 3 s and 130.5 CPU-minutes for both
 configurations, builds, tests and the planted faults included. An earlier clean run of
@@ -1294,8 +1301,8 @@ signals, one module a block. It runs one update a clock, from the state equation
 x1[n+1] = (1 - a)x1[n] - x2[n] + a v[n] + u[n] and
 x2[n+1] = -x2[n] + (3/8)x1[n] + (5/8)v[n] + u[n], with every signal in quantizer steps.
 ``benches/model_sndr.py`` simulates the blocks at the corner, passes their figures to the
-model as plusargs, verilates the model, runs it over twelve input levels from -20 to
-0 dBFS with a tone at 6.41504 MHz, and measures each code stream with
+model as plusargs, verilates and compiles the model, runs it over twelve input levels
+from -20 to 0 dBFS with a tone at 6.41504 MHz, and measures each code stream with
 ``lasso_notch.spectrum.band_figures``. It prints ``peak_sndr_db``, the highest of the
 sweep, and writes every parameter with its source to parameters.txt in its run folder.
 
@@ -1317,8 +1324,11 @@ sweep, and writes every parameter with its source to parameters.txt in its run f
      - the loop top, with the chopped second integrator's self-gain of -1
    * - model_bench
      - plusargs, the input tone, the code file and the peak integrator outputs
+   * - model_main.cpp
+     - the C++ main, which toggles the clock until the bench finishes
 
-Each run takes 512 clocks to settle and then writes 16,384 codes, so the tone in bin
+The bench has no delays, so Verilator builds it without its timing runtime. Each run
+takes 512 clocks to settle and then writes 16,384 codes, so the tone in bin
 6569 is coherent with the record.
 
 Where the parameters come from
@@ -1331,7 +1341,8 @@ Where the parameters come from
         - Source
       * - int1_dc_gain, int2_dc_gain
         - model_amplifier: each amplifier of the loop benches' amplifier-alone copy,
-          .op and .ac, worst gain at 10 Hz over 0 and ±0.4 V a side
+          .ac from its own operating point, worst gain at 10 Hz over 0 and ±0.4 V a
+          side
       * - int1_residual, int2_residual
         - estimate from the same run's unity-gain frequency, a single pole with the
           phase 2 feedback factors 0.15 and 0.28 over 17 ns of linear settling
@@ -1343,20 +1354,36 @@ Where the parameters come from
         - kT/C estimate from the same capacitances, 4kT times the sum of the input
           capacitors over C_I squared, at the corner's temperature
       * - comparator_offset0 to 6
-        - model_comparators: seven comparators on the ladder, each input stepped by
-          4 mV a strobe across its threshold through 300 ohm and 0.6 pF
+        - model_comparators: seven comparators on the ladder, each fed through 300 ohm
+          and 0.6 pF, with each threshold found by a search to 0.6 mV
       * - int1_clip, int2_clip
         - nominal, 1.2 V differential
 
    The noise is an estimate. It leaves out the amplifiers' sampled noise, because ngspice
-   has no periodic noise analysis. The offsets are read to 4 mV, so a systematic offset
-   below 2 mV reads 0. The comparators do not share one input here, so the kick of the
-   other six comparators on x1 is not in the offsets.
+   has no periodic noise analysis. The comparators do not share one input here, so the
+   kick of the other six comparators on x1 is not in the offsets.
+
+Comparator search
+   The comparator deck starts each comparator on a bracket of ±40 mV around its nominal
+   threshold and halves the bracket seven times, so it ends on 0.625 mV, and the bench
+   takes the middle. Each halving is one transient from the operating point, with the
+   input held at the middle of the bracket. The strobe has the phase generator's timing,
+   62.5 ns a clock and low for 28 ns, and it rises at 0.5 ns and again at 63 ns. The
+   first strobe leaves the comparator in the state that the modulator leaves it in, and
+   the bench reads the second strobe's decision 30 ns after it rises, before phase 2
+   would take the code.
+
+   The bench stops if a comparator has not decided by then, or if a bracket ends at
+   either end of its range. The bracket starts half a final bracket above the threshold,
+   so no strobe falls exactly on a nominal threshold. The time step is at most 1 ns.
+   With 0.1 ns and nine halvings the offsets moved by at most 0.3 mV (scratch run at
+   ss_hot, sample 1), which is within the final bracket.
 
 Results
-   The schematic gives these figures, one run of the command below at each corner. The
-   ss_hot and ff_cold runs shared the machine with each other, which adds to their CPU
-   time. The clean CI run read the same peak SNDR at every corner.
+   The schematic gives these figures, one run of the command below at each corner, two
+   runs at a time on a machine shared with other work (run build/final_sndr). The figures
+   before the comparator search are those of the same bench at the merge commit, run on
+   the same day (build/before_sndr).
 
    .. list-table::
       :header-rows: 1
@@ -1365,33 +1392,54 @@ Results
         - A0 of both amplifiers
         - SNDR at -6 dBFS
         - Peak SNDR
+        - Peak SNDR before
         - CPU time of the run
+        - CPU time before
       * - tt
         - 78.3 dB
-        - 63.0 dB
+        - 62.1 dB
+        - 69.7 dB
         - 67.7 dB
-        - 20.4 s
+        - 13.5 s
+        - 26.5 s
       * - ss_cold
         - 82.9 dB
-        - 62.3 dB
+        - 62.4 dB
+        - 68.7 dB
         - 68.1 dB
-        - 20.6 s
+        - 16.0 s
+        - 25.6 s
       * - ss_hot
         - 76.4 dB
-        - 62.3 dB
+        - 62.2 dB
+        - 68.0 dB
         - 67.5 dB
-        - 22.4 s
+        - 14.9 s
+        - 26.7 s
       * - ff_cold
         - 80.6 dB
-        - 63.2 dB
+        - 62.9 dB
+        - 67.6 dB
         - 67.9 dB
-        - 22.7 s
+        - 14.5 s
+        - 26.3 s
 
    You can repeat a run with
    ``signoff sim signoff/lasso_notch.toml model_sndr --corner tt --out build/model_sim``.
-   Of the 20.4 s at tt, Verilator's compile takes 7.6 s, the comparator deck 7.8 s, the
-   amplifier deck 2.5 s and the capacitor deck 0.2 s. The twelve model runs take 1.9 s
-   together, 9 us a clock.
+   Of the 13.5 s at tt, the C++ compile takes 6.0 s, Verilator itself 0.2 s, the
+   comparator deck 3.8 s, the amplifier deck 2.2 s and the capacitor deck 0.4 s. The
+   twelve model runs take 0.6 s together, 3.0 us a clock, against 2.2 s and 10.7 us a
+   clock with Verilator's timing runtime.
+
+   Only the offsets changed the figures. The amplifier and capacitor parameters are the
+   same as before, and the new build gives the same codes as the old one from the same
+   plusargs. The tt run's parameters with the old offsets put back give 67.72 dB peak
+   and 62.99 dB at -6 dBFS, the figures from before. The peak is the highest of twelve
+   points, and each point moves by a decibel or more when the offsets move by less than
+   a millivolt. Six runs of the tt parameters with each offset moved at random within
+   its 0.6 mV bracket read a peak of 67.6 to 68.5 dB and 61.7 to 63.1 dB at -6 dBFS.
+   The tt peak of 69.7 dB is therefore a high draw, and about 68 dB is the figure to
+   expect at tt.
 
 Agreement with the transistors
    modulator_tt runs the model after its transistor run, with parameters from the same
@@ -1418,30 +1466,48 @@ SFDR over mismatch samples
    sample runs the model on its own DAC and flash.
 
    The sfdr row runs 20 samples at each of the four corners. All 80 runs were made with
-   ``signoff sim signoff/lasso_notch.toml model_sfdr --corner tt,ss_cold,ss_hot,ff_cold -j 4 --out build/sfdr_all``
-   on the schematic, four at a time.
+   ``signoff sim signoff/lasso_notch.toml model_sfdr --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/final_sfdr``
+   on the schematic, two at a time on a machine shared with other work. The first
+   column of SFDR is the first run of all 80 samples, with the offsets read to 4 mV
+   (build/sfdr_all).
 
    .. list-table::
       :header-rows: 1
 
       * - Corner
-        - SFDR at -6 dBFS, 20 seeds
+        - SFDR at -6 dBFS, 20 seeds, offsets to 4 mV
+        - SFDR at -6 dBFS, 20 seeds, offsets to 0.6 mV
       * - tt
         - 69.78 to 74.58 dBc
+        - 69.54 to 75.65 dBc
       * - ss_cold
         - 70.72 to 75.45 dBc
+        - 70.17 to 75.92 dBc
       * - ss_hot
         - 69.92 to 74.64 dBc
+        - 68.72 to 75.35 dBc
       * - ff_cold
         - 69.85 to 75.71 dBc
+        - 70.97 to 75.35 dBc
 
-   Every run meets the 60 dBc limit and the 66 dBc stretch goal. The 80 runs took 36.5
-   CPU-minutes, and the longest took 32.3 s, over the plan's 30 s a run. In the first
-   twelve runs the comparator deck took 8.8 to 14.9 s of a run, Verilator's build 8.0 to
-   12.1 s, the amplifier deck 2.9 to 4.6 s, the capacitor deck 0.4 s and the model run
-   0.2 s, so those two steps are where the time must come from.
+   Every run meets the 60 dBc limit and the 66 dBc stretch goal. The worst seed is now
+   ss_hot sample 2 at 68.72 dBc. The 80 runs took 19.1 CPU-minutes against 36.5, and the
+   longest took 17.3 s against 32.3 s. On average a run spent 5.9 s in the C++ compile,
+   4.8 s in the comparator deck, 2.7 s in the amplifier deck, 0.4 s in the capacitor
+   deck, 0.1 s in Verilator itself and 0.05 s in the model run.
 
-   In the six runs at tt and ss_cold the largest band bin beside the tone lies within
+   The offsets moved by 1.3 mV rms from the first run, and by 3.3 mV at most, which is
+   more than the old reading's ±2 mV. The two decks also differ in the strobe's width
+   and in the input that steps between the staircase's strobes, and these runs do not
+   separate the causes. The SFDR of a seed
+   moved by -5.0 to +5.1 dB, 0.2 dB on average with a spread of 1.9 dB. A seed's SFDR
+   is that sensitive on its own: moving one offset of ss_hot sample 1 by 0.5 to 2 mV
+   outside the bench moved its SFDR by -0.4 to +3.3 dB. The worst of 20 seeds at a
+   corner can therefore move by a decibel or two whenever the offsets move by less than
+   a millivolt. At ss_hot a run that read each decision 5 ns after its strobe, on a
+   bracket 0.3 mV lower (build/trim_search_ss_hot), read 70.41 to 75.64 dBc.
+
+   In six of the first run's samples at tt and ss_cold the largest band bin beside the tone lies within
    30 bins of the band's lower end (the band is bins 6488 to 6651), where the shaped
    noise is highest. The tone's fourth and sixth harmonics alias to bins 6492 and 6646,
    so a DAC or flash nonlinearity would also show there. The model built for ss_cold
@@ -1460,8 +1526,10 @@ Planted fault in the second integrator
 
    On a copy of the project made with ``git archive`` and patched, model_sndr read a peak
    SNDR of 53.51 dB at tt and 52.92 dB at ss_hot, against 67.72 dB for the clean run at
-   tt, so the row misses its 56 dB limit. signoff reruns the row at every corner for the
-   fault, which costs four model_sndr runs, about 2 CPU-minutes.
+   tt, so the row misses its 56 dB limit. With the comparator search a patched copy read
+   53.08, 52.69, 53.11 and 52.84 dB at tt, ss_cold, ss_hot and ff_cold
+   (build/fault_int2_sndr). signoff reruns the row at every corner for the fault, which
+   costs four model_sndr runs, 12.3 to 13.8 s each, about 1 CPU-minute.
 
 Seed missing at the nominal corner
    The first run stopped on an empty SIGNOFF_SEED, which a run without mismatch leaves
@@ -1469,25 +1537,63 @@ Seed missing at the nominal corner
 
 Comparator deck over its share of the CPU time
    With 32 strobes of 2 mV and a 0.05 ns step limit the comparator deck took 15 s and
-   the whole run 31 s, over the 30 s that each model run may take. Sixteen strobes of
-   4 mV with no step limit take 7.8 s.
+   the whole run 31 s, over the 30 s that each model run may take. A staircase of
+   sixteen strobes of 4 mV, 15 ns apart, took 7.8 s, and 7.3 to 14.9 s on a shared
+   machine. The 0.05 ns print step held every step of the 240 ns transient to 0.05 ns.
+   The search by halving (Comparator search above) strobes fourteen times in seven
+   short transients with steps of up to 1 ns. It takes 3.4 to 6.6 s and reads the
+   offsets six times finer.
 
 Verilator compile time
    Verilator's default build took 11.5 s of CPU, nearly all of it the C++ compile of its
-   runtime. The bench builds with -O0, which takes 7.5 s, and the model still runs in
-   milliseconds.
+   runtime. Built with -O0 it took 7.5 s, and 9 to 12.5 s on a shared machine, in four
+   compiler runs, one for each runtime file (verilated, verilated_threads and
+   verilated_timing) and one for the model. The bench now drives the clock from
+   model/model_main.cpp, so Verilator builds without --timing and its timing runtime and
+   coroutine headers are gone. The bench writes model_all.cpp, which includes each file
+   that Verilator's class list names together with model_main.cpp, and compiles it with
+   one c++ call at -O0. The runtime's headers are then parsed once. This takes 4.5 to
+   7.4 s on a shared machine, and the model runs 3 us a clock against 11 us. From the
+   same plusargs the new build writes the same codes as the old one (ss_cold sample 1).
 
 Ties on the comparator staircase
    The first staircase placed one level exactly on each threshold, so the middle
-   comparator decided on zero overdrive. The levels now sit half a step off each
-   threshold, and the offset is read between the last low and the first high level.
+   comparator decided on zero overdrive. The levels were then set half a step off each
+   threshold, and the offset was read between the last low and the first high level.
+   The first search started its bracket on the threshold, so its first strobe fell
+   exactly on it. At ss_cold without mismatch the middle comparator, whose references are
+   both vcm, saw zero input there and had not decided when it was read. The bracket now
+   starts half a final bracket above the threshold.
+
+Comparator undecided 5 ns after its strobe
+   The first search read each decision 5 ns after the strobe. At ss_cold without
+   mismatch the top comparator's fifth strobe fell within a fraction of a millivolt of
+   its threshold, and its latch nodes were still at 0.72 and 0.56 V when it was read.
+   The bench now reads 30 ns after the strobe, before phase 2 would take the code, which
+   cost 0.3 to 0.6 s a run more than reading at 10 ns in scratch runs at ss_hot.
+
+Offsets from the first strobe after the operating point
+   A search that strobes once, straight from the operating point, read offsets up to
+   1.2 mV away from one whose strobe follows another one clock earlier (ss_hot, sample
+   1). A third strobe moved no offset by more than 0.25 mV, and neither did a first
+   strobe at +30 mV or at -30 mV. One reset does not return the comparator to its
+   operating point after a decision, so the first strobe after the operating point is
+   not the comparator that the modulator runs. A strobe 15 ns earlier, as on the old
+   staircase, gave the same offsets as one a clock earlier within 0.25 mV. Each halving
+   therefore strobes twice, one clock apart, with the phase generator's timing.
+
+Amplifier deck with two operating points
+   The amplifier deck ran .op and then .ac, and .ac solves its own operating point
+   again. With .ac alone the deck takes about 1 s less and prints the same gains and
+   unity-gain frequencies.
 
 Runs near their CPU budget on a shared machine
-   The model_sfdr runs above were made two at a time while another CI run shared the
+   The first model_sfdr runs were made two at a time while another CI run shared the
    machine. Their comparator deck and Verilator build took 11.7 to 13.0 s and 10.8 to
-   12.1 s at tt, against 7.8 and 7.6 s in the model_sndr results above, which leaves the
+   12.1 s at tt, against 7.8 and 7.6 s in the first model_sndr run at tt, which left the
    slowest model_sfdr run 0.2 s inside its 30 s budget. model_sndr itself took 27.2 s at
    tt in the same session, and 31.9 s at ss_hot on the patched copy, which is over its
-   budget. Nothing has been changed for this yet. The Verilator build is compiled again
-   in every run, because benches share no results, and the compile of Verilator's own
-   runtime sources takes about 7 s of it.
+   budget. The Verilator build is compiled again in every run, because benches share no
+   results. With the search, the single compile and the single operating point above,
+   model_sfdr takes 11.8 to 17.3 s a run and model_sndr 13.5 to 16.0 s, two at a time on
+   a shared machine (build/final_sfdr and build/final_sndr).
