@@ -93,8 +93,9 @@ The figures come from the clean-clone CI run that the README describes, through
 parameters from schematic block runs) and ``signoff run signoff/int1.toml`` for the
 extracted first integrator. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C),
 ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Minimum and maximum are over the
-corners a row names, and over 20 mismatch seeds where it is sampled. A row marked open
-stands on signoff/pending with its reason.
+corners a row names, and over 20 mismatch seeds where it is sampled. The peak SNDR and
+the SFDR come from the model, in ``signoff sim`` runs of its benches that the rows name.
+A row marked open stands on signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -199,10 +200,10 @@ stands on signoff/pending with its reason.
      - met
    * - Peak SNDR in 160 kHz
      - at least 56 dB, stretch 60 dB
-     - 67.5 (ss_hot)
-     - 67.7
-     - 68.1 (ss_cold)
-     - model, parameters from schematic block runs
+     - 67.6 (ff_cold)
+     - 69.7
+     - 69.7 (tt)
+     - model, parameters from schematic block runs, run build/final_sndr
      - met, stretch met
    * - Model against transistors, 6.4 MHz tone from the same 160 clocks
      - at most 0.3 dB
@@ -213,10 +214,10 @@ stands on signoff/pending with its reason.
      - met
    * - SFDR at -6 dBFS, 20 seeds
      - at least 60 dBc, stretch 66 dBc
-     - 69.78 (tt, seed 19)
-     - 69.78 to 74.58
-     - 75.71 (ff_cold)
-     - model, parameters from schematic block runs of each seed
+     - 68.72 (ss_hot, seed 2)
+     - 69.54 to 75.65
+     - 75.92 (ss_cold)
+     - model, parameters from schematic block runs of each seed, run build/final_sfdr
      - met, stretch met
 
 The first integrator as drawn has no DRC error, matches its schematic in LVS and covers
@@ -235,9 +236,9 @@ margins of the extracted first integrator").
 
 The model's output spectrum at -6 dBFS and its SNDR against input level at each corner
 are drawn by scripts/plots.py (``make plots``) from the model_sndr runs of ``signoff sim
-signoff/lasso_notch.toml model_sndr --corner tt,ss_cold,ss_hot,ff_cold``, which take
-their parameters from schematic block simulations at each corner. The spectrum is read
-from the whole record of 16,384 codes.
+signoff/lasso_notch.toml model_sndr --corner tt,ss_cold,ss_hot,ff_cold`` in
+build/final_sndr, which take their parameters from schematic block simulations at each
+corner. The spectrum is read from the whole record of 16,384 codes.
 
 .. image:: model_spectrum.png
 
@@ -288,9 +289,9 @@ density over the aliases of the notch gives the same figures within 0.05 dB.
 
 Both amplifiers together exceed their budget by about 4 dB at tt and 5 dB at ss_hot.
 The model's peak SNDR leaves this noise out. Added to the in-band noise at the model's
-peak, it would take about 0.6 dB from the peak SNDR at tt and at ss_hot. The estimate
-leaves out the hold phase, in which each amplifier's output noise is sampled onto the
-capacitors that read its output.
+peak, it would take about 1.1 dB from the peak SNDR at tt and 0.8 dB at ss_hot. The
+estimate leaves out the hold phase, in which each amplifier's output noise is sampled
+onto the capacitors that read its output.
 
 Changes against the published design
 ------------------------------------
@@ -346,7 +347,11 @@ each built as two parallel paths, for a WCDMA IF near 70 MHz.
 What this datasheet does not hold yet
 -------------------------------------
 
-The phase generator's stock flow with its timing rows is not built yet. The SFDR
-figures come from a run of the bench outside CI. The model's peak SNDR leaves out the
-amplifiers' noise and takes a nominal output clip, so it reads high near full scale
-(design note "Real-number model"). The open items stand on signoff/pending.
+The phase generator's stock flow with its timing rows is not built yet. The peak SNDR
+and SFDR figures come from runs of the model benches outside CI (build/final_sndr and
+build/final_sfdr). The model's peak SNDR leaves out the amplifiers' noise and takes a
+nominal output clip, so it reads high near full scale (design note "Real-number
+model"). The peak is the highest of twelve input levels, and it moves by about a
+decibel when the comparator offsets move within their 0.6 mV reading, so the tt figure
+of 69.7 dB is a high draw and about 68 dB is the figure to expect. The open items stand
+on signoff/pending.
