@@ -1328,8 +1328,8 @@ sweep, and writes every parameter with its source to parameters.txt in its run f
      - the C++ main, which toggles the clock until the bench finishes
 
 The bench has no delays, so Verilator builds it without its timing runtime. Each run
-takes 512 clocks to settle and then writes 16,384 codes, so the tone in bin
-6569 is coherent with the record.
+takes 512 clocks to settle and then writes 16,384 codes, so the tone in bin 6569 is
+coherent with the record.
 
 Where the parameters come from
    The bench writes three short decks, each with the corner's header and cells.
@@ -1382,8 +1382,8 @@ Comparator search
 Results
    The schematic gives these figures, one run of the command below at each corner, two
    runs at a time on a machine shared with other work (run build/final_sndr). The figures
-   before the comparator search are those of the same bench at the merge commit, run on
-   the same day (build/before_sndr).
+   before the comparator search come from the same bench at the commit before it and
+   the single-file build, run on the same day (build/before_sndr).
 
    .. list-table::
       :header-rows: 1
@@ -1449,7 +1449,8 @@ Agreement with the transistors
    0.3 dB). In the same run the model's 160 clocks took 5 ms of CPU, about 30 us a
    clock, against 940 s for the transistors, 5.9 s a clock.
    The model's block decks and its build took about 26 s more. The bench prints both
-   times as cpu_s and model_cpu_s.
+   times as cpu_s and model_cpu_s. This run read the offsets on the 4 mV staircase, and
+   modulator_tt has not been run again with the search.
 
 SFDR over mismatch samples
    ``benches/model_sfdr.py`` takes its parameters through model_sndr's
