@@ -1449,8 +1449,9 @@ Agreement with the transistors
    0.3 dB). In the same run the model's 160 clocks took 5 ms of CPU, about 30 us a
    clock, against 940 s for the transistors, 5.9 s a clock.
    The model's block decks and its build took about 26 s more. The bench prints both
-   times as cpu_s and model_cpu_s. This run read the offsets on the 4 mV staircase, and
-   modulator_tt has not been run again with the search.
+   times as cpu_s and model_cpu_s. That run read the offsets on the 4 mV staircase.
+   With the search, one run of modulator_tt at tt (build/final_modulator_tt) read the
+   same -5.9917 and -6.0094 dBFS, an agreement of 0.0177 dB, in 909 s of CPU.
 
 SFDR over mismatch samples
    ``benches/model_sfdr.py`` takes its parameters through model_sndr's
