@@ -11,8 +11,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-import numpy as np  # noqa: E402
-
 from lasso_notch import BAND_HZ, NOTCH_HZ, SAMPLE_RATE_HZ  # noqa: E402
 from lasso_notch.files import code_levels, read_codes  # noqa: E402
 from lasso_notch.netlist import spice_lines  # noqa: E402
@@ -34,10 +32,17 @@ INT2_PHASE2_FEEDBACK = 0.28
 LINEAR_SETTLING_S = 17e-9
 CLIP_VOLTS = 1.2
 
-# Comparator staircase, 4 mV a strobe over +-32 mV of each threshold
-COMPARATOR_STROBES = 16
-COMPARATOR_PERIOD_S = 15e-9
-COMPARATOR_RESOLUTION_V = 4e-3
+# Comparator search
+# Each search strobe follows a first strobe one clock earlier, with the phase
+# generator's timing, so that it starts from the state that the modulator leaves. Its
+# decision is read 30 ns after it rises, before phase 2 takes the code at 34 ns.
+COMPARATOR_SPAN_V = 40e-3
+COMPARATOR_SEARCH_STROBES = 7
+STROBE_PERIOD_S = 62.5e-9
+STROBE_LOW_S = 28e-9
+STROBE_DELAY_S = 0.5e-9
+DECISION_WAIT_S = 30e-9
+COMPARATOR_MAX_STEP_S = 1e-9
 
 PATTERNS = {"u": "xcu{side}\\d+", "x": "xcx{side}\\d+", "r": "xcr{side}\\d+", "d": "xcd\\d{side}\\d*"}
 SOURCES = ["integrator.sv", "quantizer.sv", "dac.sv", "noise_source.sv", "lasso_notch_model.sv", "model_bench.sv"]
@@ -70,7 +75,7 @@ def run(command, directory, log_name):
     return text
 
 
-def simulate(name, body, directory):
+def simulate(name, body, directory, bench="model_sndr"):
     """Run one ngspice deck with the corner's header and cells and return its printed figures."""
     deck = directory / f"{name}.sp"
     deck.write_text("\n".join([
@@ -80,7 +85,7 @@ def simulate(name, body, directory):
         body,
         ".end",
     ]) + "\n")
-    print(f"model_sndr: simulating {name}", flush=True)
+    print(f"{bench}: simulating {name}", flush=True)
     text = run(["ngspice", "-b", deck.name], directory, f"{name}.log")
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
     if errors:
@@ -128,62 +133,77 @@ def capacitor_deck(blocks):
     return "\n".join(lines + [".control", "set num_threads=1", "ac lin 1 1meg 1meg"] + measures + ["quit 0", ".endc"])
 
 
-def comparator_deck(step_volts):
-    """Return a deck that steps each flash comparator's input across its own threshold."""
+def comparator_bracket(k, step_volts):
+    """Return the starting bracket of comparator k's search, in volts."""
+    # Keep every strobe half a final bracket off the nominal threshold, so no strobe sees a tie
+    threshold = (k - 3) * step_volts
+    half_final = COMPARATOR_SPAN_V / 2**COMPARATOR_SEARCH_STROBES
+    return threshold - COMPARATOR_SPAN_V + half_final, threshold + COMPARATOR_SPAN_V + half_final
+
+
+def comparator_deck(step_volts, vdd):
+    """Return a deck that searches each flash comparator's threshold by halving."""
     lines = ["* Ladder and supply",
              "vsupply vdd 0 {vdd}",
              "xladder vdd 0 vrp vrp2 vrn2 vrn vcm tp3 tp2 tp1 tn1 tn2 tn3 ladder",
-             "* Strobe with real edges",
-             f"vstrobe strobe_source 0 pulse(0 {{vdd}} {COMPARATOR_PERIOD_S * 0.5:.4g} 0.2n 0.2n "
-             f"{COMPARATOR_PERIOD_S * 0.4:.4g} {COMPARATOR_PERIOD_S:.4g})",
+             "* Strobe as the phase generator drives it, with real edges",
+             f"vstrobe strobe_source 0 pulse(0 {{vdd}} {STROBE_DELAY_S:.4g} 0.2n 0.2n "
+             f"{STROBE_PERIOD_S - STROBE_LOW_S - 0.4e-9:.4g} {STROBE_PERIOD_S:.4g})",
              "rstrobe strobe_source strobe 200"]
     references = ["tn3 tp3", "tn2 tp2", "tn1 tp1", "vcm vcm", "tp1 tn1", "tp2 tn2", "tp3 tn3"]
     for k, pair in enumerate(references):
-        threshold = (k - 3) * step_volts
-        points = []
-        for n in range(COMPARATOR_STROBES):
-            # Keep every level half a step off the threshold, so no strobe sees a tie
-            level = threshold + (n - COMPARATOR_STROBES / 2 + 0.5) * COMPARATOR_RESOLUTION_V
-            start = n * COMPARATOR_PERIOD_S
-            points.append((start + 1e-9, level))
-            points.append((start + COMPARATOR_PERIOD_S, level))
-        for side, sign in (("p", 1), ("n", -1)):
-            wave = " ".join(f"{time:.5g} {{vdd/2{sign * level / 2:+.6f}}}" for time, level in points)
-            lines.append(f"vinput{k}{side} source{k}{side} 0 pwl(0 {{vdd/2{sign * points[0][1] / 2:+.6f}}} {wave})")
+        for side in "pn":
+            lines.append(f"vinput{k}{side} source{k}{side} 0 dc {vdd / 2:.6f}")
             # Feed the input as the first integrator's output does, 300 ohm and its 0.6 pF phase 2 load
             lines.append(f"rinput{k}{side} source{k}{side} input{k}{side} 300")
             lines.append(f"cinput{k}{side} input{k}{side} 0 0.6p")
         lines.append(f"xcomparator{k} input{k}p input{k}n {pair} strobe q{k} qb{k} vdd 0 strongarm")
         lines.append(f"cq{k} q{k} 0 5f")
         lines.append(f"cqb{k} qb{k} 0 5f")
-    stop = COMPARATOR_STROBES * COMPARATOR_PERIOD_S
-    lines += [".control", "set num_threads=1", f"tran 0.05n {stop:.4g}",
-              "wrdata comparators.txt " + " ".join(f"v(q{k})" for k in range(7)) + " v(vdd)",
-              "quit 0", ".endc"]
-    return "\n".join(lines)
+
+    # Halve each comparator's bracket once a transient
+    stop = STROBE_DELAY_S + STROBE_PERIOD_S + DECISION_WAIT_S
+    control = [".control", "set num_threads=1"]
+    for k in range(7):
+        low, high = comparator_bracket(k, step_volts)
+        control += [f"let low{k} = {low:.7f}", f"let high{k} = {high:.7f}", f"let middle{k} = 0"]
+    control += ["let search = 0", f"while search < {COMPARATOR_SEARCH_STROBES}"]
+    for k in range(7):
+        control += [f"  let middle{k} = (low{k} + high{k}) / 2",
+                    f"  alter vinput{k}p dc = {vdd / 2:.6f} + middle{k} / 2",
+                    f"  alter vinput{k}n dc = {vdd / 2:.6f} - middle{k} / 2"]
+    control += [f"  tran 0.05n {stop:.4g} 0 {COMPARATOR_MAX_STEP_S:.4g}",
+                "  let last = length(time) - 1"]
+    for k in range(7):
+        control += [f"  if abs(v(q{k})[last] - v(qb{k})[last]) < v(vdd)[last] / 2",
+                    f'    echo "model_comparators: comparator {k} undecided at search strobe $&search"',
+                    "    quit 1",
+                    "  end",
+                    f"  if v(q{k})[last] > v(qb{k})[last]",
+                    f"    let high{k} = middle{k}",
+                    "  else",
+                    f"    let low{k} = middle{k}",
+                    "  end"]
+    control += ["  destroy", "  let search = search + 1", "end"]
+    for k in range(7):
+        control += [f'echo "comparator_low{k} = $&low{k}"', f'echo "comparator_high{k} = $&high{k}"']
+    return "\n".join(lines + control + ["quit 0", ".endc"])
 
 
-def comparator_offsets(path, step_volts):
-    """Return each comparator's offset in steps from the first strobe that decided high."""
-    data = np.loadtxt(path)
-    time = data[:, 0]
-    vdd = data[:, -1]
+def comparator_offsets(figures, step_volts):
+    """Return each comparator's offset in steps, the middle of its final bracket."""
     offsets = {}
     for k in range(7):
-        decisions = []
-        for n in range(COMPARATOR_STROBES):
-            # Read the latch late in the strobe, after the 5 ns decision
-            sample = n * COMPARATOR_PERIOD_S + COMPARATOR_PERIOD_S * 0.85
-            decisions.append(np.interp(sample, time, data[:, 2 * k + 1]) > np.interp(sample, time, vdd) / 2)
-        decisions = np.array(decisions)
-        if decisions[0] or not decisions[-1]:
-            raise BenchError(f"comparator {k} did not cross within its +-{COMPARATOR_STROBES / 2 * COMPARATOR_RESOLUTION_V * 1e3:.0f} mV range")
-        first = int(np.argmax(decisions))
-        if not np.all(decisions[first:]):
-            raise BenchError(f"comparator {k} decided high and then low on a rising input")
-        # Place the threshold between the last low and the first high input
-        offset = (first - COMPARATOR_STROBES / 2) * COMPARATOR_RESOLUTION_V
-        offsets[f"comparator_offset{k}"] = offset / step_volts
+        threshold = (k - 3) * step_volts
+        start_low, start_high = comparator_bracket(k, step_volts)
+        try:
+            low = figures[f"comparator_low{k}"]
+            high = figures[f"comparator_high{k}"]
+        except KeyError as error:
+            raise BenchError(f"model_comparators printed no {error}") from None
+        if low < start_low + 1e-6 or high > start_high - 1e-6:
+            raise BenchError(f"comparator {k} did not cross within its +-{COMPARATOR_SPAN_V * 1e3:.0f} mV range")
+        offsets[f"comparator_offset{k}"] = ((low + high) / 2 - threshold) / step_volts
     return offsets
 
 
@@ -234,20 +254,58 @@ def settling_residual(unity_hz, feedback):
     return math.exp(-LINEAR_SETTLING_S / time_constant)
 
 
-def build_model(directory):
-    """Verilate the model and its testbench."""
-    print("model_sndr: verilating the model", flush=True)
-    # Build without optimization, because the compile dominates the bench's CPU time
-    # and the model runs in milliseconds either way.
-    command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1ps", "-Wall", "-Wno-DECLFILENAME",
-               "--top-module", "model_bench", "-Mdir", "model_build", "-o", "model_bench", "-j", "1",
-               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]
+def makefile_lists(text):
+    """Return the names of each multi-line NAME += list in a Verilator makefile."""
+    lists = {}
+    name = None
+    for line in text.splitlines():
+        match = re.fullmatch(r"(\w+) \+= \\", line)
+        if match:
+            name = match.group(1)
+            lists.setdefault(name, [])
+        elif name and line.startswith("  ") and line.endswith("\\"):
+            lists[name].append(line.strip(" \\"))
+        else:
+            name = None
+    return lists
+
+
+def build_model(directory, bench="model_sndr"):
+    """Verilate the model and compile it with Verilator's runtime as one C++ file."""
+    print(f"{bench}: verilating the model", flush=True)
+    build = directory / "model_build"
+    command = ["verilator", "--cc", "-Wall", "-Wno-DECLFILENAME", "--top-module", "model_bench", "-Mdir", build.name]
     run(command + [str(ROOT / "model" / source) for source in SOURCES], directory, "verilator.log")
-    return directory / "model_build" / "model_bench"
+
+    # Include every class that Verilator lists in one translation unit
+    # The runtime's headers then compile once, which halves the build. Without
+    # optimization the model still runs 16,896 clocks in well under a second.
+    makefile = (build / "Vmodel_bench.mk").read_text() + (build / "Vmodel_bench_classes.mk").read_text()
+    root = re.search(r"^VERILATOR_ROOT = (\S+)", makefile, re.MULTILINE)
+    if not root:
+        raise BenchError("Vmodel_bench.mk names no VERILATOR_ROOT")
+    include = Path(root.group(1)) / "include"
+    switches = re.findall(r"^(VM_\w+) = ([01])\s*$", makefile, re.MULTILINE)
+    lists = makefile_lists(makefile)
+    runtime = lists.get("VM_GLOBAL_FAST", []) + lists.get("VM_GLOBAL_SLOW", [])
+    sources = [str(include / f"{name}.cpp") for name in runtime]
+    for listing in ("VM_CLASSES_FAST", "VM_CLASSES_SLOW", "VM_SUPPORT_FAST", "VM_SUPPORT_SLOW"):
+        sources += [f"{name}.cpp" for name in lists.get(listing, [])]
+    if not lists.get("VM_CLASSES_FAST"):
+        raise BenchError("Vmodel_bench_classes.mk lists no generated class")
+    sources.append(str(ROOT / "model" / "model_main.cpp"))
+    (build / "model_all.cpp").write_text("".join(f'#include "{source}"\n' for source in sources))
+
+    # Compile and link
+    compile_command = ["c++", "-O0", f"-I{build.name}", f"-I{include}", f"-I{include / 'vltstd'}", "-DVERILATOR=1"]
+    compile_command += [f"-D{name}={value}" for name, value in switches]
+    compile_command += [f"{build.name}/model_all.cpp", "-o", f"{build.name}/model_bench", "-pthread", "-latomic"]
+    run(compile_command, directory, "compile.log")
+    return build / "model_bench"
 
 
-def run_model(binary, parameters, level_dbfs, seed, directory):
-    """Run the model at one input level and return its SNDR in dB."""
+def run_model(binary, parameters, level_dbfs, seed, directory, bench="model_sndr"):
+    """Run the model at one input level and return its SNDR in dB and SFDR in dBc."""
     codes_path = directory / f"codes_{level_dbfs:+.1f}dBFS.txt"
     arguments = [f"+{name}={value:.12g}" for name, value in parameters.items()]
     arguments += [f"+level_dbfs={level_dbfs}", f"+seed={seed}", f"+tone_bin={TONE_BIN}",
@@ -255,9 +313,10 @@ def run_model(binary, parameters, level_dbfs, seed, directory):
     text = run([str(binary)] + arguments, directory, f"model_{level_dbfs:+.1f}dBFS.log")
     summary = [line for line in text.splitlines() if line.startswith("model_bench:")]
     levels = code_levels(read_codes(codes_path))
-    sndr, _ = band_figures(levels, TONE_BIN * SAMPLE_RATE_HZ / CLOCKS, SAMPLE_RATE_HZ, NOTCH_HZ, BAND_HZ)
-    print(f"model_sndr: {level_dbfs:+.1f} dBFS, SNDR {sndr:.2f} dB ({summary[0][13:] if summary else ''})", flush=True)
-    return sndr
+    sndr, sfdr = band_figures(levels, TONE_BIN * SAMPLE_RATE_HZ / CLOCKS, SAMPLE_RATE_HZ, NOTCH_HZ, BAND_HZ)
+    print(f"{bench}: {level_dbfs:+.1f} dBFS, SNDR {sndr:.2f} dB, SFDR {sfdr:.2f} dBc "
+          f"({summary[0][13:] if summary else ''})", flush=True)
+    return sndr, sfdr
 
 
 def model_parameters(directory, vdd, temperature_k, bench="model_sndr"):
@@ -266,16 +325,16 @@ def model_parameters(directory, vdd, temperature_k, bench="model_sndr"):
 
     # Simulate the amplifiers
     amplifier = simulate("model_amplifier", f".include {ROOT / 'benches' / 'ota_alone.spice'}\n"
-                         f".include {ROOT / 'benches' / 'model_amplifier.spice'}", directory)
+                         f".include {ROOT / 'benches' / 'model_amplifier.spice'}", directory, bench)
 
     # Simulate the capacitors
     blocks = {"int1": subcircuit_capacitors(os.environ["SIGNOFF_NETLIST"], "int1"),
               "int2": subcircuit_capacitors(ROOT / "spice" / "int2.spice", "int2")}
-    capacitors = simulate("model_capacitors", capacitor_deck(blocks), directory)
+    capacitors = simulate("model_capacitors", capacitor_deck(blocks), directory, bench)
 
     # Simulate the comparators
-    simulate("model_comparators", comparator_deck(step_volts), directory)
-    offsets = comparator_offsets(directory / "comparators.txt", step_volts)
+    comparators = simulate("model_comparators", comparator_deck(step_volts, vdd), directory, bench)
+    offsets = comparator_offsets(comparators, step_volts)
 
     # Collect the parameters
     simulated = capacitor_parameters(capacitors, temperature_k, step_volts)
@@ -315,11 +374,11 @@ def main():
 
     # Sweep the input level
     binary = build_model(directory)
-    sndr = {level: run_model(binary, parameters, level, seed, directory) for level in LEVELS_DBFS}
+    sndr = {level: run_model(binary, parameters, level, seed, directory)[0] for level in LEVELS_DBFS}
     peak_level = max(sndr, key=sndr.get)
 
     # Report the CPU time of each step
-    for name in ("model_amplifier.log", "model_capacitors.log", "model_comparators.log", "verilator.log"):
+    for name in ("model_amplifier.log", "model_capacitors.log", "model_comparators.log", "verilator.log", "compile.log"):
         print(f"model_sndr: {name[:-4]} took {CPU_SECONDS[name]:.1f} s of CPU")
     model_runs = sum(value for name, value in CPU_SECONDS.items() if name.startswith("model_") and "dBFS" in name)
     clocks = len(LEVELS_DBFS) * (CLOCKS + WARMUP_CLOCKS)

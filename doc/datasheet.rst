@@ -93,8 +93,9 @@ The figures come from the clean-clone CI run that the README describes, through
 parameters from schematic block runs) and ``signoff run signoff/int1.toml`` for the
 extracted first integrator. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C),
 ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Minimum and maximum are over the
-corners a row names, and over 20 mismatch seeds where it is sampled. A row marked open
-stands on signoff/pending with its reason.
+corners a row names, and over 20 mismatch seeds where it is sampled. The peak SNDR and
+the SFDR come from the model, in ``signoff sim`` runs of its benches that the rows name.
+A row marked open stands on signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -199,10 +200,10 @@ stands on signoff/pending with its reason.
      - met
    * - Peak SNDR in 160 kHz
      - at least 56 dB, stretch 60 dB
-     - 67.5 (ss_hot)
-     - 67.7
-     - 68.1 (ss_cold)
-     - model, parameters from schematic block runs
+     - 67.6 (ff_cold)
+     - 69.7
+     - 69.7 (tt)
+     - model, parameters from schematic block runs, run build/final_sndr
      - met, stretch met
    * - Model against transistors, 6.4 MHz tone from the same 160 clocks
      - at most 0.3 dB
@@ -212,12 +213,12 @@ stands on signoff/pending with its reason.
      - model and schematic
      - met
    * - SFDR at -6 dBFS, 20 seeds
-     - at least 60 dBc
-     -
-     -
-     -
-     - model
-     - open, not built yet
+     - at least 60 dBc, stretch 66 dBc
+     - 68.72 (ss_hot, seed 2)
+     - 69.54 to 75.65
+     - 75.92 (ss_cold)
+     - model, parameters from schematic block runs of each seed, run build/final_sfdr
+     - met, stretch met
 
 The first integrator as drawn has no DRC error, matches its schematic in LVS and covers
 85,711 um². Its rows other than the own-output gain still run on its schematic in the
@@ -232,6 +233,65 @@ margins of the extracted first integrator").
 .. image:: int1_layout.png
 
 .. image:: int1_array.png
+
+The model's output spectrum at -6 dBFS and its SNDR against input level at each corner
+are drawn by scripts/plots.py (``make plots``) from the model_sndr runs of ``signoff sim
+signoff/lasso_notch.toml model_sndr --corner tt,ss_cold,ss_hot,ff_cold`` in
+build/final_sndr, which take their parameters from schematic block simulations at each
+corner. The spectrum is read from the whole record of 16,384 codes.
+
+.. image:: model_spectrum.png
+
+.. image:: model_sndr.png
+
+Noise
+-----
+
+The amplifiers' noise is an estimate, because ngspice has no periodic noise analysis and
+its devices are silent in transient. The testbench ota_noise (benches/ota_noise.sp)
+holds each amplifier in a continuous-time network that stands for its integrating
+phase, with a feedback factor of 0.15 for the first and 0.29 for the second and the
+loads of the loop benches, and runs .noise on the voltage across the integrating
+capacitor. The switched circuit holds that voltage when phase 2 ends. The sample is
+treated as white noise folded over the Nyquist band, so the 160 kHz band holds one
+fiftieth of its variance. The first integrator's error reaches the output with a power
+gain of 3/8 at the notch, and the second integrator's with 1. A sum of the noise
+density over the aliases of the notch gives the same figures within 0.05 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, in-band, input-referred
+     - Budget
+     - tt
+     - ss_hot
+     - Source of the figure
+   * - First amplifier
+     -
+     - -79.6 dBFS
+     - -78.7 dBFS
+     - estimate from .noise, schematic
+   * - Second amplifier
+     -
+     - -78.9 dBFS
+     - -78.2 dBFS
+     - estimate from .noise, schematic
+   * - Both amplifiers
+     - -80 dBFS
+     - -76.2 dBFS
+     - -75.4 dBFS
+     - estimate from .noise, schematic
+   * - kT/C of one path of 8 units
+     - -85 dBFS
+     - -84.7 dBFS
+     - -84.1 dBFS
+     - 4kT/C over the oversampling ratio
+
+Both amplifiers together exceed their budget by about 4 dB at tt and 5 dB at ss_hot.
+The model's peak SNDR leaves this noise out. Added to the in-band noise at the model's
+peak, it would take about 1.1 dB from the peak SNDR at tt and 0.8 dB at ss_hot. The
+estimate leaves out the hold phase, in which each amplifier's output noise is sampled
+onto the capacitors that read its output.
 
 Changes against the published design
 ------------------------------------
@@ -287,10 +347,12 @@ each built as two parallel paths, for a WCDMA IF near 70 MHz.
 What this datasheet does not hold yet
 -------------------------------------
 
-The model's SFDR bench over 20 seeds, the noise estimate from .noise and the model's
-spectrum and SNDR plots are not built yet. The phase generator's stock flow and its
-timing rows are built, but they and the generator with one driver on each phase line
-have not yet been through a clean CI run, so their figures are in the design notes and
-not here. The model's peak SNDR leaves out the
+The peak SNDR and SFDR figures come from runs of the model benches outside CI
+(build/final_sndr and build/final_sfdr), and the phase generator with one driver on each
+phase line and its stock flow have not yet been through a clean CI run, so their
+figures are in the design notes and not here. The model's peak SNDR leaves out the
 amplifiers' noise and takes a nominal output clip, so it reads high near full scale
-(design note "Real-number model"). These items stand on signoff/pending.
+(design note "Real-number model"). The peak is the highest of twelve input levels, and
+it moves by about a decibel when the comparator offsets move within their 0.6 mV
+reading, so the tt figure of 69.7 dB is a high draw and about 68 dB is the figure to
+expect. The open items stand on signoff/pending.

@@ -77,7 +77,7 @@ ngspice run through `signoff run signoff/lasso_notch.toml` (schematic netlists) 
 | chopper_nonoverlap (phases) | at least 0.4 ns | 0.85 | 0.69 | 0.75 | 0.57 | met |
 | peak_sndr (model_sndr), model with parameters from schematic block runs | at least 56 dB, stretch 60 dB | 67.7 | 68.1 | 67.5 | 67.9 | met, stretch met |
 | model_agreement (modulator_tt), model against transistors on the same 160 clocks | at most 0.3 dB | 0.018 | | | | met |
-| sfdr | | | | | | open, not built |
+| sfdr (model_sfdr, 20 seeds), model with parameters from schematic block runs, from `signoff sim` and not yet from a CI run | at least 60 dBc, stretch 66 dBc | 69.54 to 75.65 | 70.17 to 75.92 | 68.72 to 75.35 | 70.97 to 75.35 | met, stretch met |
 
 The int1_own_gain row is the project's own. It fits INT1's own-output gain 1 - a after
 clear, with x2 stepped once, and it is the row that the twelve-unit fault must fail.
