@@ -1028,7 +1028,10 @@ dict for {net xs} $trunk_x {
     set x [lindex $xs 0]
     box_um [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [expr {$y1 + 0.4}]
     label $net c metal4
-    if {[lsearch -exact $ports $net] >= 0} { port make }
+
+    # Number the ports in the schematic's order, which the extracted netlist keeps
+    set index [lsearch -exact $ports $net]
+    if {$index >= 0} { port make [expr {$index + 1}] }
 }
 
 # ---------------------------------------------------------------
