@@ -15,7 +15,7 @@
 * Loop probe
 * Tian's probe for one fully differential break. The voltage sources have their
 * positive node on the feedback side and the current sources inject into it.
-* The control script sets the ac magnitudes for the two runs.
+* The control script sets the ac magnitudes for each run.
 .subckt loop_probe driven_p driven_n load_p load_n
 vprobe_p load_p driven_p dc 0 ac 0
 vprobe_n load_n driven_n dc 0 ac 0
@@ -72,7 +72,7 @@ rclear_b vdd clear_b 100
 
 * Hold the DAC
 * Each element pair sits on the same reference on both sides, so the network stays
-* symmetric and a differential and a common-mode excitation can share one run.
+* as symmetric as its layout.
 vhigh high 0 {vdd}
 rd0 high dac1_0 200
 rd1 high dac1_1 200
@@ -188,18 +188,32 @@ echo "output common mode from vcm: hold $&cm_hold_mv mV, integrate $&cm_integrat
 echo "power_mw = $&power_mw"
 
 * Run the probe excitations
-* The circuit is symmetric, so a differential and a common-mode excitation can share
-* one run. Run 1 drives the differential voltage and the common-mode current, run 2
-* the differential current and the common-mode voltage. The amplifiers alone run
-* with both, and only run 1 is read for them.
-foreach run 1 2
-  let vp = 1
-  let vn = -1
-  let ip = 1
-  let in = 1
+* Each run drives one mode alone: run 1 the differential voltage, run 2 the
+* differential current, run 3 the common-mode voltage and run 4 the common-mode
+* current. An extracted block is not exactly symmetric, so a common-mode current
+* driven in the same run as a differential voltage leaks into the differential
+* reading, and its volt-scale response at the high-impedance feedback side
+* swamps it. The amplifiers alone run with every run, and only run 1 is read for them.
+foreach run 1 2 3 4
+  let vp = 0
+  let vn = 0
+  let ip = 0
+  let in = 0
+  if $run = 1
+    let vp = 1
+    let vn = -1
+  end
   if $run = 2
-    let vn = 1
+    let ip = 1
     let in = -1
+  end
+  if $run = 3
+    let vp = 1
+    let vn = 1
+  end
+  if $run = 4
+    let ip = 1
+    let in = 1
   end
   alter @v.xprobe_hold.vprobe_p[acmag] = $&vp
   alter @v.xprobe_hold.vprobe_n[acmag] = $&vn
@@ -209,9 +223,10 @@ foreach run 1 2
   alter @v.xprobe_integrate.vprobe_n[acmag] = $&vn
   alter @i.xprobe_integrate.iprobe_p[acmag] = $&ip
   alter @i.xprobe_integrate.iprobe_n[acmag] = $&in
-  echo "probe run $run of 2"
+  echo "probe run $run of 4"
   ac dec 20 10 3g
 end
+
 * Combine the runs by Tian's formula
 * Each mode is reduced to its half circuit, so the voltage and current are the
 * half difference (differential) or the mean (common mode) of the two sides.
@@ -220,20 +235,20 @@ let i1 = (ac1.i(v.xprobe_hold.vprobe_p) - ac1.i(v.xprobe_hold.vprobe_n)) / 2
 let v2 = (ac2.v(fb_p_hold) - ac2.v(fb_n_hold)) / 2
 let i2 = (ac2.i(v.xprobe_hold.vprobe_p) - ac2.i(v.xprobe_hold.vprobe_n)) / 2
 let loop_differential_hold = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-let v1 = (ac2.v(fb_p_hold) + ac2.v(fb_n_hold)) / 2
-let i1 = (ac2.i(v.xprobe_hold.vprobe_p) + ac2.i(v.xprobe_hold.vprobe_n)) / 2
-let v2 = (ac1.v(fb_p_hold) + ac1.v(fb_n_hold)) / 2
-let i2 = (ac1.i(v.xprobe_hold.vprobe_p) + ac1.i(v.xprobe_hold.vprobe_n)) / 2
+let v1 = (ac3.v(fb_p_hold) + ac3.v(fb_n_hold)) / 2
+let i1 = (ac3.i(v.xprobe_hold.vprobe_p) + ac3.i(v.xprobe_hold.vprobe_n)) / 2
+let v2 = (ac4.v(fb_p_hold) + ac4.v(fb_n_hold)) / 2
+let i2 = (ac4.i(v.xprobe_hold.vprobe_p) + ac4.i(v.xprobe_hold.vprobe_n)) / 2
 let loop_common_hold = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 let v1 = (ac1.v(fb_p_integrate) - ac1.v(fb_n_integrate)) / 2
 let i1 = (ac1.i(v.xprobe_integrate.vprobe_p) - ac1.i(v.xprobe_integrate.vprobe_n)) / 2
 let v2 = (ac2.v(fb_p_integrate) - ac2.v(fb_n_integrate)) / 2
 let i2 = (ac2.i(v.xprobe_integrate.vprobe_p) - ac2.i(v.xprobe_integrate.vprobe_n)) / 2
 let loop_differential_integrate = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
-let v1 = (ac2.v(fb_p_integrate) + ac2.v(fb_n_integrate)) / 2
-let i1 = (ac2.i(v.xprobe_integrate.vprobe_p) + ac2.i(v.xprobe_integrate.vprobe_n)) / 2
-let v2 = (ac1.v(fb_p_integrate) + ac1.v(fb_n_integrate)) / 2
-let i2 = (ac1.i(v.xprobe_integrate.vprobe_p) + ac1.i(v.xprobe_integrate.vprobe_n)) / 2
+let v1 = (ac3.v(fb_p_integrate) + ac3.v(fb_n_integrate)) / 2
+let i1 = (ac3.i(v.xprobe_integrate.vprobe_p) + ac3.i(v.xprobe_integrate.vprobe_n)) / 2
+let v2 = (ac4.v(fb_p_integrate) + ac4.v(fb_n_integrate)) / 2
+let i2 = (ac4.i(v.xprobe_integrate.vprobe_p) + ac4.i(v.xprobe_integrate.vprobe_n)) / 2
 let loop_common_integrate = -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
 
 * Find each crossover and its phase margin
