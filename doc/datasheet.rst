@@ -220,7 +220,7 @@ stands on signoff/pending with its reason.
      - open, not built yet
 
 The first integrator as drawn has no DRC error, matches its schematic in LVS and covers
-85,711 um². Its rows other than the own-output gain still run on its schematic in the
+93,231 um². Its rows other than the own-output gain still run on its schematic in the
 models configuration. Extracted, INT1 does not settle within 27.4 ns at ss_cold and
 ss_hot, because its wiring capacitance slows the first amplifier (design note "Loop
 margins of the extracted first integrator").

@@ -16,6 +16,9 @@ set track_pitch 0.7
 set trunk_pitch 0.8
 set trunk_start -1.5
 
+# Free trunk places beside each feedback-side trunk, which loads the amplifier
+set feedback_gap 3
+
 # ---------------------------------------------------------------
 # Drawing helpers
 
@@ -495,12 +498,16 @@ proc draw_row_cap {spec x y_bottom below} {
 
 # Group the devices by the rows they may share. The devices on top-plate nets
 # get rows of their own, nearest the array, so that no sampling net shares
-# their channels.
-set groups [dict create switches {} amplifier {} input {} top {}]
+# their channels. The switches on the feedback side get a row just below the
+# input pair, so the feedback trunks end at the amplifier's sense switches
+# instead of running down to the sampling switches.
+set groups [dict create switches {} amplifier {} feedback {} input {} top {}]
 foreach spec [concat [side_switches p] [side_switches n] [ota_devices]] {
     set name [lindex $spec 1]
     if {[regexp {^x(t[pn][12]|cl[pn]1)_} $name]} {
         dict lappend groups top $spec
+    } elseif {[regexp {^x(sr[pn]1|cl[pn][23])_} $name]} {
+        dict lappend groups feedback $spec
     } elseif {[string match xota_m_input_* $name]} {
         dict lappend groups input $spec
     } elseif {[string match xota_* $name]} {
@@ -644,7 +651,14 @@ proc channel_order {nets {channel ""}} {
                 lappend order vss#0
                 incr shield
             }
-            lappend order $net vss#$shield
+
+            # Leave an empty track either side of a summing node, whose every
+            # femtofarad to ground slows the first amplifier's settling
+            if {[string match sum* $net]} {
+                lappend order space#$shield.a $net space#$shield.b vss#$shield
+            } else {
+                lappend order $net vss#$shield
+            }
             incr shield
         }
     }
@@ -917,12 +931,15 @@ foreach net [side_order [dict keys $net_tracks]] {
     foreach key [dict get $net_tracks $net] {
         if {[regexp {^a[0-9]} $key]} { set in_array 1 }
     }
+    set feedback [expr {$net eq "fbp" || $net eq "fbn"}]
     if {$in_array && [side_rank $net] > 3} {
+        if {$feedback} { incr right_index $feedback_gap }
         dict lappend trunk_x $net [expr {$right_trunk_start + $right_index * $trunk_pitch}]
         incr right_index
     } elseif {$in_array} {
         dict lappend trunk_x $net [expr {$trunk_start - $trunk_index * $trunk_pitch}]
         incr trunk_index
+        if {$feedback} { incr trunk_index $feedback_gap }
     } else {
         lappend local_nets $net
     }
