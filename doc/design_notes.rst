@@ -485,6 +485,16 @@ Extracted first integrator without an operating point
    1.6294 and 1.6259 on the schematic (scratch runs build/op8/xcoef with sign-off's
    start-up file).
 
+   The block is now simulated from its own Magic extraction (``make layout`` runs
+   layout/extract.tcl and scripts/merge_fingers.py), in which the 602 transistor fingers
+   become 182 devices with m and each device carries the mean junction area of its
+   fingers. Every wiring capacitor and every MIM unit stays as extracted. On the sign-off's
+   own extraction, one device a finger, three of four coefficient runs fell back on the
+   transient search: seed 2 at tt, and seeds 1 and 2 at ss_cold, where seed 2 read
+   1.3152. On the merged netlist all four reached their operating point by dynamic gmin
+   stepping, and seed 2 at ss_cold read 1.6274 (extracted, build/x1_coef_before_tt,
+   build/x1_coef_before_ss_cold, build/x1_coef_after_tt, build/x1_coef_after_ss_cold).
+
 Loop margins of the extracted first integrator
    With INT1 extracted, ota1_loop read 35.3 deg of differential margin at tt and 34.0
    deg at ff_cold, against 64.9 and 57.6 deg on the schematic (runs build/xtr/x_loop1
@@ -500,20 +510,68 @@ Loop margins of the extracted first integrator
    integrating loop 41.6 MHz and 35.3 deg, at tt (scratch run build/op8/xloop/ext_aid).
    Without the 1,553 wiring capacitors the extracted block reads 495 MHz and 64.1 deg in
    the hold loop and 53.5 deg of common-mode margin, as the schematic does
-   (build/op8/xloop/ext_nocw). Removing one group of wiring capacitors at a time, on the
-   amplifier's own nets, the outputs and feedback sides, the summing nodes or the
-   supplies, gave hold-loop readings scattered from 47 to 525 MHz, so no single net
-   explains the reading, and it is not yet understood.
+   (build/op8/xloop/ext_nocw). Removing one group of wiring capacitors at a time gave
+   hold-loop readings scattered from 47 to 525 MHz.
 
-   The step bench answers the same question in the time domain. On the extracted block
-   int1_step is still outside its 0.1% band when its 27.4 ns window ends, at ss_cold and
-   at ss_hot, against 22.6 and 24.1 ns on the schematic. With all wiring capacitors removed it settles in
-   23.5 ns, and with only those of the summing nodes removed in 26.7 ns (scratch runs
-   build/op8/xstep, ss_hot). The drawn block's wiring therefore costs more than the
-   0.9 ns of margin that the schematic leaves at ss_hot. The summing nodes carry 127 fF of wiring
-   each, the top-plate buses 348 fF, of which 189 fF goes to their vss shields, and the
-   feedback sides 198 fF. The fix is a faster first amplifier or a lighter top-plate
-   and summing-node wiring, and it waits for the next amplifier pass.
+   The reading came from the bench. It drove the differential voltage and the
+   common-mode current in one run, and the differential current and the common-mode
+   voltage in the other, which holds only for a circuit whose two sides are equal. The
+   drawn block's sides differ by a few percent (fbp carries 198 fF of wiring and fbn
+   205 fF), and the 1 A common-mode current gives a response of thousands of volts at
+   the high-impedance feedback side, so a few percent of it swamps the differential
+   reading. Each group of capacitors removed changed the imbalance, which is why the
+   readings scattered. The loop benches now drive each mode in a run of its own. On the
+   extracted block of the lightened layout below they read 342 MHz and 61.5 deg in the
+   hold loop, 81.7 MHz and 95.2 deg in the integrating loop, and 51.5 deg of
+   common-mode margin at tt, against 385 MHz, 64.9 deg, 87.0 MHz, 96.4 deg and 50.2 deg
+   on the schematic (extracted, build/x3_loop_tt). The run costs 143 s of CPU.
+
+Settling of the extracted first integrator
+   On the extracted block int1_step is still outside its 0.1% band when its 27.4 ns
+   window ends, at ss_cold and at ss_hot, against 22.6 and 24.1 ns on the schematic
+   (build/op8/xstep). At ss_hot the error is 1.53% at 20 ns and 0.19% at 27.4 ns, and it
+   falls by a factor of about 1.3 a nanosecond, so the band is reached near 30 ns
+   (extracted, build/x2_step_ss_hot). The schematic reads 0.50% at 20 ns.
+
+   Scratch runs on the merged netlist at ss_hot with groups of wiring capacitors removed
+   give the error when the window ends (build/x1_scratch/step_*). These runs are
+   diagnostics only, because the layout has these capacitors.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Capacitors removed
+        - Error at 27.4 ns
+      * - none
+        - 0.190%
+      * - top-plate buses to vss, 375 fF
+        - 0.193%
+      * - summing nodes to vss, 128 fF
+        - 0.135%
+      * - feedback sides to vss and to their DAC neighbours, 272 fF
+        - 0.162%
+      * - all three groups, 775 fF
+        - 0.106%
+
+   The top-plate buses reach the summing nodes only through the 40 um phase 2 switches,
+   so their load hardly matters, while every femtofarad on a summing node or a feedback
+   side does. Even with all three groups gone the step misses the window. The rest of the
+   wiring, which is spread over the sampling units, the amplifier's own nets and the
+   outputs, costs about as much again, and only with all 1,553 capacitors removed does the
+   step settle in 23.5 ns.
+
+   The layout was lightened where the list shows a gain. The switches on the feedback side
+   (xsr*1 and the clear switches xcl*2 and xcl*3) moved from the bottom row to a row of
+   their own below the input pair, so the feedback trunks end at the amplifier's sense
+   switches. The feedback trunks keep three free trunk places on each side, and each
+   summing-node track has an empty track between it and its vss shields. The feedback
+   sides fell from 198 and 205 fF to 164 and 176 fF, their coupling to the DAC neighbours
+   from 43 and 32 fF to 11 and 12 fF, and the summing nodes from 127 and 125 fF to 121 and
+   123 fF. The array, its dummy ring and its 13:8 interleave are unchanged. The step then
+   reads 1.39% at 20 ns but still 0.20% at 27.4 ns (extracted, build/x2_step_fbrow_ss_hot,
+   before the summing-node spacing). Layout alone therefore misses the 25 ns limit by
+   about 5 ns at ss_hot, and the schematic's 22 ns aim by about 8 ns. Closing it needs a
+   faster first amplifier, whose sizes were not changed here.
 
 Extracted row judged on the schematic
    In signoff/int1.toml the int1_gain row first read "met on the schematic", because the
@@ -665,10 +723,13 @@ total of a CI run varies with it.
      - 44 to 47 s
    * - int1_gain
      - 13 (5 in clear)
-     - 25 to 33 s on the schematic, 65 to 76 s extracted (build/xtr/g0, g1)
+     - 25 to 33 s on the schematic, 65 to 76 s extracted one device a finger
+       (build/xtr/g0, g1), about 50 s extracted with merged fingers
+       (build/x2_signoff_int1)
    * - ota1_loop, ota2_loop
-     - AC, one operating point and two probe runs
-     - 40 to 83 s on the schematic, 119 to 124 s extracted (build/op8/xloop)
+     - AC, one operating point and four probe runs
+     - 40 to 83 s on the schematic with two probe runs, 143 s extracted with merged
+       fingers and four probe runs (build/x3_loop_tt)
    * - modulator
      - 50 (2 in reset)
      - 212 to 282 s
@@ -695,10 +756,39 @@ The clean CI run, four runs at a time, took 36 min 3 s and 130.5 CPU-minutes for
 configurations, builds, tests and the planted faults included. An earlier clean run of
 the same netlists on a shared machine took 43 min 15 s and 154.6 CPU-minutes.
 
-The coefficient bench on the extracted INT1 took 79 s at tt and 104 s at ss_cold
-(scratch runs build/op8/xcoef), about three times the schematic's, because every
-finger of the drawn block is its own device. Its 80 sampled runs would take about
-two hours of CPU, more than half of CI's budget.
+The extracted INT1 costs CPU mostly through its device count. The sign-off's own
+extraction gives one device a finger, 602 transistors against 182 with their fingers
+merged, and its 1,553 wiring capacitors (1,561 in the lightened layout) cost little. The
+table gives one coefficient run of each seed, timed as its ngspice process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of INT1
+     - tt, seed 1
+     - tt, seed 2
+     - ss_cold, seed 1
+     - ss_cold, seed 2
+   * - extracted, one device a finger
+     - 76 s
+     - 481 s, transient search
+     - 463 s, transient search
+     - 566 s, transient search
+   * - extracted, fingers merged
+     - 39 s
+     - 50 s
+     - 41 s
+     - 50 s
+   * - fingers merged, wiring capacitors removed (diagnostic)
+     - 35 s
+     -
+     -
+     -
+
+The runs are in build/x1_coef_before_tt, build/x1_coef_before_ss_cold,
+build/x1_coef_after_tt, build/x1_coef_after_ss_cold and build/x1_scratch/tt1_nocw. On
+the merged netlist int1_step costs 67 s at ss_hot against 44 to 47 s on the schematic,
+int1_gain about 50 s a corner, and ota1_loop, with its four probe runs, 143 s at tt.
 
 The first cut's whole circuit cost about 7 s of CPU a clock at tt with KLU, 1.3 times
 less than with ngspice's default solver and with identical results to 0.1 mV.

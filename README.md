@@ -96,11 +96,11 @@ Icarus and counts failed checks of the phase order, chop, clear and code, and it
 row that the ones-count fault must fail.
 
 The first integrator in `signoff/int1.toml` has zero DRC errors in the kit's KLayout
-deck and in Magic's full rules, matches its schematic in LVS, and covers 85,711 um².
-The models configuration still simulates INT1's schematic. On the extracted block the
-coefficient bench costs about three times as much CPU, and the step bench at both slow
-corners does not settle within its window (scratch runs build/op8/xcoef and
-build/op8/xstep on the extracted netlist, see `signoff/pending` and the design notes). Each block's
+deck and in Magic's full rules, matches its schematic in LVS, and covers 93,231 um².
+`make layout` also extracts the block with Magic and merges each transistor's fingers
+into one device, and `signoff/int1.toml` simulates that netlist. The models configuration still simulates INT1's schematic, because on the
+extracted block the step bench at both slow corners does not settle within its window
+(see `signoff/pending` and the design notes). Each block's
 shortest bench was also run once at the crossings of the specification's ranges with
 `make crossings`, and the table is in `doc/design_notes.rst`.
 
