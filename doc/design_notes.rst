@@ -567,11 +567,33 @@ Settling of the extracted first integrator
    summing-node track has an empty track between it and its vss shields. The feedback
    sides fell from 198 and 205 fF to 164 and 176 fF, their coupling to the DAC neighbours
    from 43 and 32 fF to 11 and 12 fF, and the summing nodes from 127 and 125 fF to 121 and
-   123 fF. The array, its dummy ring and its 13:8 interleave are unchanged. The step then
-   reads 1.39% at 20 ns but still 0.20% at 27.4 ns (extracted, build/x2_step_fbrow_ss_hot,
-   before the summing-node spacing). Layout alone therefore misses the 25 ns limit by
-   about 5 ns at ss_hot, and the schematic's 22 ns aim by about 8 ns. Closing it needs a
-   faster first amplifier, whose sizes were not changed here.
+   123 fF. The array, its dummy ring and its 13:8 interleave are unchanged. The block grew
+   from 85,711 to 93,231 um². With the feedback row alone the step read 1.39% at 20 ns
+   but still 0.20% at 27.4 ns (extracted, build/x2_step_fbrow_ss_hot). With the
+   summing-node spacing as well it reads 1.32% at 20 ns and 0.134% at 27.4 ns, and
+   reaches the band near 28 ns (extracted, build/x2_inner_ext_ss_hot). At ss_cold it
+   reads 0.117% at 27.4 ns against 0.135% before, also near 28 ns (extracted,
+   build/x2_step_ss_cold).
+
+   The saved inner nets of the ss_hot run show what is left. In phase 2 the differential
+   error between the summing nodes falls from 35 mV at 2 ns to 1.8 mV at 17 ns, but
+   their common mode creeps from 0.98 to 1.011 V over the whole phase, the tail from
+   0.320 to 0.332 V and ctrl from 0.889 to 0.892 V, while the outputs' common mode
+   moves from 0.873 to 0.883 V. The common mode settles far more slowly than the
+   difference, and a drawn block whose two sides differ converts part of that drift
+   into a differential error. The schematic is exactly symmetric and shows none of it.
+   The layout changes bear this out. The feedback row left the feedback sides 12 fF
+   apart instead of 8 fF and settled no faster despite 35 fF less on each side, while
+   the summing-node spacing cut the summing nodes' difference to vss from 4.4 to 1.2 fF
+   and gained most of the 1 ns. Giving the n side's summing node, feedback side, output
+   and top-plate bus the p side's capacitance to vss, a change of at most 4 fF a net,
+   took the same run from 0.134% to 0.100% at 27.4 ns (diagnostic run
+   build/x1_scratch/step_sym).
+
+   Layout alone therefore misses the 25 ns limit by about 3 ns at both slow corners and
+   the schematic's 22 ns aim by about 6 ns. A layout whose two sides match net for net
+   would recover part of it. The rest needs a faster first amplifier or a faster
+   common-mode loop, whose sizes were not changed here.
 
 Extracted row judged on the schematic
    In signoff/int1.toml the int1_gain row first read "met on the schematic", because the
