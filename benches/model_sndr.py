@@ -39,7 +39,11 @@ COMPARATOR_STROBES = 16
 COMPARATOR_PERIOD_S = 15e-9
 COMPARATOR_RESOLUTION_V = 4e-3
 
-PATTERNS = {"u": "xcu{side}\\d+", "x": "xcx{side}\\d+", "r": "xcr{side}\\d+", "d": "xcd\\d{side}\\d*"}
+PATTERNS = {"u": "u{side}\\d+", "x": "x{side}\\d+", "r": "r{side}\\d+", "d": "d\\d{side}\\d+"}
+# Capacitor groups by their plate nets, top plate first
+PLATES = {("suma", "fbp"): "ip", ("sumb", "fbn"): "in",
+          **{(f"top{side}", f"{kind}{side}"): f"{kind}{side}"
+             for side in "pn" for kind in ["u", "x", "r"] + [f"d{k}" for k in range(7)]}}
 SOURCES = ["integrator.sv", "quantizer.sv", "dac.sv", "noise_source.sv", "lasso_notch_model.sv", "model_bench.sv"]
 ESTIMATES = {"int1_residual", "int2_residual", "int1_noise_sigma", "int2_noise_sigma"}
 CPU_SECONDS = {}
@@ -94,10 +98,12 @@ def simulate(name, body, directory):
 
 
 def subcircuit_capacitors(path, name):
-    """Return {instance: (w, l)} of every MIM capacitor in one subcircuit of a netlist."""
+    """Return {unit: (w, l)} of the MIM units of one subcircuit, each named by its group."""
     lines = spice_lines(path)
     inside = False
     capacitors = {}
+    counts = {}
+    others = 0
     for line in lines:
         fields = line.split()
         if not fields:
@@ -107,15 +113,24 @@ def subcircuit_capacitors(path, name):
         elif fields[0].lower() == ".ends":
             inside = False
         elif inside and len(fields) >= 4 and fields[3] == "sky130_fd_pr__cap_mim_m3_1":
+            # Name each unit by its plate nets, because an extracted netlist numbers its devices
+            group = PLATES.get((fields[1], fields[2]))
+            if group is None:
+                others += 1
+                continue
+            index = counts.get(group, 0)
+            counts[group] = index + 1
             sizes = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
-            capacitors[fields[0]] = (sizes["w"], sizes["l"])
+            capacitors[f"{group}{index}"] = (sizes["w"], sizes["l"])
     if not capacitors:
         raise BenchError(f"no MIM capacitors in subcircuit {name} of {path}")
+    print(f"model_sndr: {name} has {len(capacitors)} units in {len(counts)} groups, "
+          f"{others} other MIM capacitors left out", flush=True)
     return capacitors
 
 
 def capacitor_deck(blocks):
-    """Return a deck that measures every capacitor instance of the given blocks at 1 MHz."""
+    """Return a deck that measures every capacitor unit of the given blocks at 1 MHz."""
     lines = ["* Measure each unit on its own source, so each draws its own mismatch"]
     measures = []
     for block, capacitors in blocks.items():
@@ -188,7 +203,7 @@ def comparator_offsets(path, step_volts):
 
 
 def group(figures, block, pattern):
-    """Sum the capacitance of one side's instances whose names match pattern."""
+    """Sum the capacitance of one side's units whose names match pattern."""
     values = [value for name, value in figures.items() if re.fullmatch(f"{block}_{pattern}", name)]
     if not values:
         raise BenchError(f"no capacitor of {block} matches {pattern}")
@@ -197,7 +212,7 @@ def group(figures, block, pattern):
 
 def side_ratio(figures, block, pattern):
     """Return the ratio of a capacitor group to C_I, averaged over the two sides."""
-    ratios = [group(figures, block, pattern.format(side=side)) / group(figures, block, f"xci{side}\\d+")
+    ratios = [group(figures, block, pattern.format(side=side)) / group(figures, block, f"i{side}\\d+")
               for side in "pn"]
     return sum(ratios) / 2
 
@@ -207,13 +222,13 @@ def capacitor_parameters(figures, temperature_k, step_volts):
     parameters = {}
     for block, inputs, reference in (("int1", ["u", "x", "r", "d"], INT1_REFERENCE_STEPS),
                                      ("int2", ["u", "x", "d"], INT2_REFERENCE_STEPS)):
-        parameters[f"{block}_input_weight"] = side_ratio(figures, block, "xcu{side}\\d+")
+        parameters[f"{block}_input_weight"] = side_ratio(figures, block, PATTERNS["u"])
         other = "x2" if block == "int1" else "x1"
-        parameters[f"{block}_{other}_weight"] = side_ratio(figures, block, "xcx{side}\\d+")
+        parameters[f"{block}_{other}_weight"] = side_ratio(figures, block, PATTERNS["x"])
         if block == "int1":
-            parameters["int1_own_weight"] = side_ratio(figures, block, "xcr{side}\\d+")
+            parameters["int1_own_weight"] = side_ratio(figures, block, PATTERNS["r"])
         for k in range(7):
-            parameters[f"{block}_dac_weight{k}"] = reference * side_ratio(figures, block, f"xcd{k}{{side}}\\d*")
+            parameters[f"{block}_dac_weight{k}"] = reference * side_ratio(figures, block, f"d{k}{{side}}\\d+")
         parameters[f"{block}_load_ratio"] = sum(side_ratio(figures, block, PATTERNS[kind]) for kind in inputs)
 
         # Estimate kT/C noise
@@ -222,7 +237,7 @@ def capacitor_parameters(figures, temperature_k, step_volts):
         variance = 0.0
         for side in "pn":
             total = sum(group(figures, block, PATTERNS[kind].format(side=side)) for kind in inputs)
-            integrating = group(figures, block, f"xci{side}\\d+")
+            integrating = group(figures, block, f"i{side}\\d+")
             variance += 2 * BOLTZMANN * temperature_k * total / integrating**2
         parameters[f"{block}_noise_sigma"] = math.sqrt(variance) / step_volts
     return parameters
