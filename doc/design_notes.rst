@@ -602,6 +602,137 @@ Extracted row judged on the schematic
    the amplifier's and the transmission gate's schematics for its LVS, and the bench
    includes the loads as its own schematics. The row then reads on the extracted block.
 
+Extracted first integrator in the models configuration
+   signoff/lasso_notch.toml lists int1 with its layout and the merged extraction that
+   signoff/int1.toml signs off (``extracted`` and ``parasitics = "c"``), so every bench
+   that holds INT1 simulates the drawn block. The other cells stay schematics, and
+   signoff therefore labels these rows "on the schematic". Kind models has no DRC or LVS
+   check, so those run only in signoff/int1.toml, but each run of the models
+   configuration extracts the block again and matches both netlists in netgen, which
+   adds about 8 s.
+
+   Each bench that holds INT1 was run once on the extracted block at one corner, and
+   once on the schematic with ``--schematic`` for comparison (runs build/xtr_* and
+   build/xtr_sch_*). ``signoff sim`` takes no fewer than two samples, so the
+   coefficient ran seeds 1 and 2.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, corner
+        - Figure
+        - Extracted
+        - Schematic
+        - Limit
+        - Row extracted
+      * - coefficient, tt
+        - a_eff, seeds 1 and 2
+        - 1.6309, 1.6330
+        - 1.6286, 1.6285
+        - 1.620125 to 1.629875
+        - missed
+      * - coefficient, ss_cold
+        - a_eff, seeds 1 and 2
+        - 1.6270, 1.6274
+        - 1.6249, 0.0066
+        - 1.620125 to 1.629875
+        - met
+      * - int1_step, ss_hot
+        - settle_ns
+        - none, 0.134% off at 27.4 ns
+        - 24.14
+        - at most 25
+        - missed
+      * - ota1_loop, ff_cold
+        - pm_deg
+        - 54.15
+        - 57.63
+        - at least 55
+        - missed
+      * - ota1_loop, ff_cold
+        - cm_pm_deg
+        - 50.61
+        - 48.96
+        - at least 45
+        - met
+      * - startup, ss_cold
+        - ready_cycles
+        - 7
+        - 9
+        - at most 32
+        - met
+      * - modulator, tt
+        - notch_mhz
+        - 6.4076
+        - 6.3939
+        - 6.380 to 6.450
+        - met
+      * - modulator_tt, tt
+        - tone_dbfs, power_mw, agreement_db
+        - -6.0087, 7.651, 0.017
+        - -6.0094, 7.582, 0.018
+        - -6.5 to -5.5, 10, 0.3
+        - met
+      * - model_sndr, tt
+        - peak_sndr_db
+        - 67.72
+        - 67.72
+        - at least 56
+        - met
+      * - int1_gain, tt
+        - gain
+        - -0.6228
+        - -0.6234
+        - -0.629875 to -0.620125
+        - met
+
+   The schematic's figures of modulator_tt come from the clean CI run, those of the
+   coefficient at ss_cold from build/op8/signoff_lasso, and the others from the
+   ``--schematic`` runs. The loop bench's a0_db and cm_loop_ratio come from its
+   amplifier-alone copy and read 80.60 dB and 1.61 on both netlists. In the modulator
+   run the fitted loop moves more than the notch does, with loop_a at 1.6023 against
+   1.6139 and loop_d at 0.9764 against 0.9983.
+
+   The two tt seeds of the coefficient read 0.14% and 0.28% above the schematic. The
+   saved inner nets of seed 2 (build/xtr_diag/coef_tt2_ext and coef_tt2_sch) show a
+   steady orbit with no common-mode cycle, with the summing nodes' common mode at
+   1.055 V, ctrl at 0.930 V and the tail at 0.364 V at the end of every phase 2. In the
+   last 5 ns of phase 2, x1 still moves by 0.39 mV on the extracted block against
+   0.06 mV on the schematic, and the summing nodes' common mode rises by 16 mV through
+   the phase against 7.5 mV. The wiring's own ratio does not explain the shift. Adding
+   each group's parallel wiring to its units gives a 13:8 ratio 0.16% high on the p
+   side and 0.27% low on the n side. The shift goes with the slower settling that
+   int1_step shows, but no run has separated the two. At ss_cold both seeds found their
+   operating point by gmin stepping, and seed 2, which falls into the common-mode cycle
+   on the schematic, reads inside the limit.
+
+   int1_step at ss_hot gives the figures of "Settling of the extracted first
+   integrator" (1.33% at 20 ns, 0.134% at 27.4 ns, the band near 28.3 ns). Its inner
+   nets (build/xtr_diag/step_ss_hot_ext) show the differential error falling by a
+   factor of 1.39 a nanosecond without ringing, while over phase 2 the summing nodes'
+   common mode rises from 0.998 to 1.011 V, the tail from 0.322 to 0.332 V and the
+   outputs' common mode from 0.875 to 0.883 V.
+
+   In ota1_loop at ff_cold the hold loop's crossover falls from 455 to 387 MHz and its
+   margin from 57.6 to 54.2 deg. The operating points agree within 1 mV at the outputs,
+   summing nodes, ctrl and tail (build/xtr_diag/loop_ff_cold_ext and
+   loop_ff_cold_sch), so the loss comes from the wiring capacitance and not from the
+   bias.
+
+   model_sndr finds each unit of INT1 by the nets of its plates, because the extracted
+   netlist numbers its devices. It finds 102 units in 22 groups on both netlists, and
+   it leaves out the extraction's 77 other MIM devices (66 dummies with both plates
+   on one net, and 11 amplifier capacitors). Every unit has the schematic's size, so the
+   capacitor deck and all the model's parameters at tt are the same on both netlists. The model therefore sees neither the wiring nor the slower settling, whose
+   residual it estimates from the amplifier alone.
+
+   These were not run on the extracted block: the coefficient at ss_hot and ff_cold and
+   seeds 3 to 20, ota1_loop at ss_cold and ss_hot, ota2_loop, startup at tt, ss_hot and
+   ff_cold, modulator at ss_cold, ss_hot and ff_cold, and model_sndr at ss_cold, ss_hot
+   and ff_cold. Earlier runs on the same netlist give int1_step at ss_cold 0.117% off at
+   27.4 ns (build/x2_step_ss_cold) and ota1_loop at tt 61.5 deg (build/x3_loop_tt), and
+   int1_gain holds at every corner in signoff/int1.toml.
+
 Latch nets stopped ngspice
    With a 20 ps step the phase bench stopped with "timestep too small" at the first
    falling clock edge, and its operating point took 22 s of gmin stepping. The bench
@@ -811,6 +942,65 @@ The runs are in build/x1_coef_before_tt, build/x1_coef_before_ss_cold,
 build/x1_coef_after_tt, build/x1_coef_after_ss_cold and build/x1_scratch/tt1_nocw. On
 the merged netlist int1_step costs 67 s at ss_hot against 44 to 47 s on the schematic,
 int1_gain about 50 s a corner, and ota1_loop, with its four probe runs, 143 s at tt.
+
+With INT1 extracted in the models configuration, each bench that holds it was timed
+on both netlists on the same day, one ngspice process a run, with at most two runs at
+once. The projection multiplies each run by the number of runs that the configuration
+makes and keeps the benches without INT1 (phases, strongarm, ladder, tgate and the
+logic, about 290 s) as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Runs in the configuration
+     - Extracted
+     - Schematic
+   * - coefficient, tt
+     - 80
+     - 36 and 39 s
+     - 26 and 29 s
+   * - coefficient, ss_cold
+     - (of the 80)
+     - 23 and 21 s
+     - 780 s for 20 seeds, 9 of them through the transient search
+   * - int1_step, ss_hot
+     - 2
+     - 57 s
+     - 55 s
+   * - int1_gain, tt
+     - 4
+     - 26 s
+     - 28 s
+   * - ota1_loop, ff_cold
+     - 8 with ota2_loop
+     - 133 s
+     - 145 s
+   * - modulator, tt
+     - 4
+     - 339 s
+     - 296 s
+   * - modulator_tt, tt
+     - 1
+     - 1,078 s
+     - 940 s in the clean CI run
+   * - startup, ss_cold
+     - 4
+     - 191 s
+     - 155 s
+   * - model_sndr, tt
+     - 4
+     - 27.1 s
+     - 27.2 s
+
+On these figures the models configuration costs about 116 CPU-minutes on the schematic
+and 126 to 137 CPU-minutes extracted, 9 to 18% more. The range is the coefficient at
+ss_cold. If its 20 seeds find their operating point by gmin stepping, as seeds 1 and 2
+did, they cost about 440 s, and if 9 of them still need the transient search they cost
+about 1,060 s. ota2_loop and the corners not run are assumed to cost what the run
+above costs. The schematic's figures in this table are higher than those of the first
+table, and model_sndr, which holds no INT1 transistors, took 27 s in these runs against
+20.4 s before, so the machine ran slower here.
 
 The first cut's whole circuit cost about 7 s of CPU a clock at tt with KLU, 1.3 times
 less than with ngspice's default solver and with identical results to 0.1 mV.

@@ -98,9 +98,11 @@ row that the ones-count fault must fail.
 The first integrator in `signoff/int1.toml` has zero DRC errors in the kit's KLayout
 deck and in Magic's full rules, matches its schematic in LVS, and covers 93,231 um².
 `make layout` also extracts the block with Magic and merges each transistor's fingers
-into one device, and `signoff/int1.toml` simulates that netlist. The models configuration still simulates INT1's schematic, because on the
-extracted block the step bench at both slow corners does not settle within its window
-(see `signoff/pending` and the design notes). Each block's
+into one device. Both `signoff/int1.toml` and `signoff/lasso_notch.toml` simulate that
+netlist, capacitance only, so every bench that holds INT1 runs on the drawn block. The
+table above was made while the models configuration still simulated INT1's schematic.
+The extracted block's own figures, and the rows that it misses, are in
+`signoff/pending` and in the design notes. Each block's
 shortest bench was also run once at the crossings of the specification's ranges with
 `make crossings`, and the table is in `doc/design_notes.rst`.
 
