@@ -611,8 +611,9 @@ Extracted first integrator in the models configuration
    configuration extracts the block again and matches both netlists in netgen, which
    adds about 8 s.
 
-   Each bench that holds INT1 was run once on the extracted block at one corner, and
-   once on the schematic with ``--schematic`` for comparison (runs build/xtr_* and
+   Each bench that holds INT1 was run once on the extracted block at one corner
+   (int1_step at both of its corners), and mostly also on the schematic with
+   ``--schematic`` for comparison (runs build/xtr_* and
    build/xtr_sch_*). ``signoff sim`` takes no fewer than two samples, so the
    coefficient ran seeds 1 and 2.
 
@@ -637,6 +638,12 @@ Extracted first integrator in the models configuration
         - 1.6249, 0.0066
         - 1.620125 to 1.629875
         - met
+      * - int1_step, ss_cold
+        - settle_ns
+        - none, 0.117% off at 27.4 ns
+        - 22.61
+        - at most 25
+        - missed
       * - int1_step, ss_hot
         - settle_ns
         - none, 0.134% off at 27.4 ns
@@ -654,6 +661,12 @@ Extracted first integrator in the models configuration
         - 50.61
         - 48.96
         - at least 45
+        - met
+      * - ota2_loop, ff_cold
+        - pm_deg
+        - 55.76
+        - 56.10
+        - at least 55
         - met
       * - startup, ss_cold
         - ready_cycles
@@ -687,7 +700,8 @@ Extracted first integrator in the models configuration
         - met
 
    The schematic's figures of modulator_tt come from the clean CI run, those of the
-   coefficient at ss_cold from build/op8/signoff_lasso, and the others from the
+   coefficient at ss_cold, int1_step at ss_cold and ota2_loop from
+   build/op8/signoff_lasso, and the others from the
    ``--schematic`` runs. The loop bench's a0_db and cm_loop_ratio come from its
    amplifier-alone copy and read 80.60 dB and 1.61 on both netlists. In the modulator
    run the fitted loop moves more than the notch does, with loop_a at 1.6023 against
@@ -706,9 +720,10 @@ Extracted first integrator in the models configuration
    operating point by gmin stepping, and seed 2, which falls into the common-mode cycle
    on the schematic, reads inside the limit.
 
-   int1_step at ss_hot gives the figures of "Settling of the extracted first
-   integrator" (1.33% at 20 ns, 0.134% at 27.4 ns, the band near 28.3 ns). Its inner
-   nets (build/xtr_diag/step_ss_hot_ext) show the differential error falling by a
+   int1_step gives the figures of "Settling of the extracted first integrator" (at
+   ss_hot 1.33% at 20 ns, 0.134% at 27.4 ns and the band near 28.3 ns, at ss_cold
+   0.85%, 0.117% and near 28.0 ns). The inner
+   nets of the ss_hot run (build/xtr_diag/step_ss_hot_ext) show the differential error falling by a
    factor of 1.39 a nanosecond without ringing, while over phase 2 the summing nodes'
    common mode rises from 0.998 to 1.011 V, the tail from 0.322 to 0.332 V and the
    outputs' common mode from 0.875 to 0.883 V.
@@ -727,11 +742,11 @@ Extracted first integrator in the models configuration
    residual it estimates from the amplifier alone.
 
    These were not run on the extracted block: the coefficient at ss_hot and ff_cold and
-   seeds 3 to 20, ota1_loop at ss_cold and ss_hot, ota2_loop, startup at tt, ss_hot and
-   ff_cold, modulator at ss_cold, ss_hot and ff_cold, and model_sndr at ss_cold, ss_hot
-   and ff_cold. Earlier runs on the same netlist give int1_step at ss_cold 0.117% off at
-   27.4 ns (build/x2_step_ss_cold) and ota1_loop at tt 61.5 deg (build/x3_loop_tt), and
-   int1_gain holds at every corner in signoff/int1.toml.
+   seeds 3 to 20, ota1_loop at ss_cold and ss_hot, ota2_loop at tt, ss_cold and ss_hot,
+   startup at tt, ss_hot and ff_cold, modulator at ss_cold, ss_hot and ff_cold, and
+   model_sndr at ss_cold, ss_hot and ff_cold. An earlier run on the same netlist gives
+   ota1_loop at tt 61.5 deg (build/x3_loop_tt), and int1_gain holds at every corner in
+   signoff/int1.toml.
 
 Latch nets stopped ngspice
    With a 20 ps step the phase bench stopped with "timestep too small" at the first
@@ -968,6 +983,10 @@ logic, about 290 s) as they are.
      - 2
      - 57 s
      - 55 s
+   * - int1_step, ss_cold
+     - (of the 2)
+     - 96 s
+     - 44 to 47 s in the first table
    * - int1_gain, tt
      - 4
      - 26 s
@@ -976,6 +995,10 @@ logic, about 290 s) as they are.
      - 8 with ota2_loop
      - 133 s
      - 145 s
+   * - ota2_loop, ff_cold
+     - (of the 8)
+     - 150 s
+     -
    * - modulator, tt
      - 4
      - 339 s
@@ -994,11 +1017,11 @@ logic, about 290 s) as they are.
      - 27.2 s
 
 On these figures the models configuration costs about 116 CPU-minutes on the schematic
-and 126 to 137 CPU-minutes extracted, 9 to 18% more. The range is the coefficient at
+and 128 to 138 CPU-minutes extracted, 10 to 19% more. The range is the coefficient at
 ss_cold. If its 20 seeds find their operating point by gmin stepping, as seeds 1 and 2
 did, they cost about 440 s, and if 9 of them still need the transient search they cost
-about 1,060 s. ota2_loop and the corners not run are assumed to cost what the run
-above costs. The schematic's figures in this table are higher than those of the first
+about 1,060 s. The corners not run are assumed to cost what the run above costs, and
+ota2_loop on the schematic what ota1_loop costs. The schematic's figures in this table are higher than those of the first
 table, and model_sndr, which holds no INT1 transistors, took 27 s in these runs against
 20.4 s before, so the machine ran slower here.
 
