@@ -600,6 +600,16 @@ Extracted first integrator without an operating point
    1.6294 and 1.6259 on the schematic (scratch runs build/op8/xcoef with sign-off's
    start-up file).
 
+   The block is now simulated from its own Magic extraction (``make layout`` runs
+   layout/extract.tcl and scripts/merge_fingers.py), in which the 602 transistor fingers
+   become 182 devices with m and each device carries the mean junction area of its
+   fingers. Every wiring capacitor and every MIM unit stays as extracted. On the sign-off's
+   own extraction, one device a finger, three of four coefficient runs fell back on the
+   transient search: seed 2 at tt, and seeds 1 and 2 at ss_cold, where seed 2 read
+   1.3152. On the merged netlist all four reached their operating point by dynamic gmin
+   stepping, and seed 2 at ss_cold read 1.6274 (extracted, build/x1_coef_before_tt,
+   build/x1_coef_before_ss_cold, build/x1_coef_after_tt, build/x1_coef_after_ss_cold).
+
 Loop margins of the extracted first integrator
    With INT1 extracted, ota1_loop read 35.3 deg of differential margin at tt and 34.0
    deg at ff_cold, against 64.9 and 57.6 deg on the schematic (runs build/xtr/x_loop1
@@ -615,20 +625,90 @@ Loop margins of the extracted first integrator
    integrating loop 41.6 MHz and 35.3 deg, at tt (scratch run build/op8/xloop/ext_aid).
    Without the 1,553 wiring capacitors the extracted block reads 495 MHz and 64.1 deg in
    the hold loop and 53.5 deg of common-mode margin, as the schematic does
-   (build/op8/xloop/ext_nocw). Removing one group of wiring capacitors at a time, on the
-   amplifier's own nets, the outputs and feedback sides, the summing nodes or the
-   supplies, gave hold-loop readings scattered from 47 to 525 MHz, so no single net
-   explains the reading, and it is not yet understood.
+   (build/op8/xloop/ext_nocw). Removing one group of wiring capacitors at a time gave
+   hold-loop readings scattered from 47 to 525 MHz.
 
-   The step bench answers the same question in the time domain. On the extracted block
-   int1_step is still outside its 0.1% band when its 27.4 ns window ends, at ss_cold and
-   at ss_hot, against 22.6 and 24.1 ns on the schematic. With all wiring capacitors removed it settles in
-   23.5 ns, and with only those of the summing nodes removed in 26.7 ns (scratch runs
-   build/op8/xstep, ss_hot). The drawn block's wiring therefore costs more than the
-   0.9 ns of margin that the schematic leaves at ss_hot. The summing nodes carry 127 fF of wiring
-   each, the top-plate buses 348 fF, of which 189 fF goes to their vss shields, and the
-   feedback sides 198 fF. The fix is a faster first amplifier or a lighter top-plate
-   and summing-node wiring, and it waits for the next amplifier pass.
+   The reading came from the bench. It drove the differential voltage and the
+   common-mode current in one run, and the differential current and the common-mode
+   voltage in the other, which holds only for a circuit whose two sides are equal. The
+   drawn block's sides differ by a few percent (fbp carries 198 fF of wiring and fbn
+   205 fF), and the 1 A common-mode current gives a response of thousands of volts at
+   the high-impedance feedback side, so a few percent of it swamps the differential
+   reading. Each group of capacitors removed changed the imbalance, which is why the
+   readings scattered. The loop benches now drive each mode in a run of its own. On the
+   extracted block of the lightened layout below they read 342 MHz and 61.5 deg in the
+   hold loop, 81.7 MHz and 95.2 deg in the integrating loop, and 51.5 deg of
+   common-mode margin at tt, against 385 MHz, 64.9 deg, 87.0 MHz, 96.4 deg and 50.2 deg
+   on the schematic (extracted, build/x3_loop_tt). The run costs 143 s of CPU.
+
+Settling of the extracted first integrator
+   On the extracted block int1_step is still outside its 0.1% band when its 27.4 ns
+   window ends, at ss_cold and at ss_hot, against 22.6 and 24.1 ns on the schematic
+   (build/op8/xstep). At ss_hot the error is 1.53% at 20 ns and 0.19% at 27.4 ns, and it
+   falls by a factor of about 1.3 a nanosecond, so the band is reached near 30 ns
+   (extracted, build/x2_step_ss_hot). The schematic reads 0.50% at 20 ns.
+
+   Scratch runs on the merged netlist at ss_hot with groups of wiring capacitors removed
+   give the error when the window ends (build/x1_scratch/step_*). These runs are
+   diagnostics only, because the layout has these capacitors.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Capacitors removed
+        - Error at 27.4 ns
+      * - none
+        - 0.190%
+      * - top-plate buses to vss, 375 fF
+        - 0.193%
+      * - summing nodes to vss, 128 fF
+        - 0.135%
+      * - feedback sides to vss and to their DAC neighbours, 272 fF
+        - 0.162%
+      * - all three groups, 775 fF
+        - 0.106%
+
+   The top-plate buses reach the summing nodes only through the 40 um phase 2 switches,
+   so their load hardly matters, while every femtofarad on a summing node or a feedback
+   side does. Even with all three groups gone the step misses the window. The rest of the
+   wiring, which is spread over the sampling units, the amplifier's own nets and the
+   outputs, costs about as much again, and only with all 1,553 capacitors removed does the
+   step settle in 23.5 ns.
+
+   The layout was lightened where the list shows a gain. The switches on the feedback side
+   (xsr*1 and the clear switches xcl*2 and xcl*3) moved from the bottom row to a row of
+   their own below the input pair, so the feedback trunks end at the amplifier's sense
+   switches. The feedback trunks keep three free trunk places on each side, and each
+   summing-node track has an empty track between it and its vss shields. The feedback
+   sides fell from 198 and 205 fF to 164 and 176 fF, their coupling to the DAC neighbours
+   from 43 and 32 fF to 11 and 12 fF, and the summing nodes from 127 and 125 fF to 121 and
+   123 fF. The array, its dummy ring and its 13:8 interleave are unchanged. The block grew
+   from 85,711 to 93,231 um². With the feedback row alone the step read 1.39% at 20 ns
+   but still 0.20% at 27.4 ns (extracted, build/x2_step_fbrow_ss_hot). With the
+   summing-node spacing as well it reads 1.32% at 20 ns and 0.134% at 27.4 ns, and
+   reaches the band near 28 ns (extracted, build/x2_inner_ext_ss_hot). At ss_cold it
+   reads 0.117% at 27.4 ns against 0.135% before, also near 28 ns (extracted,
+   build/x2_step_ss_cold).
+
+   The saved inner nets of the ss_hot run show what is left. In phase 2 the differential
+   error between the summing nodes falls from 35 mV at 2 ns to 1.8 mV at 17 ns, but
+   their common mode creeps from 0.98 to 1.011 V over the whole phase, the tail from
+   0.320 to 0.332 V and ctrl from 0.889 to 0.892 V, while the outputs' common mode
+   moves from 0.873 to 0.883 V. The common mode settles far more slowly than the
+   difference, and a drawn block whose two sides differ converts part of that drift
+   into a differential error. The schematic is exactly symmetric and shows none of it.
+   The layout changes bear this out. The feedback row left the feedback sides 12 fF
+   apart instead of 8 fF and settled no faster despite 35 fF less on each side, while
+   the summing-node spacing cut the summing nodes' difference to vss from 4.4 to 1.2 fF
+   and gained most of the 1 ns. Giving the n side's summing node, feedback side, output
+   and top-plate bus the p side's capacitance to vss, a change of at most 4 fF a net,
+   took the same run from 0.134% to 0.100% at 27.4 ns (diagnostic run
+   build/x1_scratch/step_sym).
+
+   Layout alone therefore misses the 25 ns limit by about 3 ns at both slow corners and
+   the schematic's 22 ns aim by about 6 ns. A layout whose two sides match net for net
+   would recover part of it. The rest needs a faster first amplifier or a faster
+   common-mode loop, whose sizes were not changed here.
 
 Extracted row judged on the schematic
    In signoff/int1.toml the int1_gain row first read "met on the schematic", because the
@@ -636,6 +716,152 @@ Extracted row judged on the schematic
    were listed as cells without a layout. The configuration now lists only int1, with
    the amplifier's and the transmission gate's schematics for its LVS, and the bench
    includes the loads as its own schematics. The row then reads on the extracted block.
+
+Extracted first integrator in the models configuration
+   signoff/lasso_notch.toml lists int1 with its layout and the merged extraction that
+   signoff/int1.toml signs off (``extracted`` and ``parasitics = "c"``), so every bench
+   that holds INT1 simulates the drawn block. The other cells stay schematics, and
+   signoff therefore labels these rows "on the schematic". Kind models has no DRC or LVS
+   check, so those run only in signoff/int1.toml, but each run of the models
+   configuration extracts the block again and matches both netlists in netgen, which
+   adds about 8 s.
+
+   Each bench that holds INT1 was run once on the extracted block at one corner
+   (int1_step at both of its corners), and mostly also on the schematic with
+   ``--schematic`` for comparison (runs build/xtr_* and
+   build/xtr_sch_*). ``signoff sim`` takes no fewer than two samples, so the
+   coefficient ran seeds 1 and 2.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench, corner
+        - Figure
+        - Extracted
+        - Schematic
+        - Limit
+        - Row extracted
+      * - coefficient, tt
+        - a_eff, seeds 1 and 2
+        - 1.6309, 1.6330
+        - 1.6286, 1.6285
+        - 1.620125 to 1.629875
+        - missed
+      * - coefficient, ss_cold
+        - a_eff, seeds 1 and 2
+        - 1.6270, 1.6274
+        - 1.6249, 0.0066
+        - 1.620125 to 1.629875
+        - met
+      * - int1_step, ss_cold
+        - settle_ns
+        - none, 0.117% off at 27.4 ns
+        - 22.61
+        - at most 25
+        - missed
+      * - int1_step, ss_hot
+        - settle_ns
+        - none, 0.134% off at 27.4 ns
+        - 24.14
+        - at most 25
+        - missed
+      * - ota1_loop, ff_cold
+        - pm_deg
+        - 54.15
+        - 57.63
+        - at least 55
+        - missed
+      * - ota1_loop, ff_cold
+        - cm_pm_deg
+        - 50.61
+        - 48.96
+        - at least 45
+        - met
+      * - ota2_loop, ff_cold
+        - pm_deg
+        - 55.76
+        - 56.10
+        - at least 55
+        - met
+      * - startup, ss_cold
+        - ready_cycles
+        - 7
+        - 9
+        - at most 32
+        - met
+      * - modulator, tt
+        - notch_mhz
+        - 6.4076
+        - 6.3939
+        - 6.380 to 6.450
+        - met
+      * - modulator_tt, tt
+        - tone_dbfs, power_mw, agreement_db
+        - -6.0087, 7.651, 0.017
+        - -6.0094, 7.582, 0.018
+        - -6.5 to -5.5, 10, 0.3
+        - met
+      * - model_sndr, tt
+        - peak_sndr_db
+        - 67.72
+        - 67.72
+        - at least 56
+        - met
+      * - int1_gain, tt
+        - gain
+        - -0.6228
+        - -0.6234
+        - -0.629875 to -0.620125
+        - met
+
+   The schematic's figures of modulator_tt come from the clean CI run, those of the
+   coefficient at ss_cold, int1_step at ss_cold and ota2_loop from
+   build/op8/signoff_lasso, and the others from the
+   ``--schematic`` runs. The loop bench's a0_db and cm_loop_ratio come from its
+   amplifier-alone copy and read 80.60 dB and 1.61 on both netlists. In the modulator
+   run the fitted loop moves more than the notch does, with loop_a at 1.6023 against
+   1.6139 and loop_d at 0.9764 against 0.9983.
+
+   The two tt seeds of the coefficient read 0.14% and 0.28% above the schematic. The
+   saved inner nets of seed 2 (build/xtr_diag/coef_tt2_ext and coef_tt2_sch) show a
+   steady orbit with no common-mode cycle, with the summing nodes' common mode at
+   1.055 V, ctrl at 0.930 V and the tail at 0.364 V at the end of every phase 2. In the
+   last 5 ns of phase 2, x1 still moves by 0.39 mV on the extracted block against
+   0.06 mV on the schematic, and the summing nodes' common mode rises by 16 mV through
+   the phase against 7.5 mV. The wiring's own ratio does not explain the shift. Adding
+   each group's parallel wiring to its units gives a 13:8 ratio 0.16% high on the p
+   side and 0.27% low on the n side. The shift goes with the slower settling that
+   int1_step shows, but no run has separated the two. At ss_cold both seeds found their
+   operating point by gmin stepping, and seed 2, which falls into the common-mode cycle
+   on the schematic, reads inside the limit.
+
+   int1_step gives the figures of "Settling of the extracted first integrator" (at
+   ss_hot 1.33% at 20 ns, 0.134% at 27.4 ns and the band near 28.3 ns, at ss_cold
+   0.85%, 0.117% and near 28.0 ns). The inner
+   nets of the ss_hot run (build/xtr_diag/step_ss_hot_ext) show the differential error falling by a
+   factor of 1.39 a nanosecond without ringing, while over phase 2 the summing nodes'
+   common mode rises from 0.998 to 1.011 V, the tail from 0.322 to 0.332 V and the
+   outputs' common mode from 0.875 to 0.883 V.
+
+   In ota1_loop at ff_cold the hold loop's crossover falls from 455 to 387 MHz and its
+   margin from 57.6 to 54.2 deg. The operating points agree within 1 mV at the outputs,
+   summing nodes, ctrl and tail (build/xtr_diag/loop_ff_cold_ext and
+   loop_ff_cold_sch), so the loss comes from the wiring capacitance and not from the
+   bias.
+
+   model_sndr finds each unit of INT1 by the nets of its plates, because the extracted
+   netlist numbers its devices. It finds 102 units in 22 groups on both netlists, and
+   it leaves out the extraction's 77 other MIM devices (66 dummies with both plates
+   on one net, and 11 amplifier capacitors). Every unit has the schematic's size, so the
+   capacitor deck and all the model's parameters at tt are the same on both netlists. The model therefore sees neither the wiring nor the slower settling, whose
+   residual it estimates from the amplifier alone.
+
+   These were not run on the extracted block: the coefficient at ss_hot and ff_cold and
+   seeds 3 to 20, ota1_loop at ss_cold and ss_hot, ota2_loop at tt, ss_cold and ss_hot,
+   startup at tt, ss_hot and ff_cold, modulator at ss_cold, ss_hot and ff_cold, and
+   model_sndr at ss_cold, ss_hot and ff_cold. An earlier run on the same netlist gives
+   ota1_loop at tt 61.5 deg (build/x3_loop_tt), and int1_gain holds at every corner in
+   signoff/int1.toml.
 
 Latch nets stopped ngspice
    With a 20 ps step the phase bench stopped with "timestep too small" at the first
@@ -780,10 +1006,13 @@ total of a CI run varies with it.
      - 44 to 47 s
    * - int1_gain
      - 13 (5 in clear)
-     - 25 to 33 s on the schematic, 65 to 76 s extracted (build/xtr/g0, g1)
+     - 25 to 33 s on the schematic, 65 to 76 s extracted one device a finger
+       (build/xtr/g0, g1), about 50 s extracted with merged fingers
+       (build/x2_signoff_int1)
    * - ota1_loop, ota2_loop
-     - AC, one operating point and two probe runs
-     - 40 to 83 s on the schematic, 119 to 124 s extracted (build/op8/xloop)
+     - AC, one operating point and four probe runs
+     - 40 to 83 s on the schematic with two probe runs, 143 s extracted with merged
+       fingers and four probe runs (build/x3_loop_tt)
    * - modulator
      - 50 (2 in reset)
      - 212 to 282 s
@@ -817,10 +1046,106 @@ The clean CI run, four runs at a time, took 36 min 3 s and 130.5 CPU-minutes for
 configurations, builds, tests and the planted faults included. An earlier clean run of
 the same netlists on a shared machine took 43 min 15 s and 154.6 CPU-minutes.
 
-The coefficient bench on the extracted INT1 took 79 s at tt and 104 s at ss_cold
-(scratch runs build/op8/xcoef), about three times the schematic's, because every
-finger of the drawn block is its own device. Its 80 sampled runs would take about
-two hours of CPU, more than half of CI's budget.
+The extracted INT1 costs CPU mostly through its device count. The sign-off's own
+extraction gives one device a finger, 602 transistors against 182 with their fingers
+merged, and its 1,553 wiring capacitors (1,561 in the lightened layout) cost little. The
+table gives one coefficient run of each seed, timed as its ngspice process.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of INT1
+     - tt, seed 1
+     - tt, seed 2
+     - ss_cold, seed 1
+     - ss_cold, seed 2
+   * - extracted, one device a finger
+     - 76 s
+     - 481 s, transient search
+     - 463 s, transient search
+     - 566 s, transient search
+   * - extracted, fingers merged
+     - 39 s
+     - 50 s
+     - 41 s
+     - 50 s
+   * - fingers merged, wiring capacitors removed (diagnostic)
+     - 35 s
+     -
+     -
+     -
+
+The runs are in build/x1_coef_before_tt, build/x1_coef_before_ss_cold,
+build/x1_coef_after_tt, build/x1_coef_after_ss_cold and build/x1_scratch/tt1_nocw. On
+the merged netlist int1_step costs 67 s at ss_hot against 44 to 47 s on the schematic,
+int1_gain about 50 s a corner, and ota1_loop, with its four probe runs, 143 s at tt.
+
+With INT1 extracted in the models configuration, each bench that holds it was timed
+on both netlists on the same day, one ngspice process a run, with at most two runs at
+once. The projection multiplies each run by the number of runs that the configuration
+makes and keeps the benches without INT1 (phases, strongarm, ladder, tgate and the
+logic, about 290 s) as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Runs in the configuration
+     - Extracted
+     - Schematic
+   * - coefficient, tt
+     - 80
+     - 36 and 39 s
+     - 26 and 29 s
+   * - coefficient, ss_cold
+     - (of the 80)
+     - 23 and 21 s
+     - 780 s for 20 seeds, 9 of them through the transient search
+   * - int1_step, ss_hot
+     - 2
+     - 57 s
+     - 55 s
+   * - int1_step, ss_cold
+     - (of the 2)
+     - 96 s
+     - 44 to 47 s in the first table
+   * - int1_gain, tt
+     - 4
+     - 26 s
+     - 28 s
+   * - ota1_loop, ff_cold
+     - 8 with ota2_loop
+     - 133 s
+     - 145 s
+   * - ota2_loop, ff_cold
+     - (of the 8)
+     - 150 s
+     -
+   * - modulator, tt
+     - 4
+     - 339 s
+     - 296 s
+   * - modulator_tt, tt
+     - 1
+     - 1,078 s
+     - 940 s in the clean CI run
+   * - startup, ss_cold
+     - 4
+     - 191 s
+     - 155 s
+   * - model_sndr, tt
+     - 4
+     - 27.1 s
+     - 27.2 s
+
+On these figures the models configuration costs about 116 CPU-minutes on the schematic
+and 128 to 138 CPU-minutes extracted, 10 to 19% more. The range is the coefficient at
+ss_cold. If its 20 seeds find their operating point by gmin stepping, as seeds 1 and 2
+did, they cost about 440 s, and if 9 of them still need the transient search they cost
+about 1,060 s. The corners not run are assumed to cost what the run above costs, and
+ota2_loop on the schematic what ota1_loop costs. The schematic's figures in this table are higher than those of the first
+table, and model_sndr, which holds no INT1 transistors, took 27 s in these runs against
+20.4 s before, so the machine ran slower here.
 
 The first cut's whole circuit cost about 7 s of CPU a clock at tt with KLU, 1.3 times
 less than with ngspice's default solver and with identical results to 0.1 mV.
