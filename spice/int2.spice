@@ -62,6 +62,20 @@ xop2 fbn outp chop_b chop vdd vss tgate w=8       ; crossed path
 xon1 fbn outn chop chop_b vdd vss tgate w=8       ; as xop1
 xon2 fbp outn chop_b chop vdd vss tgate w=8       ; crossed path
 
+* Sense-switch dummies
+* The amplifier's common-mode sense pair B lets go of fbp and fbn as phase 2 ends, and
+* its channel charge, which follows each output's level, kicks the outputs apart by a
+* part of x2. The summing nodes still ring from that kick when the top-plate chopper's
+* leaving half opens 0.5 ns later, so the chopper nodes keep the difference and hand it
+* to the opposite summing nodes, which made the self-gain about -1.0056 at tt. Dummies on
+* the complement lines take part of the charge back. They are 0.3 of the sense switch,
+* because the kick left on the summing nodes at that moment cancels at 0.43 at tt,
+* ff_cold and ss_hot but at 0.19 at ss_cold.
+xmdp1 fbp p2_b fbp vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   ; 0.3 of the sense nfet, 4/0.15
+xmdp2 fbp p2 fbp vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18     ; 0.3 of the sense pfet, 6/0.35
+xmdn1 fbn p2_b fbn vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   ; as xmdp1
+xmdn2 fbn p2 fbn vdd sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.35 ad=0.522 as=0.522 pd=4.18 ps=4.18     ; as xmdp2
+
 * Chopping inverts every input of this integrator, so these branches carry the
 * opposite signs to the loop equation.
 * First state, 3 units, weight +3/8 after chopping
