@@ -978,10 +978,150 @@ Second integrator still gains 0.5% a clock
    that also samples x2, schematic). With vsum at vcm the same fit gives -1.0055. A
    scratch run that holds both halves off for 2.2 ns, until 0.5 ns before phase 1,
    gives -1.0052 and a = 1.6293, so the remaining error does not come from the halves'
-   timing inside the gap. Its cause is not found. The same runs show the second
-   integrator's summing nodes leaving clear 0.57 V above its outputs' common mode
-   (clear_cm2_mv = 570 in run build/chop_coef_nominal_tt), as they did with the old
-   drive (650 mV on seed 11, scratch run), which the next search should include.
+   timing inside the gap. The same runs show the second integrator's summing nodes
+   leaving clear 0.57 V above its outputs' common mode (clear_cm2_mv = 570 in run
+   build/chop_coef_nominal_tt), as they did with the old drive (650 mV on seed 11,
+   scratch run). The cause is in the next note.
+
+Second integrator gained through its common-mode sense
+   The 0.5% comes from the second amplifier's common-mode sense. Its pair B lets go of
+   fbp and fbn as phase 2 ends, 0.5 ns before the top-plate chopper's leaving half
+   opens. The channel charge that each sense switch leaves on its output follows that
+   output's level, so the two outputs are kicked apart by a part of x2, and the summing
+   nodes follow through the integrating capacitors. The leaving half opens while they
+   still ring, so each chopper node keeps the summing node's unsettled level, and the
+   entering half hands that level to the opposite summing node.
+
+   The figures come from nominal runs of the coefficient deck (no mismatch) that also
+   sample x2 and save the second integrator's inner nets, under build/scratch, from the
+   schematic with sign-off's spice init. In clock 9 at tt, with x2 at 170 mV, the
+   summing nodes stood 18 uV apart at the end of phase 2. After phase 2 fell they were
+   0.68 mV apart, and as the leaving half opened the chopper nodes kept 0.70 mV between
+   them (1.2214 and 1.2221 V), while the half's own channel charge lifted the summing
+   nodes' common mode by 96 mV. The output chopper's edge then swung the summing nodes
+   44 mV apart, and the entering half joined each to the other chopper node. The
+   difference of the voltages across the two integrating capacitors read 171.41 mV in
+   the next phase 1 against 170.20 mV at the end of phase 2, a gain of 0.71%. Over clocks
+   4 to 13 the summing nodes stood 0.33% of x2 apart as the half opened, the chopper
+   nodes kept 0.39%, and each clock added 0.67% of x2, which puts about 340 fF on each
+   chopper node, as the junction and overlap estimate does.
+
+   The 0.57 to 0.67 V at release is not the cause. At that instant the second
+   amplifier's outputs are at 0 V, with the summing nodes at 0.67 V and the tail at
+   76 mV, and the outputs are back at 1.03 V by the end of the next phase 2. Fitted from clock 4 or 5 in place
+   of clock 3, the self-gain is the same within 0.0002.
+
+The table gives the nominal runs at tt that change one thing at a time (folders under
+build/scratch). Each fit takes x2 and x1 at the end of phase 1 and x2 at the end of the
+next phase 1, and a is the bench's own fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Self-gain (ideal -1)
+     - x1 weight (ideal 0.375)
+     - a
+   * - base
+     - none
+     - -1.00562
+     - 0.37708
+     - 1.62962
+   * - e1b_ideal_pair_b_out
+     - charge-free switches in place of pair B's output switches
+     - -1.00027
+     - 0.37578
+     - 1.62509
+   * - e1_ideal_cmfb_out
+     - charge-free output switches in both pairs
+     - -1.00075
+     - 0.37519
+     - 1.62483
+   * - e2_chop_late
+     - chopper halves and chop 1.5 ns later in the gap
+     - -0.99893
+     - 0.37480
+     - 1.62324
+   * - e5_ota2_early_phases
+     - the second amplifier's phase inputs on p1e and p2e
+     - -0.99826
+     - 0.37438
+     - 1.62246
+   * - e3_ideal_equalizer
+     - a charge-free switch joins the chopper nodes while both halves are off
+     - -1.00279
+     - 0.37603
+     - 1.62686
+   * - e6_dummy_half
+     - dummies of half the sense switch
+     - -0.99992
+     - 0.37483
+     - 1.62402
+   * - e6_dummy_full
+     - dummies of the whole sense switch
+     - -0.99416
+     - 0.37263
+     - 1.61835
+
+An earlier sense or a later chopper changes the figure, and an earlier sense even turns
+its sign, so the error is a ringing transient that the leaving half samples rather than
+a charge that stays. Joining the two chopper nodes only halves it, because each summing
+node has already given its chopper node the unsettled charge by then. Neither timing
+change is a cure: the gap has no room for a later chopper, and the sign of the residue
+depends on where the ring stands.
+
+Dummies on the sense switches
+   Dummies on fbp and fbn, driven by the complement lines, take back the charge that the
+   sense switches leave. The share that still stands on the summing nodes when the
+   leaving half opens cancels at 0.43 of the sense switch at tt, ff_cold and ss_hot but
+   at 0.19 at ss_cold, so a half-size dummy moves ss_cold 0.22% low. The dummies are
+   built at 0.3 (nfet 1.2/0.15 and pfet 1.8/0.35 a side), which leaves every corner
+   within 0.11% on the nominal runs. They sit in the second integrator and not in the
+   amplifier, because the first integrator has no chopper node and is not affected.
+
+.. list-table::
+   :header-rows: 1
+
+   * - a on the nominal run
+     - no dummy
+     - half size
+     - 0.3 (built)
+   * - tt
+     - 1.62962
+     - 1.62402
+     - 1.62631
+   * - ss_cold
+     - 1.62583
+     - 1.62136
+     - 1.62314
+   * - ss_hot
+     - 1.62852
+     - 1.62255
+     - 1.62492
+   * - ff_cold
+     - 1.62942
+     - 1.62431
+     - 1.62646
+
+The runs are base, e6_dummy_half and s_third_tt at tt, and c_plain_CORNER,
+c_dummy_CORNER and s_third_CORNER at the other corners, all under build/scratch. With
+the 0.3 dummies the second integrator's self-gain reads -1.0022 at tt and ff_cold,
+-0.9985 at ss_cold and -1.0003 at ss_hot.
+
+Over 20 seeds with the dummies the coefficient reads 1.6246 to 1.6293 at tt (run
+build/self_coef_tt) and 1.6246 to 1.6283 at ff_cold (run build/self_coef_ff_cold),
+against 1.6280 to 1.6326 and 1.6277 to 1.6313 before, from the schematic. Seed 10 at tt
+reads 1.6293 because its first clock after clear is still recovering, and fitted from
+the second clock it reads 1.6254. Seeds 1 and 2 read 1.6221 and 1.6242 at ss_cold (run
+build/self_coef_ss_cold) and 1.6243 and 1.6258 at ss_hot (run build/self_coef_ss_hot).
+Seed 2 at ss_cold fell into the common-mode cycle before and read normally here, but
+whether the dummies bear on that cycle was not examined. The dummies load the outputs
+slightly in the hold network, so the second amplifier's differential margin in
+ota2_loop falls from 56.10 to 55.88 deg at ff_cold and from 67.24 to 67.02 deg at
+ss_hot (runs build/self_ota2_CORNER against build/base_ota2_CORNER, schematic). Its
+common-mode margin moves by less than 0.13 deg and its gain not at all. The startup
+bench at ss_cold is ready after 9 clocks (run build/self_startup_ss_cold, schematic).
 
 The bench's reltol of 1e-3 adds about +0.03%, which the budget can carry, so the bench
 keeps it to save about 16% of its CPU time (82 s against 70 s a run at tt).
