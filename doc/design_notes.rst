@@ -863,6 +863,23 @@ Extracted first integrator in the models configuration
    ota1_loop at tt 61.5 deg (build/x3_loop_tt), and int1_gain holds at every corner in
    signoff/int1.toml.
 
+   ota1_loop was then run extracted at tt, ss_cold and ss_hot, and startup at ss_hot
+   (runs build/int_loop1_CORNER and build/int_startup_ss_hot). The hold-loop margin
+   reads 61.5, 57.1 and 67.6 deg and the common-mode margin 51.5, 50.8 and 51.1 deg.
+   The start-up is ready after 9 clocks. So of the first amplifier's margins only the
+   ff_cold one misses, and int1_settling and ota1_phase_margin stand on the pending list
+   with these figures.
+
+Hold-loop margin of the drawn block at ff_cold
+   Two changes were tried on scratch copies of the extracted netlist, with the
+   schematic changed to match, in ota1_loop at ff_cold. A longer compensation resistor
+   did not help. At 4.87, 5.5 and 6.3 um the margin reads 54.15, 54.16 and 53.58 deg, so
+   the zero already sits near its best place. A second stage of 56 fingers in place of
+   48 reads 55.29 deg, but its int1_step at ss_hot still misses the window, and the
+   scratch copy carries none of the wiring that the wider stage would add. Neither is
+   kept. The margin and the settling both need a faster first amplifier, which waits
+   for the next amplifier pass.
+
 Latch nets stopped ngspice
    With a 20 ps step the phase bench stopped with "timestep too small" at the first
    falling clock edge, and its operating point took 22 s of gmin stepping. The bench
