@@ -10,7 +10,8 @@ module lasso_notch_model (
     input  real        int1_dc_gain,
     input  real        int1_residual,
     input  real        int1_clip,
-    input  real        int1_noise_sigma,
+    input  real        int1_ktc_sigma,
+    input  real        int1_amplifier_sigma,
     input  real        int1_input_weight,
     input  real        int1_x2_weight,
     input  real        int1_own_weight,
@@ -22,7 +23,8 @@ module lasso_notch_model (
     input  real        int2_dc_gain,
     input  real        int2_residual,
     input  real        int2_clip,
-    input  real        int2_noise_sigma,
+    input  real        int2_ktc_sigma,
+    input  real        int2_amplifier_sigma,
     input  real        int2_input_weight,
     input  real        int2_x1_weight,
     input  real        int2_load_ratio,
@@ -40,6 +42,8 @@ module lasso_notch_model (
     real dac2_level;
     real charge1;
     real charge2;
+    real sigma1;
+    real sigma2;
     real noise1;
     real noise2;
 
@@ -56,11 +60,14 @@ module lasso_notch_model (
     assign charge1 = int1_input_weight * u - int1_x2_weight * x2 - int1_own_weight * x1 + dac1_level;
     assign charge2 = int2_input_weight * u + int2_x1_weight * x1 + dac2_level;
 
-    // Draw kT/C noise
+    // Draw kT/C and amplifier noise
+    // Both are white and independent, so one draw carries their summed variance.
+    assign sigma1 = $sqrt(int1_ktc_sigma ** 2 + int1_amplifier_sigma ** 2);
+    assign sigma2 = $sqrt(int2_ktc_sigma ** 2 + int2_amplifier_sigma ** 2);
     noise_source noise_int1 (.clock(clock), .reset(reset), .seed(2 * seed + 1),
-                             .sigma(int1_noise_sigma), .sample(noise1));
+                             .sigma(sigma1), .sample(noise1));
     noise_source noise_int2 (.clock(clock), .reset(reset), .seed(2 * seed + 2),
-                             .sigma(int2_noise_sigma), .sample(noise2));
+                             .sigma(sigma2), .sample(noise2));
 
     // Integrate
     // The second integrator is chopped, so its held state enters with a sign of -1.

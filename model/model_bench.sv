@@ -11,9 +11,9 @@ module model_bench (
     real u;
     longint seed;
 
-    real int1_dc_gain, int1_residual, int1_clip, int1_noise_sigma;
+    real int1_dc_gain, int1_residual, int1_clip, int1_ktc_sigma, int1_amplifier_sigma;
     real int1_input_weight, int1_x2_weight, int1_own_weight, int1_load_ratio;
-    real int2_dc_gain, int2_residual, int2_clip, int2_noise_sigma;
+    real int2_dc_gain, int2_residual, int2_clip, int2_ktc_sigma, int2_amplifier_sigma;
     real int2_input_weight, int2_x1_weight, int2_load_ratio;
     real int1_dac_weight [7];
     real int2_dac_weight [7];
@@ -42,7 +42,8 @@ module model_bench (
         int1_dc_gain = required("int1_dc_gain");
         int1_residual = required("int1_residual");
         int1_clip = required("int1_clip");
-        int1_noise_sigma = required("int1_noise_sigma");
+        int1_ktc_sigma = required("int1_ktc_sigma");
+        int1_amplifier_sigma = required("int1_amplifier_sigma");
         int1_input_weight = required("int1_input_weight");
         int1_x2_weight = required("int1_x2_weight");
         int1_own_weight = required("int1_own_weight");
@@ -50,7 +51,8 @@ module model_bench (
         int2_dc_gain = required("int2_dc_gain");
         int2_residual = required("int2_residual");
         int2_clip = required("int2_clip");
-        int2_noise_sigma = required("int2_noise_sigma");
+        int2_ktc_sigma = required("int2_ktc_sigma");
+        int2_amplifier_sigma = required("int2_amplifier_sigma");
         int2_input_weight = required("int2_input_weight");
         int2_x1_weight = required("int2_x1_weight");
         int2_load_ratio = required("int2_load_ratio");
