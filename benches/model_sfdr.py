@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import model_sndr  # noqa: E402
-from model_sndr import CPU_SECONDS, BenchError, build_model, children_cpu, model_parameters, run_model  # noqa: E402
+from model_sndr import BLOCK_LOGS, CPU_SECONDS, BenchError, build_model, children_cpu, model_parameters, run_model  # noqa: E402
 
 BENCH = "model_sfdr"
 LEVEL_DBFS = -6
@@ -37,14 +37,14 @@ def main():
           f"mismatch sample {sample or 'none'}, noise seed {seed}", flush=True)
 
     # Simulate the blocks of this sample
-    simulated, parameters = model_parameters(directory, vdd, temperature_k, bench=BENCH)
+    parameters = model_parameters(directory, vdd, temperature_k, bench=BENCH)
 
     # Run the model once
     binary = build_model(directory, bench=BENCH)
     sndr, sfdr = run_model(binary, parameters, LEVEL_DBFS, seed, directory, bench=BENCH)
 
     # Report the CPU time of each step
-    for name in ("model_amplifier.log", "model_capacitors.log", "model_comparators.log", "verilator.log", "compile.log"):
+    for name in BLOCK_LOGS:
         print(f"{BENCH}: {name[:-4]} took {CPU_SECONDS[name]:.1f} s of CPU")
     model_run = CPU_SECONDS[f"model_{LEVEL_DBFS:+.1f}dBFS.log"]
     print(f"{BENCH}: the model run took {model_run:.2f} s of CPU for "
@@ -54,11 +54,11 @@ def main():
 
     print(f"sfdr_dbc = {sfdr:.3f}")
     print(f"sndr_6dbfs_db = {sndr:.3f}")
-    print(f"int1_dac_spread_pct = {element_spread_pct(simulated, 'int1_dac_weight'):.4f}")
-    print(f"int2_dac_spread_pct = {element_spread_pct(simulated, 'int2_dac_weight'):.4f}")
-    offsets = [simulated[f"comparator_offset{k}"] for k in range(7)]
+    print(f"int1_dac_spread_pct = {element_spread_pct(parameters, 'int1_dac_weight'):.4f}")
+    print(f"int2_dac_spread_pct = {element_spread_pct(parameters, 'int2_dac_weight'):.4f}")
+    offsets = [parameters[f"comparator_offset{k}"] for k in range(7)]
     print(f"comparator_offset_max_steps = {max(abs(offset) for offset in offsets):.4f}")
-    print(f"int1_dc_gain_db = {20 * math.log10(simulated['int1_dc_gain']):.3f}")
+    print(f"int1_dc_gain_db = {20 * math.log10(parameters['int1_dc_gain']):.3f}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

@@ -8,6 +8,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -23,14 +25,20 @@ WARMUP_CLOCKS = 512
 TONE_BIN = 6569
 LEVELS_DBFS = [-20, -12, -9, -6, -4, -3, -2.5, -2, -1.5, -1, -0.5, 0]
 
-# Nominal values from the architecture's Levels and Budgets
+# Nominal values from the architecture's Levels
 STEP_AT_1V8 = 0.2
 INT1_REFERENCE_STEPS = 3.25
 INT2_REFERENCE_STEPS = 2.5
-INT1_PHASE2_FEEDBACK = 0.15
-INT2_PHASE2_FEEDBACK = 0.28
-LINEAR_SETTLING_S = 17e-9
-CLIP_VOLTS = 1.2
+
+# Output range
+# The range ends where the amplifier's incremental gain falls to a tenth of its gain
+# near zero. The triangle of benches/model_integrating.spice turns every 19 us, and
+# its rising and falling passes are read on a grid of 20 mV and averaged.
+RANGE_GAIN_FRACTION = 0.1
+RANGE_TURN_S = 19e-6
+RANGE_GRID_V = 0.02
+RANGE_ZERO_V = (0.1, 0.3)
+STEP_STEPS = 4
 
 # Comparator search
 # Each search strobe follows a first strobe one clock earlier, with the phase
@@ -46,7 +54,9 @@ COMPARATOR_MAX_STEP_S = 1e-9
 
 PATTERNS = {"u": "xcu{side}\\d+", "x": "xcx{side}\\d+", "r": "xcr{side}\\d+", "d": "xcd\\d{side}\\d*"}
 SOURCES = ["integrator.sv", "quantizer.sv", "dac.sv", "noise_source.sv", "lasso_notch_model.sv", "model_bench.sv"]
-ESTIMATES = {"int1_residual", "int2_residual", "int1_noise_sigma", "int2_noise_sigma"}
+ESTIMATES = {"int1_ktc_sigma", "int2_ktc_sigma", "int1_amplifier_sigma", "int2_amplifier_sigma"}
+BLOCK_LOGS = ("model_amplifier.log", "model_integrating.log", "model_step.log", "model_capacitors.log",
+              "model_comparators.log", "verilator.log", "compile.log")
 CPU_SECONDS = {}
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
@@ -75,7 +85,7 @@ def run(command, directory, log_name):
     return text
 
 
-def simulate(name, body, directory, bench="model_sndr"):
+def simulate(name, body, directory, bench="model_sndr", expected=()):
     """Run one ngspice deck with the corner's header and cells and return its printed figures."""
     deck = directory / f"{name}.sp"
     deck.write_text("\n".join([
@@ -95,6 +105,9 @@ def simulate(name, body, directory, bench="model_sndr"):
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
+    missing = [name for name in expected if name not in figures]
+    if missing:
+        raise BenchError(f"{name} printed no {', '.join(missing)}")
     return figures
 
 
@@ -244,14 +257,56 @@ def capacitor_parameters(figures, temperature_k, step_volts):
             total = sum(group(figures, block, PATTERNS[kind].format(side=side)) for kind in inputs)
             integrating = group(figures, block, f"xci{side}\\d+")
             variance += 2 * BOLTZMANN * temperature_k * total / integrating**2
-        parameters[f"{block}_noise_sigma"] = math.sqrt(variance) / step_volts
+        parameters[f"{block}_ktc_sigma"] = math.sqrt(variance) / step_volts
     return parameters
 
 
-def settling_residual(unity_hz, feedback):
-    """Estimate the phase 2 settling residual of a single-pole loop."""
-    time_constant = 1 / (2 * math.pi * feedback * unity_hz)
-    return math.exp(-LINEAR_SETTLING_S / time_constant)
+def output_range(time, output, error):
+    """Return the differential output, both signs, at which the incremental gain falls to a fraction."""
+    ranges = []
+    passes_of_sign = {1: ((0, RANGE_TURN_S), (RANGE_TURN_S, 3 * RANGE_TURN_S)),
+                      -1: ((RANGE_TURN_S, 3 * RANGE_TURN_S), (3 * RANGE_TURN_S, 4 * RANGE_TURN_S))}
+    for sign, spans in passes_of_sign.items():
+        # Average the rising and falling passes at each output level
+        # The slope term of the amplifier's input error changes sign between the passes.
+        reach = min(np.max(sign * output[(time >= start) & (time <= end)]) for start, end in spans)
+        if reach < 2 * RANGE_ZERO_V[1]:
+            raise BenchError(f"model_integrating: the output reached only {sign * reach:.3f} V")
+        levels = sign * np.arange(0, reach - RANGE_GRID_V, RANGE_GRID_V)
+        errors = []
+        for start, end in spans:
+            inside = (time >= start) & (time <= end)
+            order = np.argsort(output[inside])
+            errors.append(np.interp(levels, output[inside][order], error[inside][order]))
+        static = (errors[0] + errors[1]) / 2
+
+        # Take each gain over two grid steps
+        gain = np.abs((levels[2:] - levels[:-2]) / (static[2:] - static[:-2]))
+        middle = np.abs(levels[1:-1])
+        near_zero = gain[(middle >= RANGE_ZERO_V[0]) & (middle <= RANGE_ZERO_V[1])]
+        limit = RANGE_GAIN_FRACTION * np.median(near_zero)
+        below = np.nonzero((gain < limit) & (middle > RANGE_ZERO_V[1]))[0]
+        if below.size == 0:
+            raise BenchError(f"model_integrating: the gain stays above a tenth up to {sign * reach:.3f} V")
+
+        # Interpolate the crossing in log gain
+        k = below[0]
+        fraction = math.log(gain[k - 1] / limit) / math.log(gain[k - 1] / gain[k])
+        ranges.append(middle[k - 1] + fraction * (middle[k] - middle[k - 1]))
+    return min(ranges)
+
+
+def read_range(path):
+    """Return the output range of both amplifiers from the integrating deck's triangle."""
+    try:
+        columns = np.loadtxt(path)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"model_integrating: cannot read {path.name}: {error}") from None
+    if columns.ndim != 2 or columns.shape[1] != 8 or columns.shape[0] < 100:
+        raise BenchError(f"model_integrating: {path.name} holds {columns.shape} values, not 8 columns of a run")
+    time = columns[:, 0]
+    return {"first": output_range(time, columns[:, 1], columns[:, 3]),
+            "second": output_range(time, columns[:, 5], columns[:, 7])}
 
 
 def makefile_lists(text):
@@ -324,8 +379,24 @@ def model_parameters(directory, vdd, temperature_k, bench="model_sndr"):
     step_volts = STEP_AT_1V8 * vdd / 1.8
 
     # Simulate the amplifiers
-    amplifier = simulate("model_amplifier", f".include {ROOT / 'benches' / 'ota_alone.spice'}\n"
-                         f".include {ROOT / 'benches' / 'model_amplifier.spice'}", directory, bench)
+    gains = simulate("model_amplifier", f".include {ROOT / 'benches' / 'ota_alone.spice'}\n"
+                         f".include {ROOT / 'benches' / 'model_amplifier.spice'}", directory, bench,
+                         expected=("first_dc_gain", "second_dc_gain"))
+
+    # Simulate the amplifiers in their integrating phase
+    integrating = simulate("model_integrating", f".include {ROOT / 'benches' / 'ota_integrating.spice'}\n"
+                           f".include {ROOT / 'benches' / 'model_integrating.spice'}", directory, bench,
+                           expected=("first_noise_v", "second_noise_v"))
+    ranges = read_range(directory / "range.txt")
+
+    # Simulate a step into both integrators
+    step = simulate("model_step", f".include {ROOT / 'spice' / 'int2.spice'}\n"
+                    f".include {ROOT / 'benches' / 'model_step.spice'}", directory, bench,
+                    expected=("first_step_v", "second_step_v", "first_residual", "second_residual"))
+    for amplifier in ("first", "second"):
+        # Stop on a step that missed its size, because its residual would mean nothing
+        if abs(step[f"{amplifier}_step_v"] / (STEP_STEPS * step_volts) - 1) > 0.05:
+            raise BenchError(f"model_step: the {amplifier} integrator stepped by {step[f'{amplifier}_step_v']:.4f} V")
 
     # Simulate the capacitors
     blocks = {"int1": subcircuit_capacitors(os.environ["SIGNOFF_NETLIST"], "int1"),
@@ -339,27 +410,21 @@ def model_parameters(directory, vdd, temperature_k, bench="model_sndr"):
     # Collect the parameters
     simulated = capacitor_parameters(capacitors, temperature_k, step_volts)
     simulated.update(offsets)
-    try:
-        simulated["int1_dc_gain"] = amplifier["first_dc_gain"]
-        simulated["int2_dc_gain"] = amplifier["second_dc_gain"]
-        simulated["int1_residual"] = settling_residual(amplifier["first_unity_hz"], INT1_PHASE2_FEEDBACK)
-        simulated["int2_residual"] = settling_residual(amplifier["second_unity_hz"], INT2_PHASE2_FEEDBACK)
-    except KeyError as error:
-        raise BenchError(f"model_amplifier printed no {error}") from None
-    nominal = {"int1_clip": CLIP_VOLTS / step_volts * vdd / 1.8, "int2_clip": CLIP_VOLTS / step_volts * vdd / 1.8}
+    for block, amplifier in (("int1", "first"), ("int2", "second")):
+        simulated[f"{block}_dc_gain"] = gains[f"{amplifier}_dc_gain"]
+        simulated[f"{block}_clip"] = ranges[amplifier] / step_volts
+        simulated[f"{block}_residual"] = step[f"{amplifier}_residual"]
+        simulated[f"{block}_amplifier_sigma"] = integrating[f"{amplifier}_noise_v"] / step_volts
 
     # Record the parameters
     rows = [f"{name} {value:.9g} {'estimate' if name in ESTIMATES else 'simulated'}" for name, value in sorted(simulated.items())]
-    rows += [f"{name} {value:.9g} nominal" for name, value in sorted(nominal.items())]
     (directory / "parameters.txt").write_text("\n".join(rows) + "\n")
     for name, value in sorted(simulated.items()):
         source = "estimate from block simulation" if name in ESTIMATES else "block simulation"
         print(f"{bench}: parameter {name} {value:.6g} ({source})")
-    for name, value in sorted(nominal.items()):
-        print(f"{bench}: parameter {name} {value:.6g} (nominal, not simulated)")
-    print(f"{bench}: int1_residual and int2_residual are single-pole estimates from the unity-gain "
-          "frequency, and the noise sigmas are kT/C estimates without the amplifiers' noise")
-    return simulated, {**simulated, **nominal}
+    print(f"{bench}: the noise sigmas are estimates, kT/C from the capacitors and the amplifiers' "
+          "noise across C_I from .noise, each taken as white")
+    return simulated
 
 
 def main():
@@ -370,7 +435,7 @@ def main():
     # A run without mismatch has an empty seed, and its noise takes seed 1.
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     print(f"model_sndr: corner {corner}, {vdd} V, {temperature_k - 273.15:g} C, seed {seed}", flush=True)
-    simulated, parameters = model_parameters(directory, vdd, temperature_k)
+    parameters = model_parameters(directory, vdd, temperature_k)
 
     # Sweep the input level
     binary = build_model(directory)
@@ -378,7 +443,7 @@ def main():
     peak_level = max(sndr, key=sndr.get)
 
     # Report the CPU time of each step
-    for name in ("model_amplifier.log", "model_capacitors.log", "model_comparators.log", "verilator.log", "compile.log"):
+    for name in BLOCK_LOGS:
         print(f"model_sndr: {name[:-4]} took {CPU_SECONDS[name]:.1f} s of CPU")
     model_runs = sum(value for name, value in CPU_SECONDS.items() if name.startswith("model_") and "dBFS" in name)
     clocks = len(LEVELS_DBFS) * (CLOCKS + WARMUP_CLOCKS)
@@ -388,8 +453,11 @@ def main():
     print(f"model_sndr: peak at {peak_level:+.1f} dBFS")
     print(f"peak_sndr_db = {sndr[peak_level]:.3f}")
     print(f"sndr_6dbfs_db = {sndr[-6]:.3f}")
-    print(f"int1_dc_gain_db = {20 * math.log10(simulated['int1_dc_gain']):.3f}")
-    print(f"int2_dc_gain_db = {20 * math.log10(simulated['int2_dc_gain']):.3f}")
+    print(f"int1_dc_gain_db = {20 * math.log10(parameters['int1_dc_gain']):.3f}")
+    print(f"int2_dc_gain_db = {20 * math.log10(parameters['int2_dc_gain']):.3f}")
+    for block in ("int1", "int2"):
+        print(f"{block}_range_v = {parameters[f'{block}_clip'] * STEP_AT_1V8 * vdd / 1.8:.4f}")
+        print(f"{block}_residual = {parameters[f'{block}_residual']:.4e}")
     print(f"cpu_s = {cpu:.1f}")
     return 0
 

@@ -84,7 +84,7 @@ def strobe_shift(wave, vdd):
 def model_tone(directory, vdd):
     """Run the model on the same input with this corner's parameters and return its tone in dBFS."""
     temperature_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    _, parameters = model_sndr.model_parameters(directory, vdd, temperature_k, bench="modulator_tt")
+    parameters = model_sndr.model_parameters(directory, vdd, temperature_k, bench="modulator_tt")
     binary = model_sndr.build_model(directory, bench="modulator_tt")
 
     # Run the model over the transistor run's clocks, skipping as many codes
