@@ -395,8 +395,8 @@ def model_parameters(directory, vdd, temperature_k, bench="model_sndr"):
                     expected=("first_step_v", "second_step_v", "first_residual", "second_residual"))
     for amplifier in ("first", "second"):
         # Stop on a step far from its size, because its residual would mean nothing
-        # The amplifier's offset, gained by the load ratio, moves the step by up to about
-        # 7% in mismatch samples, so only a step off by a quarter stops the bench.
+        # The amplifier's offset, gained by the load ratio, moved the step by -8 to +13% in
+        # mismatch samples at ss_hot, so only a step off by a quarter stops the bench.
         if abs(step[f"{amplifier}_step_v"] / (STEP_STEPS * step_volts) - 1) > 0.25:
             raise BenchError(f"model_step: the {amplifier} integrator stepped by {step[f'{amplifier}_step_v']:.4f} V")
 
