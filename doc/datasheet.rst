@@ -200,10 +200,10 @@ A row marked open stands on signoff/pending with its reason.
      - met
    * - Peak SNDR in 160 kHz
      - at least 56 dB, stretch 60 dB
+     - 66.6 (ss_hot)
+     - 67.2
      - 67.6 (ff_cold)
-     - 69.7
-     - 69.7 (tt)
-     - model, parameters from schematic block runs, run build/final_sndr
+     - model, parameters from schematic block runs, run build/blocks_sndr
      - met, stretch met
    * - Model against transistors, 6.4 MHz tone from the same 160 clocks
      - at most 0.3 dB
@@ -214,10 +214,12 @@ A row marked open stands on signoff/pending with its reason.
      - met
    * - SFDR at -6 dBFS, 20 seeds
      - at least 60 dBc, stretch 66 dBc
-     - 68.72 (ss_hot, seed 2)
+     - 69.54 (tt)
      - 69.54 to 75.65
      - 75.92 (ss_cold)
-     - model, parameters from schematic block runs of each seed, run build/final_sfdr
+     - model, parameters from schematic block runs of each seed, runs build/final_sfdr
+       (tt, ss_cold, ff_cold) and build/blocks_sfdr_ss_hot (ss_hot, 69.93 to 74.85 with
+       the range, residual and amplifier noise from block decks)
      - met, stretch met
 
 The first integrator as drawn has no DRC error, matches its schematic in LVS and covers
@@ -238,7 +240,9 @@ The model's output spectrum at -6 dBFS and its SNDR against input level at each 
 are drawn by scripts/plots.py (``make plots``) from the model_sndr runs of ``signoff sim
 signoff/lasso_notch.toml model_sndr --corner tt,ss_cold,ss_hot,ff_cold`` in
 build/final_sndr, which take their parameters from schematic block simulations at each
-corner. The spectrum is read from the whole record of 16,384 codes.
+corner. They were drawn before the model took its output range, settling residual and
+amplifier noise from block decks, which lowered the peak SNDR by 0.05 to 2.5 dB
+(build/blocks_sndr). The spectrum is read from the whole record of 16,384 codes.
 
 .. image:: model_spectrum.png
 
@@ -288,10 +292,10 @@ density over the aliases of the notch gives the same figures within 0.05 dB.
      - 4kT/C over the oversampling ratio
 
 Both amplifiers together exceed their budget by about 4 dB at tt and 5 dB at ss_hot.
-The model's peak SNDR leaves this noise out. Added to the in-band noise at the model's
-peak, it would take about 1.1 dB from the peak SNDR at tt and 0.8 dB at ss_hot. The
-estimate leaves out the hold phase, in which each amplifier's output noise is sampled
-onto the capacitors that read its output.
+The model adds this noise to each integrator's state as a white sample a clock, with
+its sigma from the same .noise estimate in its own block deck. The estimate leaves out
+the hold phase, in which each amplifier's output noise is sampled onto the capacitors
+that read its output.
 
 Changes against the published design
 ------------------------------------
@@ -348,11 +352,10 @@ What this datasheet does not hold yet
 -------------------------------------
 
 The peak SNDR and SFDR figures come from runs of the model benches outside CI
-(build/final_sndr and build/final_sfdr), and the phase generator with one driver on each
+(build/blocks_sndr, build/final_sfdr and build/blocks_sfdr_ss_hot), and the phase generator with one driver on each
 phase line and its stock flow have not yet been through a clean CI run, so their
-figures are in the design notes and not here. The model's peak SNDR leaves out the
-amplifiers' noise and takes a nominal output clip, so it reads high near full scale
-(design note "Real-number model"). The peak is the highest of twelve input levels, and
-it moves by about a decibel when the comparator offsets move within their 0.6 mV
-reading, so the tt figure of 69.7 dB is a high draw and about 68 dB is the figure to
-expect. The open items stand on signoff/pending.
+figures are in the design notes and not here. The model's noise is an estimate from
+.noise and kT/C, and its settling residual is read for one step and applied to every
+step (design note "Real-number model"). The peak is the highest of twelve input
+levels, and it moves by about a decibel when the comparator offsets move within their
+0.6 mV reading. The open items stand on signoff/pending.

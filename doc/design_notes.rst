@@ -806,12 +806,12 @@ total of a CI run varies with it.
      - Icarus, 160 clocks (5 in reset)
      - under 1 s
    * - model_sndr
-     - block decks, then 12 model runs of 16,896 clocks
-     - 13.5 to 16.0 s of CPU, which the bench prints (build/final_sndr, two at a time)
+     - five block decks, then 12 model runs of 16,896 clocks
+     - 17.2 to 21.6 s of CPU, which the bench prints (build/blocks_sndr, two at a time)
    * - model_sfdr
-     - block decks, then one model run of 16,896 clocks
-     - 11.8 to 17.3 s of CPU, 19.1 CPU-minutes for the 80 runs (build/final_sfdr, two
-       at a time)
+     - five block decks, then one model run of 16,896 clocks
+     - 16.7 to 24.3 s of CPU at ss_hot, 6.65 CPU-minutes for its 20 runs against 4.40
+       before (build/blocks_sfdr_ss_hot and build/base_sfdr_ss_hot, two at a time)
 
 The clean CI run, four runs at a time, took 36 min 3 s and 130.5 CPU-minutes for both
 configurations, builds, tests and the planted faults included. An earlier clean run of
@@ -1380,6 +1380,9 @@ f0 + k fs and k fs - f0, which drops the white assumption.
      - -84.7
      - -84.1
 
+The model takes the same estimate from its own deck (see Real-number model) and adds it
+to each integrator's state as a white sample a clock.
+
 The compensation resistors (res_high_po) make noise in .noise. They carry 2.8% of the
 first amplifier's output noise power and 4.4% of the second's at tt, and the bench stops
 if they carry none. The figures come from
@@ -1447,7 +1450,7 @@ takes 512 clocks to settle and then writes 16,384 codes, so the tone in bin 6569
 coherent with the record.
 
 Where the parameters come from
-   The bench writes three short decks, each with the corner's header and cells.
+   The bench writes five short decks, each with the corner's header and cells.
 
    .. list-table::
       :header-rows: 1
@@ -1458,25 +1461,33 @@ Where the parameters come from
         - model_amplifier: each amplifier of the loop benches' amplifier-alone copy,
           .ac from its own operating point, worst gain at 10 Hz over 0 and ±0.4 V a
           side
+      * - int1_clip, int2_clip
+        - model_integrating: each amplifier in its integrating-phase network, the
+          differential output at which its incremental gain falls to a tenth of its
+          gain near zero (see Output range)
       * - int1_residual, int2_residual
-        - estimate from the same run's unity-gain frequency, a single pole with the
-          phase 2 feedback factors 0.15 and 0.28 over 17 ns of linear settling
+        - model_step: both integrators after clear, a step of 4 steps with every DAC
+          element switching, the share of the step that the charge on C_I still lacks
+          when phase 2e would open (see Settling residual)
+      * - int1_amplifier_sigma, int2_amplifier_sigma
+        - estimate from model_integrating: .noise of the voltage across C_I, 10 kHz to
+          10 GHz, taken as a white sample each clock
       * - capacitor weights, load ratios, DAC element weights
         - model_capacitors: every MIM unit of int1 (from the netlist) and int2 (from
           spice/int2.spice) on its own source at 1 MHz, with the nominal reference
           ratios 3.25 and 2.5 steps
-      * - int1_noise_sigma, int2_noise_sigma
+      * - int1_ktc_sigma, int2_ktc_sigma
         - kT/C estimate from the same capacitances, 4kT times the sum of the input
           capacitors over C_I squared, at the corner's temperature
       * - comparator_offset0 to 6
         - model_comparators: seven comparators on the ladder, each fed through 300 ohm
           and 0.6 pF, with each threshold found by a search to 0.6 mV
-      * - int1_clip, int2_clip
-        - nominal, 1.2 V differential
 
-   The noise is an estimate. It leaves out the amplifiers' sampled noise, because ngspice
-   has no periodic noise analysis. The comparators do not share one input here, so the
-   kick of the other six comparators on x1 is not in the offsets.
+   Each integrator adds one Gaussian draw a clock to its state, with the kT/C and the
+   amplifier sigma summed in power. Both noise figures are estimates, because ngspice
+   has no periodic noise analysis. The amplifier's figure leaves out the hold phase, as
+   benches/ota_noise.sp does. The comparators do not share one input here, so the kick
+   of the other six comparators on x1 is not in the offsets.
 
 Comparator search
    The comparator deck starts each comparator on a bracket of ±40 mV around its nominal
@@ -1555,6 +1566,137 @@ Results
    its 0.6 mV bracket read a peak of 67.6 to 68.5 dB and 61.7 to 63.1 dB at -6 dBFS.
    The tt peak of 69.7 dB is therefore a high draw, and about 68 dB is the figure to
    expect at tt.
+
+Output range
+   benches/model_integrating.spice holds each amplifier in the integrating-phase
+   network of benches/ota_noise.sp (shared as benches/ota_integrating.spice) and drives
+   its input with a triangle from 0 to -2.4 V, up to +2.4 V and back, turning every
+   19 us. The bench reads the output against the amplifier's differential input on a
+   20 mV grid, averages the rising and the falling pass, and takes the incremental gain
+   over two grid steps. The range of each sign ends where that gain first falls below
+   a tenth of its median between 0.1 and 0.3 V, interpolated in log gain, and the model
+   clips at the smaller of the two. A tenth was chosen because beyond it the gain is
+   gone within about 0.15 V, so the point marks the end of the output stage's
+   saturation closely. At tt both amplifiers reach 1.49 to 1.50 V, within 15 mV of a dc
+   sweep of the amplifier-alone copy outside the sign-off's compatibility mode (1.48 V).
+
+Settling residual
+   benches/model_step.spice starts both integrators in clear inside phase 1, releases
+   clear after 1.5 ns, samples the inputs with both states at zero and dumps a step of
+   4 steps (0.8 V at 1.8 V) into each in phase 2, with the DAC at code 7, the ladder
+   and the bias block, and each integrator loading the other. A unit of 150 fF on each
+   side of x1 stands for the flash, whose seven comparators in reset load it with
+   about 145 fF at tt. Phase 2 is held for three phase lengths. The bench reads the
+   voltage across C_I, which is the charge that the integrator keeps, before phase 2
+   rises, 27.5 ns after it rises (where the early phase would start to fall) and 55 ns
+   later, and the residual is the share of the step still missing at 27.5 ns. The model
+   applies it to every step, so slewing on larger steps is not in it.
+
+   The figure is not the int1_settling row. That row reads its band against x1 late in
+   the next phase 1, after phase 2e has frozen the charge. Here the charge goes on
+   moving after 27.5 ns with the output common mode, which recovers from the step with
+   a time constant of about 15 ns at tt, and this tail is most of the residual.
+
+Results with the clip, residual and amplifier noise from block decks
+   The runs were made with
+   ``signoff sim signoff/lasso_notch.toml model_sndr --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/blocks_sndr``
+   on the schematic, two at a time on a shared machine. The figures before come from
+   the same command at the commit before the block decks (build/base_sndr, and
+   build/base_sndr_tt for the CPU time at tt alone).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - int1 range, int2 range
+        - int1 residual, int2 residual
+        - Amplifier sigma, int1 and int2
+        - Peak SNDR, before
+        - SNDR at -6 dBFS, before
+        - CPU time, before
+      * - tt
+        - 1.497, 1.486 V
+        - 2.8e-4, 1.4e-4
+        - 0.0030, 0.0020 steps
+        - 67.2 dB, 69.7 dB
+        - 61.6 dB, 62.1 dB
+        - 18.8 s, 12.3 s
+      * - ss_cold
+        - 1.388, 1.382 V
+        - 5.3e-4, 1.7e-4
+        - 0.0027, 0.0017 steps
+        - 67.3 dB, 68.7 dB
+        - 62.3 dB, 62.4 dB
+        - 21.6 s, 13.8 s
+      * - ss_hot
+        - 1.362, 1.359 V
+        - 1.2e-3, 3.7e-4
+        - 0.0033, 0.0021 steps
+        - 66.6 dB, 68.0 dB
+        - 60.6 dB, 62.2 dB
+        - 17.2 s, 14.0 s
+      * - ff_cold
+        - 1.612, 1.598 V
+        - 1.3e-4, 8.1e-5
+        - 0.0026, 0.0018 steps
+        - 67.6 dB, 67.6 dB
+        - 61.8 dB, 62.9 dB
+        - 18.0 s, 14.8 s
+
+   Before, the model clipped at 1.2 V, its residuals were single-pole estimates of
+   2.2e-5 and 1.1e-8 at tt, and its noise was kT/C alone (0.0024 and 0.0015 steps at
+   tt). The amplifiers' noise raises each integrator's noise sigma by a factor of 1.6
+   to 1.8, which takes 0.5 to 2.5 dB from the peak. The wider clip changes nothing
+   below full scale, because x1 peaks at 4.8 steps at 0 dBFS.
+
+   The new decks cost 1.7 to 2.5 s (model_integrating) and 2.6 to 5.2 s (model_step) a
+   run, and the amplifier deck is unchanged at 1.8 to 2.2 s. A run now takes 17.2 to
+   21.6 s, about 5 s more than before, so the 84 model runs grow by about 7 CPU-minutes.
+
+   At ss_hot the 20 model_sfdr samples read an SFDR of 69.93 to 74.85 dBc (worst seed
+   19) against 68.72 to 75.35 dBc before, from
+   ``signoff sim signoff/lasso_notch.toml model_sfdr --corner ss_hot -j 2`` into
+   build/blocks_sfdr_ss_hot and, on a copy of the commit before, build/base_sfdr_ss_hot.
+   Their mean CPU time rose from 13.2 to 20.0 s a run, of which the step deck took 4.2 s
+   and the integrating deck 2.5 s, and the longest took 24.3 s. On a loaded machine the
+   84 model runs therefore grow by 7 to 9.5 CPU-minutes.
+
+Output range from a dc sweep
+   The first range deck swept the servo of the amplifier-alone copy with .dc from 0 to
+   ±2 V. Under the HSPICE compatibility mode that sign-off's start-up file sets
+   (ngbehavior=hsa), every point of the sweep missed convergence from the point before
+   and fell back on gmin stepping, even at 1 mV steps, so the four sweeps took 85 to
+   96 s. The same deck without the mode took 0.8 s. Options (itl2, gmin, sparse, noopiter)
+   and resetting the mode in the control block did not help. The range now comes from
+   the transient above.
+
+Output range from one pass of a fast triangle
+   A triangle turning every 1.9 us read the gain at 0.8 V 20% low on the rising pass
+   and 60% high on the falling one. The ramp was faster than the amplifier's dominant
+   pole, so the input error was mostly the slope term. A ten times slower triangle and
+   the average of both passes brought the gain within 5 to 15% of the dc sweep and the
+   range within 15 mV, in 1.7 to 2.5 s. A time step of 200 ns in place of 100 ns moved
+   one range by 40 mV.
+
+Flash in the step deck
+   A first version of the step deck, which read x1 itself, carried the flash on x1 with
+   its strobe held low. It took 9.6 s at tt and read a residual of 2.86e-4. With 100 fF
+   units in place of the flash it took 4.0 s and read 2.88e-4, so the deck keeps units,
+   sized to the flash's 145 fF.
+
+Step check in mismatch samples
+   The bench stops when a step misses its 4 steps, because a residual of a broken step
+   would mean nothing. With a limit of 5%, 7 of the 20 model_sfdr samples at ss_hot
+   stopped (build/blocks_sfdr_ss_hot_first), with steps of -8 to +13%. The amplifier's
+   input offset sits on the summing nodes when phase 2 connects the top plates, so it
+   adds the load ratio times the offset to each step. The limit is now 25%. The
+   residual of such a sample is a share of the step that includes this offset.
+
+Gain deck with one frequency
+   The amplifier deck no longer needs the unity-gain frequency. With its sweep cut to
+   ``ac lin`` at 10 Hz, and again at 10 and 20 Hz, every ``v(...)[0]`` failed with
+   "indexing a scalar" and the run stopped. The cause was not found. The deck keeps its
+   sweep from 10 Hz to 3 GHz, which costs 0.02 s.
 
 Agreement with the transistors
    modulator_tt runs the model after its transistor run, with parameters from the same
@@ -1647,6 +1789,9 @@ Planted fault in the second integrator
    53.08, 52.69, 53.11 and 52.84 dB at tt, ss_cold, ss_hot and ff_cold
    (build/fault_int2_sndr). signoff reruns the row at every corner for the fault, which
    costs four model_sndr runs, 12.3 to 13.8 s each, about 1 CPU-minute.
+   With the range, residual and amplifier noise from block decks, a patched copy made
+   with ``git archive`` read 53.25 dB at tt in 16.7 s (build/fault_int2_blocks_tt), so
+   the fault still fails the row.
 
 Seed missing at the nominal corner
    The first run stopped on an empty SIGNOFF_SEED, which a run without mismatch leaves
