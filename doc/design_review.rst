@@ -86,8 +86,9 @@ keeps each failing case, its severity, the fix, and the test or run that now cov
        every INT1 row runs on the extracted netlist, and an analog configuration adds
        DRC, LVS and one row.
      - ``signoff/int1.toml`` checks the drawn INT1 with DRC and LVS and runs the
-       ``int1_own_gain`` row on its extracted netlist. The models configuration still
-       simulates INT1's schematic, which is on the pending list with its reason.
+       ``int1_own_gain`` row on its extracted netlist. The models configuration lists
+       INT1 with its layout and the same merged extraction, so every bench that holds
+       INT1 simulates the drawn block.
    * - 10
      - Chopping inverts every input of INT2. Wired with the equation's signs, the loop
        has eigenvalues -0.17 and -1.45 and no notch.
@@ -152,10 +153,14 @@ CI-time amendment to the plan added the rows A1 to A5.
    * - L4
      - The coefficient centred at +0.10% at tt and read up to +0.41% at ff_cold.
      - serious
-     - The main cause was found: the second integrator's top-plate chopper conducted on
-       both halves while chop moved. Its halves now have non-overlapping lines from the
-       phase generator. About +0.2% remains at tt from a second-integrator self-gain of
-       -1.005 whose cause is not found.
+     - The first cause was the second integrator's top-plate chopper, which conducted
+       on both halves while chop moved. Its halves now have non-overlapping lines from
+       the phase generator. The second cause was the second amplifier's common-mode
+       sense switch, whose channel charge kicked the outputs apart by a part of x2 just
+       before the chopper's leaving half opened, for a self-gain of -1.0056. Dummies on
+       the complement lines take most of that charge back (design notes "Second
+       integrator gained through its common-mode sense" and "Dummies on the sense
+       switches").
      - ``resonator_coefficient`` row; ``chopper_nonoverlap`` and the other chopper rows
        of the ``phases`` bench; the note on the systematic error in
        ``doc/design_notes.rst``.
