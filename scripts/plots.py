@@ -20,13 +20,18 @@ from lasso_notch.files import code_levels, read_codes  # noqa: E402
 from lasso_notch.files import read_table  # noqa: E402
 
 
-def spectrum_plot(codes_path, output):
-    """Output spectrum of the typical 160-clock run."""
+def code_spectrum(codes_path):
+    """Return the frequencies, the Hann-windowed amplitude spectrum and the length of a code record."""
     levels = code_levels(read_codes(codes_path))
     count = len(levels)
     window = np.hanning(count)
     spectrum = np.abs(np.fft.rfft((levels - levels.mean()) * window)) / (np.sum(window) / 2)
-    frequency = np.arange(len(spectrum)) * SAMPLE_RATE_HZ / count
+    return np.arange(len(spectrum)) * SAMPLE_RATE_HZ / count, spectrum, count
+
+
+def spectrum_plot(codes_path, output):
+    """Output spectrum of the typical 160-clock run."""
+    frequency, spectrum, count = code_spectrum(codes_path)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     axes.plot(frequency / 1e6, 20 * np.log10(np.maximum(spectrum, 1e-9) / 3.5), color="tab:blue")
     axes.axvline(NOTCH_HZ / 1e6, color="tab:red", linestyle=":", label="NTF zero, 6.415 MHz")
@@ -108,7 +113,7 @@ def coefficient_plot(folder, output):
     print(f"plots: wrote {output}")
 
 
-MODEL_SOURCE = "model with parameters from schematic block simulations"
+MODEL_SOURCE = "model with parameters from block simulations, INT1 extracted"
 MODEL_LINE = re.compile(r"^model_sndr: ([+-]\d+\.\d) dBFS, SNDR (\S+) dB")
 
 
@@ -123,11 +128,7 @@ def model_levels():
 
 def model_spectrum_plot(codes_path, output):
     """Output spectrum of the model at -6 dBFS, whole record and around the notch."""
-    levels = code_levels(read_codes(codes_path))
-    count = len(levels)
-    window = np.hanning(count)
-    spectrum = np.abs(np.fft.rfft((levels - levels.mean()) * window)) / (np.sum(window) / 2)
-    frequency = np.arange(len(spectrum)) * SAMPLE_RATE_HZ / count
+    frequency, spectrum, count = code_spectrum(codes_path)
     level = 20 * np.log10(np.maximum(spectrum, 1e-12) / FULL_SCALE_STEPS)
     figure, (whole, zoom) = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=True)
 
