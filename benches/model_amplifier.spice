@@ -1,4 +1,4 @@
-* Amplifier gain for the model
+* Amplifier gain and bandwidth for the model
 
 * The including deck loads the corner's models, the ota cell and benches/ota_alone.spice.
 * Each copy is the amplifier of ota_loop's amplifier-alone bench: the summing nodes at
@@ -42,7 +42,31 @@ foreach amplifier first second
   let {$amplifier}_dc_gain = min(gain_negative, min(gain_middle, gain_positive))
 end
 
+* Find the unity-gain frequency at the middle swing
+let frequencies = real(frequency)
+foreach amplifier first second
+  let magnitude = abs(v(x{$amplifier}_middle.out_p) - v(x{$amplifier}_middle.out_n))
+  let k = 1
+  let found = 0
+  while k < length(frequencies)
+    if found = 0
+      if magnitude[k] < 1
+        let fraction = ln(magnitude[k-1]) / (ln(magnitude[k-1]) - ln(magnitude[k]))
+        let {$amplifier}_unity_hz = frequencies[k-1] * exp(fraction * ln(frequencies[k] / frequencies[k-1]))
+        let found = 1
+      end
+    end
+    let k = k + 1
+  end
+  if found = 0
+    echo "model_amplifier: the $amplifier amplifier has no unity-gain frequency below 3 GHz"
+    quit 1
+  end
+end
+
 echo "first_dc_gain = $&first_dc_gain"
 echo "second_dc_gain = $&second_dc_gain"
+echo "first_unity_hz = $&first_unity_hz"
+echo "second_unity_hz = $&second_unity_hz"
 quit 0
 .endc

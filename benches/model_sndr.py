@@ -38,7 +38,14 @@ RANGE_GAIN_FRACTION = 0.1
 RANGE_TURN_S = 19e-6
 RANGE_GRID_V = 0.02
 RANGE_ZERO_V = (0.1, 0.3)
-STEP_STEPS = 4
+
+# Settling estimate
+# A step deck on the drawn first integrator has no operating point that ngspice reaches
+# for some mismatch samples at ss_cold, so the residual is a single-pole estimate from
+# the amplifier's unity-gain frequency and the integrators' phase-2 feedback factors.
+INT1_PHASE2_FEEDBACK = 0.15
+INT2_PHASE2_FEEDBACK = 0.28
+LINEAR_SETTLING_S = 17e-9
 
 # Comparator search
 # Each search strobe follows a first strobe one clock earlier, with the phase
@@ -58,8 +65,9 @@ PLATES = {("suma", "fbp"): "ip", ("sumb", "fbn"): "in",
           **{(f"top{side}", f"{kind}{side}"): f"{kind}{side}"
              for side in "pn" for kind in ["u", "x", "r"] + [f"d{k}" for k in range(7)]}}
 SOURCES = ["integrator.sv", "quantizer.sv", "dac.sv", "noise_source.sv", "lasso_notch_model.sv", "model_bench.sv"]
-ESTIMATES = {"int1_ktc_sigma", "int2_ktc_sigma", "int1_amplifier_sigma", "int2_amplifier_sigma"}
-BLOCK_LOGS = ("model_amplifier.log", "model_integrating.log", "model_step.log", "model_capacitors.log",
+ESTIMATES = {"int1_ktc_sigma", "int2_ktc_sigma", "int1_amplifier_sigma", "int2_amplifier_sigma",
+             "int1_residual", "int2_residual"}
+BLOCK_LOGS = ("model_amplifier.log", "model_integrating.log", "model_capacitors.log",
               "model_comparators.log", "verilator.log", "compile.log")
 CPU_SECONDS = {}
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -276,6 +284,12 @@ def capacitor_parameters(figures, temperature_k, step_volts):
     return parameters
 
 
+def settling_residual(unity_hz, feedback):
+    """Estimate the phase 2 settling residual of a single-pole loop."""
+    time_constant = 1 / (2 * math.pi * feedback * unity_hz)
+    return math.exp(-LINEAR_SETTLING_S / time_constant)
+
+
 def output_range(time, output, error):
     """Return the differential output, both signs, at which the incremental gain falls to a fraction."""
     ranges = []
@@ -396,24 +410,13 @@ def model_parameters(directory, vdd, temperature_k, bench="model_sndr"):
     # Simulate the amplifiers
     gains = simulate("model_amplifier", f".include {ROOT / 'benches' / 'ota_alone.spice'}\n"
                          f".include {ROOT / 'benches' / 'model_amplifier.spice'}", directory, bench,
-                         expected=("first_dc_gain", "second_dc_gain"))
+                         expected=("first_dc_gain", "second_dc_gain", "first_unity_hz", "second_unity_hz"))
 
     # Simulate the amplifiers in their integrating phase
     integrating = simulate("model_integrating", f".include {ROOT / 'benches' / 'ota_integrating.spice'}\n"
                            f".include {ROOT / 'benches' / 'model_integrating.spice'}", directory, bench,
                            expected=("first_noise_v", "second_noise_v"))
     ranges = read_range(directory / "range.txt")
-
-    # Simulate a step into both integrators
-    step = simulate("model_step", f".include {ROOT / 'spice' / 'int2.spice'}\n"
-                    f".include {ROOT / 'benches' / 'model_step.spice'}", directory, bench,
-                    expected=("first_step_v", "second_step_v", "first_residual", "second_residual"))
-    for amplifier in ("first", "second"):
-        # Stop on a step far from its size, because its residual would mean nothing
-        # The amplifier's offset, gained by the load ratio, moved the step by -8 to +13% in
-        # mismatch samples at ss_hot, so only a step off by a quarter stops the bench.
-        if abs(step[f"{amplifier}_step_v"] / (STEP_STEPS * step_volts) - 1) > 0.25:
-            raise BenchError(f"model_step: the {amplifier} integrator stepped by {step[f'{amplifier}_step_v']:.4f} V")
 
     # Simulate the capacitors
     blocks = {"int1": subcircuit_capacitors(os.environ["SIGNOFF_NETLIST"], "int1"),
@@ -427,10 +430,10 @@ def model_parameters(directory, vdd, temperature_k, bench="model_sndr"):
     # Collect the parameters
     simulated = capacitor_parameters(capacitors, temperature_k, step_volts)
     simulated.update(offsets)
-    for block, amplifier in (("int1", "first"), ("int2", "second")):
+    for block, amplifier, feedback in (("int1", "first", INT1_PHASE2_FEEDBACK), ("int2", "second", INT2_PHASE2_FEEDBACK)):
         simulated[f"{block}_dc_gain"] = gains[f"{amplifier}_dc_gain"]
         simulated[f"{block}_clip"] = ranges[amplifier] / step_volts
-        simulated[f"{block}_residual"] = step[f"{amplifier}_residual"]
+        simulated[f"{block}_residual"] = settling_residual(gains[f"{amplifier}_unity_hz"], feedback)
         simulated[f"{block}_amplifier_sigma"] = integrating[f"{amplifier}_noise_v"] / step_volts
 
     # Record the parameters
@@ -440,7 +443,8 @@ def model_parameters(directory, vdd, temperature_k, bench="model_sndr"):
         source = "estimate from block simulation" if name in ESTIMATES else "block simulation"
         print(f"{bench}: parameter {name} {value:.6g} ({source})")
     print(f"{bench}: the noise sigmas are estimates, kT/C from the capacitors and the amplifiers' "
-          "noise across C_I from .noise, each taken as white")
+          "noise across C_I from .noise, each taken as white, and the residuals are single-pole "
+          "estimates from the unity-gain frequency")
     return simulated
 
 

@@ -1948,9 +1948,9 @@ Where the parameters come from
           differential output at which its incremental gain falls to a tenth of its
           gain near zero (see Output range)
       * - int1_residual, int2_residual
-        - model_step: both integrators after clear, a step of 4 steps with every DAC
-          element switching, the share of the step that the charge on C_I still lacks
-          when phase 2e would open (see Settling residual)
+        - estimate from model_amplifier: a single-pole loop with the amplifier's
+          unity-gain frequency at the middle swing and the phase-2 feedback factors
+          0.15 and 0.28, after 17 ns of linear settling (see Settling residual)
       * - int1_amplifier_sigma, int2_amplifier_sigma
         - estimate from model_integrating: .noise of the voltage across C_I, 10 kHz to
           10 GHz, taken as a white sample each clock
@@ -2063,21 +2063,20 @@ Output range
    sweep of the amplifier-alone copy outside the sign-off's compatibility mode (1.48 V).
 
 Settling residual
-   benches/model_step.spice starts both integrators in clear inside phase 1, releases
-   clear after 1.5 ns, samples the inputs with both states at zero and dumps a step of
-   4 steps (0.8 V at 1.8 V) into each in phase 2, with the DAC at code 7, the ladder
-   and the bias block, and each integrator loading the other. A unit of 150 fF on each
-   side of x1 stands for the flash, whose seven comparators in reset load it with
-   about 145 fF at tt. Phase 2 is held for three phase lengths. The bench reads the
-   voltage across C_I, which is the charge that the integrator keeps, before phase 2
-   rises, 27.5 ns after it rises (where the early phase would start to fall) and 55 ns
-   later, and the residual is the share of the step still missing at 27.5 ns. The model
-   applies it to every step, so slewing on larger steps is not in it.
-
-   The figure is not the int1_settling row. That row reads its band against x1 late in
-   the next phase 1, after phase 2e has frozen the charge. Here the charge goes on
-   moving after 27.5 ns with the output common mode, which recovers from the step with
-   a time constant of about 15 ns at tt, and this tail is most of the residual.
+   A step deck (benches/model_step.spice) read each integrator's residual when phase 2e
+   would open. It started both integrators in clear inside phase 1, dumped a step of 4
+   steps into each with every DAC element switching, and read the voltage across C_I.
+   On the schematic it read 2.8e-4 and 1.4e-4 at tt, mostly a slow common-mode tail of
+   about 15 ns, and cost 2.6 to 5.2 s a run. With the drawn first integrator in the
+   models configuration, 7 of the 20 model_sfdr samples at ss_cold stopped because
+   the deck had no operating point (run build/int_sfdr_ss_cold). Dynamic gmin, true
+   gmin and source stepping all failed, as in the note "Extracted first integrator
+   without an operating point". An rshunt of 1e10 or 1e12 ohm did not help, and the
+   transient search with a supply ramp of 100 or 200 ns reached a state in which the
+   steps read 0.08 and 0.80 V against 0.77 V (scratch runs build/stepop). The deck was
+   therefore taken out, and the residual is again the single-pole estimate. The
+   estimate reads 2.2e-5 and 1.1e-8 at tt, far below what the deck read, so the model
+   leaves out most of the settling error.
 
 Results with the clip, residual and amplifier noise from block decks
    The runs were made with
@@ -2131,8 +2130,9 @@ Results with the clip, residual and amplifier noise from block decks
    to 1.8, which takes 0.5 to 2.5 dB from the peak. The wider clip changes nothing
    below full scale, because x1 peaks at 4.8 steps at 0 dBFS.
 
-   The new decks cost 1.7 to 2.5 s (model_integrating) and 2.6 to 5.2 s (model_step) a
-   run, and the amplifier deck is unchanged at 1.8 to 2.2 s. A run now takes 17.2 to
+   These runs still had the step deck. The new decks cost 1.7 to 2.5 s
+   (model_integrating) and 2.6 to 5.2 s (model_step) a run, and the amplifier deck is
+   unchanged at 1.8 to 2.2 s. A run now takes 17.2 to
    21.6 s, about 5 s more than before, so the 84 model runs grow by about 7 CPU-minutes.
 
    At ss_hot the 20 model_sfdr samples read an SFDR of 69.93 to 74.85 dBc (worst seed
@@ -2159,26 +2159,6 @@ Output range from one pass of a fast triangle
    the average of both passes brought the gain within 5 to 15% of the dc sweep and the
    range within 15 mV, in 1.7 to 2.5 s. A time step of 200 ns in place of 100 ns moved
    one range by 40 mV.
-
-Flash in the step deck
-   A first version of the step deck, which read x1 itself, carried the flash on x1 with
-   its strobe held low. It took 9.6 s at tt and read a residual of 2.86e-4. With 100 fF
-   units in place of the flash it took 4.0 s and read 2.88e-4, so the deck keeps units,
-   sized to the flash's 145 fF.
-
-Step check in mismatch samples
-   The bench stops when a step misses its 4 steps, because a residual of a broken step
-   would mean nothing. With a limit of 5%, 7 of the 20 model_sfdr samples at ss_hot
-   stopped (build/blocks_sfdr_ss_hot_first), with steps of -8 to +13%. The amplifier's
-   input offset sits on the summing nodes when phase 2 connects the top plates, so it
-   adds the load ratio times the offset to each step. The limit is now 25%. The
-   residual of such a sample is a share of the step that includes this offset.
-
-Gain deck with one frequency
-   The amplifier deck no longer needs the unity-gain frequency. With its sweep cut to
-   ``ac lin`` at 10 Hz, and again at 10 and 20 Hz, every ``v(...)[0]`` failed with
-   "indexing a scalar" and the run stopped. The cause was not found. The deck keeps its
-   sweep from 10 Hz to 3 GHz, which costs 0.02 s.
 
 Agreement with the transistors
    modulator_tt runs the model after its transistor run, with parameters from the same
