@@ -19,7 +19,10 @@ ibias vdd ibias 10u
 rbias vdd ibias 10meg
 
 * Clock and reset with real edges
-vclk clks 0 pulse(0 {vdd} 0 0.3n 0.3n {tclk/2 - 0.3n} {tclk})
+* Start the clock high, so the operating point falls inside phase 1 with clear asserted,
+* where every switched-capacitor node has a dc path. Started low, it fell in phase 2,
+* and on the drawn first integrator the tt run needed ngspice's transient search.
+vclk clks 0 pulse({vdd} 0 {tclk/2} 0.3n 0.3n {tclk/2 - 0.3n} {tclk})
 rclk clks clk 100
 vrst rsts 0 pwl(0 0 {2*tclk + 10n} 0 {2*tclk + 10.3n} {vdd})
 rrst rsts rst_n 1k

@@ -870,6 +870,27 @@ Extracted first integrator in the models configuration
    ff_cold one misses, and int1_settling and ota1_phase_margin stand on the pending list
    with these figures.
 
+Whole-circuit operating point on the drawn first integrator
+   The first clean CI run with the drawn INT1 in the models configuration failed at tt.
+   modulator and modulator_tt found no operating point: dynamic gmin, true gmin and
+   source stepping failed, and the transient search stopped with "timestep too small"
+   at node clk. The same decks had converged through the transient search in a local
+   run the hour before. The two extractions held the same devices and the same 1,561
+   capacitors, but Magic had written the capacitors in another order, and the element
+   order steers ngspice's search. The whole-circuit benches also started the clock
+   low, so their operating point fell in phase 2 with clear asserted.
+
+   scripts/merge_fingers.py now sorts the capacitors by their nets and renames them,
+   so every extraction of the same layout gives the same netlist (tested in
+   tests/test_merge_fingers.py), and benches/modulator.sp starts the clock high, so the
+   operating point falls inside phase 1 as in the other transient benches. After the
+   change the modulator bench at tt reached its operating point by dynamic gmin
+   stepping alone (run build/fix_mod_tt).
+
+   Every bench that holds INT1 still includes spice/int1.spice after the sign-off's
+   cells, so ngspice warns that it ignores a second definition of int1 and simulates
+   the extracted one, which comes first.
+
 Hold-loop margin of the drawn block at ff_cold
    Two changes were tried on scratch copies of the extracted netlist, with the
    schematic changed to match, in ota1_loop at ff_cold. A longer compensation resistor

@@ -148,8 +148,12 @@ CI-time amendment to the plan added the rows A1 to A5.
    * - L3
      - INT1 settled in 26.8 ns at ss_cold against the 25 ns limit.
      - serious
-     - More current in OTA1, within the 10 mW limit.
-     - ``int1_settling`` row (``int1_step`` bench).
+     - More current in OTA1, within the 10 mW limit. The schematic then settled in 22.6
+       and 24.1 ns at ss_cold and ss_hot, but the drawn block, whose wiring loads the
+       first amplifier, still reaches its band near 28 ns at both, so the row stands on
+       the pending list. One layout pass that lightened the feedback sides and summing
+       nodes gained about 1 ns.
+     - ``int1_settling`` row (``int1_step`` bench), run on the extracted INT1.
    * - L4
      - The coefficient centred at +0.10% at tt and read up to +0.41% at ff_cold.
      - serious

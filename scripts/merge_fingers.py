@@ -93,7 +93,30 @@ def merge(text):
         multiplier = f" m={count}" if count > 1 else ""
         lines.append(f"{group['name']} {group['drain']} {gate} {group['source']} {body} {model} "
                      f"{junctions} w={width} l={length}{multiplier}")
-    return "\n".join(lines) + "\n", fingers, len(groups)
+    return "\n".join(sorted_capacitors(lines)) + "\n", fingers, len(groups)
+
+
+def sorted_capacitors(lines):
+    """Return the lines with the parasitic capacitors sorted by their nets and renamed in order.
+
+    Magic writes the parasitic capacitors in an order that changes from run to run, and
+    the element order steers ngspice's operating-point search, so a run could converge
+    on one extraction and fail on the next. Sorted, the netlist is the same every time.
+    """
+    capacitors = []
+    for line in lines:
+        element, _, comment = line.partition("$")
+        fields = element.split()
+        if fields and fields[0][0] in "Cc":
+            if len(fields) != 4:
+                raise NetlistError(f"unreadable capacitor: {line}")
+            capacitors.append((tuple(sorted(fields[1:3])), fields[3], f" ${comment}" if comment else ""))
+    if not capacitors:
+        return lines
+    first = next(i for i, line in enumerate(lines) if line.startswith(("C", "c")))
+    kept = [line for line in lines if not line.startswith(("C", "c"))]
+    block = [f"C{k} {a} {b} {value}{comment}" for k, ((a, b), value, comment) in enumerate(sorted(capacitors))]
+    return kept[:first] + block + kept[first:]
 
 
 def main(argv=None):

@@ -60,3 +60,13 @@ def test_garbled_and_empty_netlists_fail(tmp_path):
     empty.write_text("* nothing\nC0 a b 1f\n")
     assert merge_fingers.main([str(empty), str(tmp_path / "out.spice")]) == 1
     assert merge_fingers.main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+def test_capacitor_order_is_fixed():
+    """Two extractions that list the same capacitors in other orders give one netlist."""
+    first = "* test\n\n.subckt cell a b vss\nC0 b a 2f\nC1 a vss 1f $ **FLOATING\n.ends\n"
+    second = "* test\n\n.subckt cell a b vss\nC7 vss a 1f $ **FLOATING\nC3 a b 2f\n.ends\n"
+    assert merge_fingers.sorted_capacitors(first.splitlines()) == merge_fingers.sorted_capacitors(second.splitlines())
+    lines = merge_fingers.sorted_capacitors(first.splitlines())
+    assert lines[2].startswith(".subckt")
+    assert lines[3:5] == ["C0 a b 2f", "C1 a vss 1f $ **FLOATING"]
