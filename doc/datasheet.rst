@@ -89,13 +89,13 @@ Results
 -------
 
 The figures come from the clean-clone CI run that the README describes, through
-``signoff run signoff/lasso_notch.toml`` (schematic netlists, and the model with
-parameters from schematic block runs) and ``signoff run signoff/int1.toml`` for the
-extracted first integrator. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C),
-ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Minimum and maximum are over the
-corners a row names, and over 20 mismatch seeds where it is sampled. The peak SNDR and
-the SFDR come from the model, in ``signoff sim`` runs of its benches that the rows name.
-A row marked open stands on signoff/pending with its reason.
+``signoff run signoff/lasso_notch.toml`` and ``signoff run signoff/int1.toml``. In both,
+the first integrator is its merged Magic extraction, capacitance only, and the other
+blocks are schematics. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot
+(1.71 V, 85 C) and ff_cold (1.89 V, -40 C). Minimum and maximum are over the corners a
+row names, and over 20 mismatch seeds where it is sampled. The peak SNDR and the SFDR
+come from the model, whose parameters come from block runs on the same netlists. A row
+marked open stands on signoff/pending with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -109,79 +109,79 @@ A row marked open stands on signoff/pending with its reason.
      - Status
    * - Resonator coefficient, 20 seeds
      - 1.620125 to 1.629875
-     - 0.0066 (ss_cold, seed 2)
-     - 1.6280 to 1.6326
-     - 1.6326 (tt)
-     - schematic
-     - open, 13 of 80 runs miss
+     - 0.6248 (ss_cold, seed 17)
+     - 1.6244 to 1.6317
+     - 1.6317 (tt, seed 14)
+     - extracted INT1
+     - open, 7 of 80 runs miss
    * - First amplifier's differential margin
      - at least 55 deg
-     - 57.6 (ff_cold)
-     - 64.9
-     - 71.8 (ss_hot)
-     - schematic
-     - met
+     - 54.2 (ff_cold)
+     - 61.5
+     - 67.6 (ss_hot)
+     - extracted INT1
+     - open
    * - First amplifier's common-mode margin
      - at least 45 deg
-     - 49.0 (ff_cold)
-     - 50.2
-     - 51.6 (ss_cold)
-     - schematic
+     - 50.6 (ff_cold)
+     - 51.4
+     - 51.1 (ss_hot)
+     - extracted INT1
      - met
    * - Second amplifier's differential margin
      - at least 55 deg
-     - 56.1 (ff_cold)
-     - 61.1
-     - 81.2 (ss_cold)
-     - schematic
+     - 55.6 (ff_cold)
+     - 61.5
+     - 81.8 (ss_cold)
+     - extracted INT1 as load
      - met
    * - Second amplifier's common-mode margin
      - at least 45 deg
-     - 55.7 (ff_cold)
-     - 56.7
-     - 57.1 (ss_cold)
-     - schematic
+     - 55.8 (ff_cold)
+     - 56.8
+     - 57.2 (ss_cold)
+     - extracted INT1 as load
      - met
    * - INT1 settling to 0.1%
      - at most 25 ns
-     - 22.6 (ss_cold)
      -
-     - 24.1 (ss_hot)
-     - schematic
-     - met on the schematic, missed extracted
+     -
+     - 0.117% and 0.134% off at 27.4 ns (ss_cold, ss_hot)
+     - extracted INT1
+     - open
    * - Notch fitted from the code
      - 6.38 to 6.45 MHz
-     - 6.394 (tt)
-     - 6.394
-     - 6.419 (ss_hot)
-     - schematic
+     - 6.401 (ss_cold)
+     - 6.431
+     - 6.431 (tt)
+     - extracted INT1
      - met
    * - Tone recovered from 160 clocks, -6 dBFS input
      - -6.5 to -5.5 dBFS
      -
-     - -6.01
+     - -6.04
      -
-     - schematic
+     - extracted INT1
      - met
    * - Power, ladder, bias and logic included
      - at most 10 mW
      -
-     - 7.58 mW
+     - 7.66 mW
      -
-     - schematic
+     - extracted INT1
      - met
    * - Start-up from the supply ramp
      - at most 32 clocks
-     - 8 (ff_cold)
+     - 7 (ss_cold)
      - 10
      - 10 (tt)
-     - schematic
+     - extracted INT1
      - met
    * - INT1 own-output gain 1 - a, alone after clear
      - -0.629875 to -0.620125
-     - -0.6290 (ff_cold)
-     - -0.6235
-     - -0.6229 (ss_hot)
+     - -0.6243 (ss_cold)
+     - -0.6228
+     - -0.6228 (tt)
      - extracted INT1
      - met
    * - Amplifier DC gain over +-0.4 V a side
@@ -198,35 +198,48 @@ A row marked open stands on signoff/pending with its reason.
      -
      - RTL on the kit's cell models
      - met
+   * - Phase generator routing violations, stock flow
+     - 0
+     -
+     - 0
+     -
+     - routed netlist
+     - met
+   * - Phase generator setup and hold slack, slow and fast library corners, 5% derate
+     - at least 0 ns
+     -
+     - 17.620 and 0.377
+     -
+     - routed netlist
+     - met
    * - Peak SNDR in 160 kHz
      - at least 56 dB, stretch 60 dB
-     - 66.6 (ss_hot)
-     - 67.2
-     - 67.6 (ff_cold)
-     - model, parameters from schematic block runs, run build/blocks_sndr
+     - 67.0 (tt)
+     - 67.0
+     - 67.7 (ff_cold)
+     - model, parameters from block runs with INT1 extracted
      - met, stretch met
    * - Model against transistors, 6.4 MHz tone from the same 160 clocks
      - at most 0.3 dB
      -
-     - 0.018
+     - 0.064
      -
-     - model and schematic
+     - model and extracted INT1
      - met
    * - SFDR at -6 dBFS, 20 seeds
      - at least 60 dBc, stretch 66 dBc
-     - 69.54 (tt)
-     - 69.54 to 75.65
-     - 75.92 (ss_cold)
-     - model, parameters from schematic block runs of each seed, runs build/final_sfdr
-       (tt, ss_cold, ff_cold) and build/blocks_sfdr_ss_hot (ss_hot, 69.93 to 74.85 with
-       the range, residual and amplifier noise from block decks)
+     - 68.53 (ff_cold, seed 2)
+     - 70.10 to 75.96
+     - 75.96 (tt)
+     - model, parameters from block runs of each seed
      - met, stretch met
 
 The first integrator as drawn has no DRC error, matches its schematic in LVS and covers
-93,231 um². Its rows other than the own-output gain still run on its schematic in the
-models configuration. Extracted, INT1 does not settle within 27.4 ns at ss_cold and
-ss_hot, because its wiring capacitance slows the first amplifier (design note "Loop
-margins of the extracted first integrator").
+93,231 um². Its wiring loads the first amplifier, so it settles about 3 ns too late at
+both slow corners, its hold-loop margin at ff_cold falls below 55 deg, and its slower
+settling lifts the coefficient by 0.1 to 0.3% against its schematic (design note
+"Extracted first integrator in the models configuration"). The model's settling residual
+is a single-pole estimate, so its SNDR and SFDR leave out most of that error.
 
 .. image:: coefficient_seeds.png
 
@@ -237,12 +250,8 @@ margins of the extracted first integrator").
 .. image:: int1_array.png
 
 The model's output spectrum at -6 dBFS and its SNDR against input level at each corner
-are drawn by scripts/plots.py (``make plots``) from the model_sndr runs of ``signoff sim
-signoff/lasso_notch.toml model_sndr --corner tt,ss_cold,ss_hot,ff_cold`` in
-build/final_sndr, which take their parameters from schematic block simulations at each
-corner. They were drawn before the model took its output range, settling residual and
-amplifier noise from block decks, which lowered the peak SNDR by 0.05 to 2.5 dB
-(build/blocks_sndr). The spectrum is read from the whole record of 16,384 codes.
+are drawn by scripts/plots.py (``make plots``) from the model_sndr runs of the clean CI
+run. The spectrum is read from the whole record of 16,384 codes.
 
 .. image:: model_spectrum.png
 
@@ -348,14 +357,10 @@ each built as two parallel paths, for a WCDMA IF near 70 MHz.
      - top-plate and output choppers
      - moves the second amplifier's offset and flicker noise out of the band
 
-What this datasheet does not hold yet
--------------------------------------
+Open items
+----------
 
-The peak SNDR and SFDR figures come from runs of the model benches outside CI
-(build/blocks_sndr, build/final_sfdr and build/blocks_sfdr_ss_hot), and the phase generator with one driver on each
-phase line and its stock flow have not yet been through a clean CI run, so their
-figures are in the design notes and not here. The model's noise is an estimate from
-.noise and kT/C, and its settling residual is read for one step and applied to every
-step (design note "Real-number model"). The peak is the highest of twelve input
-levels, and it moves by about a decibel when the comparator offsets move within their
-0.6 mV reading. The open items stand on signoff/pending.
+The rows marked open above, and the model's estimates, stand on signoff/pending with
+their reasons. The model's noise is an estimate from .noise and kT/C, and its peak is
+the highest of twelve input levels, which moves by about a decibel when the comparator
+offsets move within their 0.6 mV reading.

@@ -1080,9 +1080,14 @@ total of a CI run varies with it.
      - 16.7 to 24.3 s of CPU at ss_hot, 6.65 CPU-minutes for its 20 runs against 4.40
        before (build/blocks_sfdr_ss_hot and build/base_sfdr_ss_hot, two at a time)
 
-The clean CI run, four runs at a time, took 36 min 3 s and 130.5 CPU-minutes for both
-configurations, builds, tests and the planted faults included. An earlier clean run of
-the same netlists on a shared machine took 43 min 15 s and 154.6 CPU-minutes.
+The last clean CI run, four runs at a time, took 42 min 32 s and 161.3 CPU-minutes for
+both configurations, builds, tests and the planted faults included, with INT1 extracted
+in both. In it model_sndr took 12.3 to 13.4 s a run and model_sfdr 12.0 to 19.5 s, 21.6
+CPU-minutes for its 80 runs. modulator_tt took 1,085.6 s of CPU for its 162 clocks of
+transistors (6.7 s a clock) and 0.005 s for the model on the same clocks (about 30 us a
+clock), measured side by side in that run. The run before it took 35 min 42 s and 134.7
+CPU-minutes by the shell's clock, and it failed at the operating point that the note "Whole-circuit operating point on the drawn first
+integrator" describes.
 
 The extracted INT1 costs CPU mostly through its device count. The sign-off's own
 extraction gives one device a finger, 602 transistors against 182 with their fingers

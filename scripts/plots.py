@@ -105,7 +105,7 @@ def coefficient_plot(folder, output):
     axes.set_xticks(range(len(CORNERS)), CORNERS)
     axes.set_ylim(low, high)
     axes.set_ylabel("fitted coefficient")
-    axes.set_title("Resonator coefficient, 20 mismatch seeds a corner, schematic, limits dashed", fontsize=9)
+    axes.set_title("Resonator coefficient, 20 mismatch seeds a corner, INT1 extracted, limits dashed", fontsize=9)
     axes.grid(alpha=0.3, axis="y")
     axes.legend(fontsize=8, loc="upper left")
     figure.tight_layout()

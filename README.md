@@ -49,35 +49,46 @@ closed, and the resonator starts empty.
 
 The datasheet for integrating the block is `doc/datasheet.rst`.
 
-Every figure below comes from the clean-clone run of `.ci/run` described under Getting started, a transistor-level
-ngspice run through `signoff run signoff/lasso_notch.toml` (schematic netlists) or
-`signoff run signoff/int1.toml` (extracted INT1, capacitance only). The corners are tt (1.8 V, 27 C), ss_cold (1.71 V,
--40 C), ss_hot (1.71 V, 85 C) and ff_cold (1.89 V, -40 C). A row marked open stands on
-`signoff/pending` with its reason.
+Every figure below comes from the clean-clone run of `.ci/run` described under Getting
+started, a transistor-level ngspice run through `signoff run signoff/lasso_notch.toml`
+and `signoff run signoff/int1.toml`. In both, INT1 is its merged Magic extraction
+(capacitance only), and the other blocks are schematics. The
+peak SNDR and SFDR come from the model, with parameters from block runs on the same
+netlists. The corners are tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V,
+85 C) and ff_cold (1.89 V, -40 C). A row marked open stands on `signoff/pending` with
+its reason.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| tone_typical (modulator_tt) | -6.5 to -5.5 dBFS | -6.01 | | | | met |
-| power (modulator_tt) | at most 10 mW | 7.58 | | | | met |
-| resonator_coefficient (coefficient, 20 seeds) | 1.620125 to 1.629875 | 1.6280 to 1.6326, 4 seeds above | seeds 2 and 16 at 0.0066 and 1.5976, the others 1.6249 to 1.6278 | seed 18 at 0.3045, the others 1.6268 to 1.6300, 1 above | 1.6277 to 1.6313, 5 seeds above | open |
-| notch_all_corners (modulator) | 6.380 to 6.450 MHz | 6.394 | 6.394 | 6.419 | 6.410 | met |
-| ota1_phase_margin (ota1_loop) | at least 55 deg | 64.9 | 62.0 | 71.8 | 57.6 | met |
-| ota1_cm_phase_margin (ota1_loop) | at least 45 deg | 50.2 | 51.6 | 50.4 | 49.0 | met |
-| ota2_phase_margin (ota2_loop) | at least 55 deg | 61.1 | 81.2 | 67.2 | 56.1 | met |
-| ota2_cm_phase_margin (ota2_loop) | at least 45 deg | 56.7 | 57.1 | 56.7 | 55.7 | met |
-| int1_settling (int1_step) | at most 25 ns | | 22.6 | 24.1 | | met |
-| startup (startup) | at most 32 cycles | 10 | 9 | 9 | 8 | met |
+| tone_typical (modulator_tt) | -6.5 to -5.5 dBFS | -6.04 | | | | met |
+| power (modulator_tt) | at most 10 mW | 7.66 | | | | met |
+| model_agreement (modulator_tt), model against transistors on the same 160 clocks | at most 0.3 dB | 0.064 | | | | met |
+| resonator_coefficient (coefficient, 20 seeds) | 1.620125 to 1.629875 | seed 14 at 1.6317, the others 1.6244 to 1.6291 | seed 17 at 0.6248, the others 1.6211 to 1.6250 | seeds 18 and 20 at 1.3204 and 1.0622, the others 1.6227 to 1.6284 | seeds 2, 13, 14 at 1.6300 to 1.6315, the others 1.6223 to 1.6274 | open |
+| notch_all_corners (modulator) | 6.380 to 6.450 MHz | 6.431 | 6.401 | 6.414 | 6.418 | met |
+| ota1_phase_margin (ota1_loop) | at least 55 deg | 61.5 | 57.1 | 67.6 | 54.2 | open |
+| ota1_cm_phase_margin (ota1_loop) | at least 45 deg | 51.4 | 50.8 | 51.1 | 50.6 | met |
+| ota2_phase_margin (ota2_loop) | at least 55 deg | 61.5 | 81.8 | 68.6 | 55.6 | met |
+| ota2_cm_phase_margin (ota2_loop) | at least 45 deg | 56.8 | 57.2 | 56.8 | 55.8 | met |
+| int1_settling (int1_step) | at most 25 ns | | no value, 0.117% off at 27.4 ns | no value, 0.134% off at 27.4 ns | | open |
+| startup (startup) | at most 32 cycles | 10 | 7 | 9 | 8 | met |
+| peak_sndr (model_sndr) | at least 56 dB, stretch 60 dB | 67.0 | 67.2 | 67.0 | 67.7 | met, stretch met |
+| sfdr (model_sfdr, 20 seeds) | at least 60 dBc, stretch 66 dBc | 70.10 to 75.96 | 69.59 to 75.41 | 69.19 to 75.50 | 68.53 to 74.80 | met, stretch met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | | | | met |
 | logic_bench (Icarus) | 0 failed checks | 0 | | | | met |
-| int1_own_gain (int1_gain), extracted INT1 | -0.629875 to -0.620125 | -0.6235 | -0.6257 | -0.6229 | -0.6290 | met |
-| int1_own_gain (int1_gain), schematic | -0.629875 to -0.620125 | -0.6234 | -0.6240 | -0.6233 | -0.6237 | met |
+| logic_routing (logic_flow) | 0 violations | 0 | | | | met |
+| logic_setup_slack, logic_hold_slack (logic_flow), slow and fast library corners, 5% derate | at least 0 ns | 17.620 and 0.377 | | | | met |
+| int1_own_gain (int1_gain) | -0.629875 to -0.620125 | -0.6228 | -0.6243 | -0.6229 | -0.6241 | met |
 | ota1_open_loop_gain, ota2_open_loop_gain (loop benches) | at least 80 dB | 78.3 | 82.9 | 76.4 | 80.6 | open |
 | ota1_cm_loop_ratio (ota1_loop) | at least 3 | 0.89 | 0.59 | 0.71 | 1.61 | open |
 | ota2_cm_loop_ratio (ota2_loop) | at least 3 | 0.56 | 0.37 | 0.44 | 1.02 | open |
-| chopper_nonoverlap (phases) | at least 0.4 ns | 0.85 | 0.69 | 0.75 | 0.57 | met |
-| peak_sndr (model_sndr), model with parameters from schematic block runs | at least 56 dB, stretch 60 dB | 67.7 | 68.1 | 67.5 | 67.9 | met, stretch met |
-| model_agreement (modulator_tt), model against transistors on the same 160 clocks | at most 0.3 dB | 0.018 | | | | met |
-| sfdr (model_sfdr, 20 seeds), model with parameters from schematic block runs, from `signoff sim` and not yet from a CI run | at least 60 dBc, stretch 66 dBc | 69.54 to 75.65 | 70.17 to 75.92 | 68.72 to 75.35 | 70.97 to 75.35 | met, stretch met |
+| chopper_nonoverlap (phases) | at least 0.4 ns | 0.86 | 0.71 | 0.75 | 0.57 | met |
+
+The drawn INT1 misses three rows that its schematic met before it was drawn, because
+its wiring loads the first amplifier. It settles about 3 ns too late at both slow
+corners, its hold-loop margin at ff_cold falls from 57.6 to 54.2 deg, and its slower
+settling lifts the coefficient by 0.1 to 0.3% (design note "Extracted first integrator
+in the models configuration"). The model's settling residual is still a single-pole
+estimate, so its SNDR and SFDR leave out most of that settling error.
 
 The int1_own_gain row is the project's own. It fits INT1's own-output gain 1 - a after
 clear, with x2 stepped once, and it is the row that the twelve-unit fault must fail.
@@ -87,31 +98,23 @@ behaviour of the switched-capacitor loop is judged by the coefficient and startu
 transients. The project's other rows hold at every corner: the transmission gate's
 largest on-resistance is 131, 286, 192 and 87 ohm (limit 300), the comparator decides in
 1.21, 1.33, 1.48 and 0.98 ns (limit 5), the reference settles to within 0.0015% of V_R
-(limit 0.03%), and the phases keep 1.77, 1.76, 1.87 and 1.23 ns of non-overlap (limit
-1) with 1.11, 1.24, 1.35 and 0.78 ns of early lead (limit 0.5). The top-plate chopper's
-two halves move at least 0.12 ns inside the gap before phase 1, and chop moves at least
-0.12 ns inside the time when both halves are off.
+(limit 0.03%), and the phases keep 1.63, 1.55, 1.75 and 1.11 ns of non-overlap (limit
+1) with 1.04, 1.15, 1.29 and 0.72 ns of early lead (limit 0.5). The top-plate chopper's
+two halves move at least 0.027 ns inside the gap before phase 1 (at ff_cold), and chop
+moves at least 0.136 ns inside the time when both halves are off.
 The logic_bench row runs the phase generator's RTL on the kit's functional cell models in
 Icarus and counts failed checks of the phase order, chop, clear and code, and it is the
 row that the ones-count fault must fail.
 
-The phase generator now gives each integrator its own complement phase lines, each with
-one driving cell, so it goes through the stock OpenROAD flow. This version has not yet
-been through a clean CI run, so the phases figures above belong to the generator with
-paired drivers. Its own runs through `signoff sim` are in the design notes ("One
-complement line for each integrator" and "Flow CPU time"). The logic_flow bench
-(`make rtl-flow`) routed it with no routing or antenna violation, 17.620 ns of setup
-slack and 0.377 ns of hold slack over the slow and fast library corners with a 5%
-derate (rows logic_routing, logic_setup_slack and logic_hold_slack), in 171 s of CPU.
+The phase generator gives each integrator its own complement phase lines, each with
+one driving cell, so it goes through the stock OpenROAD flow. The logic_flow bench
+(`make rtl-flow`) routes it and times it at the kit's slow and fast library corners.
 
 The first integrator in `signoff/int1.toml` has zero DRC errors in the kit's KLayout
 deck and in Magic's full rules, matches its schematic in LVS, and covers 93,231 um².
 `make layout` also extracts the block with Magic and merges each transistor's fingers
 into one device. Both `signoff/int1.toml` and `signoff/lasso_notch.toml` simulate that
-netlist, capacitance only, so every bench that holds INT1 runs on the drawn block. The
-table above was made while the models configuration still simulated INT1's schematic.
-The extracted block's own figures, and the rows that it misses, are in
-`signoff/pending` and in the design notes. Each block's
+netlist, capacitance only, so every bench that holds INT1 runs on the drawn block. Each block's
 shortest bench was also run once at the crossings of the specification's ranges with
 `make crossings`, and the table is in `doc/design_notes.rst`.
 
@@ -157,10 +160,10 @@ Both install the Python packages first. CI (`.ci/run`) builds the phase generato
 netlist and the drawn first integrator, runs the tests, then runs `signoff run` on each
 configuration in `signoff/` and prints its CPU time against a budget of 200 CPU-minutes.
 On a clean clone with eight cores and an empty HOME, signing off four benches at a
-time, the whole of `.ci/run` took 36 min 3 s and 130.5 CPU-minutes, and it passed:
-signoff/int1.toml ended `SIGNOFF PASS` and signoff/lasso_notch.toml `SIGNOFF OPEN`, with
-every failure on `signoff/pending` and its planted logic fault caught. A 2-core run has
-not been made.
+time, the whole of `.ci/run` took 42 min 32 s and 161.3 CPU-minutes, and it passed:
+signoff/int1.toml ended `SIGNOFF PASS` with its twelve-unit and layout faults caught, and
+signoff/lasso_notch.toml `SIGNOFF OPEN`, with every failure on `signoff/pending` and its
+planted logic and second-integrator faults caught. A 2-core run has not been made.
 
 `make signoff` runs the whole sign-off, and `make sim BENCH=coefficient CORNER=ss_cold`
 runs one bench at one corner. `make layout` draws the first integrator, `make crossings`
