@@ -5,6 +5,8 @@
 * node, the input branch of 8 units from the input source, and the other sampled units
 * to vcm (35 in the first integrator, 10 in the second). The units use m, which shares
 * one mismatch draw, because the network gives noise and gain, not ratios.
+* The input is an ideal source without series resistance, because the noise of the
+* source and of the switches is the kT/C term that the model counts on its own.
 * The aids are conductances that make no noise. The summing-node aid closes each
 * differential loop at dc and holds the summing nodes' common mode at the top-plate
 * level, 0.1 V above vcm. It acts below 1 kHz, and the sweeps start at 10 kHz. The

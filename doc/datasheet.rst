@@ -269,7 +269,10 @@ capacitor. The switched circuit holds that voltage when phase 2 ends. The sample
 treated as white noise folded over the Nyquist band, so the 160 kHz band holds one
 fiftieth of its variance. The first integrator's error reaches the output with a power
 gain of 3/8 at the notch, and the second integrator's with 1. A sum of the noise
-density over the aliases of the notch gives the same figures within 0.05 dB.
+density over the aliases of the notch gives the same figures within 0.05 dB. The
+figures come from ``signoff sim signoff/lasso_notch.toml ota_noise --corner tt,ss_hot``
+(run build/noise, amplifier schematics). The sign-off itself leaves the bench out,
+because no row reads it.
 
 .. list-table::
    :header-rows: 1

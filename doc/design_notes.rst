@@ -1895,8 +1895,9 @@ The compensation resistors (res_high_po) make noise in .noise. They carry 2.8% o
 first amplifier's output noise power and 4.4% of the second's at tt, and the bench stops
 if they carry none. The figures come from
 ``signoff sim signoff/lasso_notch.toml ota_noise --corner tt,ss_hot --out build/noise``.
-A corner costs 3 to 5 s of CPU, so the bench runs in the sign-off, with figures and no
-rows. The estimate leaves out the hold phase, in which each amplifier's output noise is
+A corner costs 3 to 5 s of CPU. The bench is listed in the sign-off, but the sign-off
+runs only benches that a row reads, so it runs through ``signoff sim`` alone. The model's
+block deck model_integrating runs the same network in every model run. The estimate leaves out the hold phase, in which each amplifier's output noise is
 sampled onto the capacitors that read its output, and the switches' noise, which belongs
 to kT/C.
 
